@@ -1,0 +1,42 @@
+# paddock-bias
+
+PYTHON ?= python3
+CONFIG := signoff/paddock.toml
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot
+
+.PHONY: all setup test unit signoff sim blocks crossings lock clean
+
+all: signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# the README's test command
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits non-zero on SIGNOFF FAIL or ERROR
+signoff:
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing: make sim BENCH=gm CORNER=tt
+BENCH ?= gm
+CORNER ?= tt
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+blocks:
+	for deck in benches/blocks/*.sp; do tclsh flow/blocksim.tcl $$deck $(CORNERS) || exit 1; done
+
+crossings:
+	for deck in benches/blocks/*.sp; do tclsh flow/blocksim.tcl $$deck $(CROSSINGS); done | tee build/crossings.log
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,27 @@
+* psrr: supply rejection to each RF cell's drain current at 1 MHz
+.include $ROOT/cells/paddock_bias.spice
+.include $ROOT/benches/fixture.spice
+
+vsup vdd 0 dc {vdd} ac 1
+vcasq vcasq 0 {vcas}
+rcas vcasq vcas 1k
+vrfs vrf 0 {vrf}
+xdut vdd 0 vcas vrf vdd vdd 0 dut
+
+.control
+set num_threads=1
+op
+let vnom = v(vdd)
+let id0 = v.xdut.xl0.vd#branch
+let id1 = v.xdut.xl1.vd#branch
+let id2 = v.xdut.xl2.vd#branch
+let id3 = v.xdut.xl3.vd#branch
+ac lin 1 1meg 1meg
+* (dV/V) / (dI/I) with 1 V of ripple
+foreach n 0 1 2 3
+  let ratio = abs(op1.id$n)/(abs(v.xdut.xl$n.vd#branch)*op1.vnom)
+  let psrr = 20*log10(ratio)
+  echo "psrr_db = $&psrr"
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+* supply: output current over 1.08 to 1.32 V
+.include $ROOT/cells/paddock_bias.spice
+.include $ROOT/benches/fixture.spice
+
+vsup vdd 0 {vdd}
+vcasq vcasq 0 {vcas}
+rcas vcasq vcas 1k
+vrfs vrf 0 {vrf}
+xdut vdd 0 vcas vrf vdd vdd 0 dut
+
+.control
+set num_threads=1
+op
+dc vsup 1.08 1.32 0.01
+let worst = 0
+foreach n 0 1 2 3
+  let iout = v.xdut.xl$n.vin#branch
+  let change = 100*(vecmax(iout) - vecmin(iout))/vecmin(iout)
+  let lowest = vecmin(iout)*1e6
+  echo "iout_change_pct = $&change"
+  echo "iout_min_ua = $&lowest"
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+* replica: cascoded replica pair, centre diode MC, loads and gate string
+
+* Gate string, top to bottom: top, G2, vc, G1, bot.
+* The inner segments (G2 to G1) carry the gate step dV = IB * Rinner; the
+* outer segments only scale the whole string, which is the Rref resistor
+* (Rref = RS / (6 k)). Units of w=2u l=11.27u rppd, about 1.5 kOhm each.
+.subckt replica_string top g2 vc g1 bot vss
+xo2  top g2  vss rppd w=2u l=4.20u
+xu21 g2  u21 vss rppd w=2u l=11.27u
+xu22 u21 u22 vss rppd w=2u l=11.27u
+xu23 u22 u23 vss rppd w=2u l=11.27u
+xu24 u23 u24 vss rppd w=2u l=11.27u
+xu25 u24 vc  vss rppd w=2u l=11.27u
+xu11 vc  u11 vss rppd w=2u l=11.27u
+xu12 u11 u12 vss rppd w=2u l=11.27u
+xu13 u12 u13 vss rppd w=2u l=11.27u
+xu14 u13 u14 vss rppd w=2u l=11.27u
+xu15 u14 g1  vss rppd w=2u l=11.27u
+xo1  g1  bot vss rppd w=2u l=4.20u
+.ends replica_string
+
+.subckt replica vdd vss vcas vc mc stop sbot inj d1 d2
+xs stop g2 vc g1 sbot vss replica_string
+
+* Loads, 1 kOhm: 0.1 to 0.2 V drop keeps both cascodes saturated
+xrl1 vdd d1 vss rppd w=2u l=7.58u
+xrl2 vdd d2 vss rppd w=2u l=7.58u
+
+* Cascodes on vcas, same 4 fingers as the pair
+xc1 d1 vcas x1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+* k*IB enters at inj, between M2 and its cascode, so both cascodes
+* carry I1 at balance and the pair shares one Vds
+xc2 d2 vcas inj vss sg13_lv_nmos w=8u l=0.13u ng=4
+
+* Pair, one sixth of the RF cell each, as single fingers so that the
+* kit draws mismatch per finger as it will per drawn device
+xm1a x1 g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm1b x1 g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm1c x1 g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm1d x1 g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm2a inj g2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm2b inj g2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm2c inj g2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm2d inj g2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* MC, diode of 4 fingers: same density as each bias_tap diode (2 fingers
+* at half the current), so every RF gate sees vc. mc and vc are joined at
+* the top level; the loop bench breaks the servo loop between them.
+xmca mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmcb mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmcc mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmcd mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Wire loads
+xw1 d1 vss cparasitic c=5f
+xw2 d2 vss cparasitic c=5f
+xw3 mc vss cparasitic c=10f
+xw4 inj vss cparasitic c=5f
+.ends replica
