@@ -11,7 +11,6 @@ xdut vdd 0 vcas vrf vdd vdd 0 dut
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save vsup#branch xdut.xl0.vin#branch xdut.xl1.vin#branch xdut.xl2.vin#branch xdut.xl3.vin#branch
 tran 20n 60u
 let outputs = v.xdut.xl0.vin#branch + v.xdut.xl1.vin#branch + v.xdut.xl2.vin#branch + v.xdut.xl3.vin#branch
 let idle = -vsup#branch - outputs

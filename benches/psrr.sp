@@ -19,7 +19,7 @@ let id3 = v.xdut.xl3.vd#branch
 ac lin 1 1meg 1meg
 * (dV/V) / (dI/I) with 1 V of ripple
 foreach n 0 1 2 3
-  let ratio = abs(op1.id$n)/(abs(v.xdut.xl$n.vd#branch)*op1.vnom)
+  let ratio = abs(op1.id$n)/(abs(v.xdut.xl{$n}.vd#branch)*op1.vnom)
   let psrr = 20*log10(ratio)
   echo "psrr_db = $&psrr"
 end

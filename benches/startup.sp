@@ -11,10 +11,9 @@ xdut vdd 0 vcas vrf vdd vdd 0 dut
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save xdut.xl0.vin#branch xdut.xl1.vin#branch xdut.xl2.vin#branch xdut.xl3.vin#branch
 tran 20n 60u
 foreach n 0 1 2 3
-  let iout = v.xdut.xl$n.vin#branch
+  let iout = v.xdut.xl{$n}.vin#branch
   meas tran final avg iout from=55u to=60u
   let level = 0.95*final
   meas tran t95 when iout=level cross=last

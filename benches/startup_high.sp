@@ -21,8 +21,8 @@ xcase vddc 0 vcasc vrf vddc vddc 0 dut
 set num_threads=1
 tran 20n 70u
 foreach n 0 1 2 3
-  let iref = v.xref.xl$n.vin#branch
-  let icase = v.xcase.xl$n.vin#branch
+  let iref = v.xref.xl{$n}.vin#branch
+  let icase = v.xcase.xl{$n}.vin#branch
   meas tran fref avg iref from=65u to=70u
   meas tran fcase avg icase from=65u to=70u
   let ratio = fcase/fref

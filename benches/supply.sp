@@ -14,7 +14,7 @@ op
 dc vsup 1.08 1.32 0.01
 let worst = 0
 foreach n 0 1 2 3
-  let iout = v.xdut.xl$n.vin#branch
+  let iout = v.xdut.xl{$n}.vin#branch
   let change = 100*(vecmax(iout) - vecmin(iout))/vecmin(iout)
   let lowest = vecmin(iout)*1e6
   echo "iout_change_pct = $&change"

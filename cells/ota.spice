@@ -1,5 +1,5 @@
 * ota: two-stage Miller OTA of the servo loop
-.subckt ota vdd vss inp inn out ib cc_w=36u rz_l=20u
+.subckt ota vdd vss inp inn out ib vcas sense cc_w=36u rz_l=20u
 
 * bias reference
 xbias foot ib vss vss sg13_lv_nmos w=8u l=1u ng=4 $ 2.5 uA a finger at 10 uA, the unit of every mirror below
@@ -29,6 +29,31 @@ xsink sink ib vss vss sg13_lv_nmos w=32u l=1u ng=16 $ 40 uA
 * compensation
 xnull first zero vss rppd w=2u l={rz_l} b=0 $ about 2.7 kOhm, three times 1/gm of xdrive, so the zero sits in the left half plane near 40 MHz
 xmiller zero out cap_cmim w={cc_w} l=36u $ 2 pF at 36u gives 1.1 MHz at tt
+
+* servo start-up
+* One finger at the replica's lower gate carries a quarter of I1. While it
+* carries less than the 2.5 uA pull-up, sdet is high, and 5 uA pulls first
+* up. That overrides the 2.5 uA first stage, turns xdrive off and lets the
+* 40 uA sink take the gate line down, so the servo leaves its zero state.
+xsdsen sdet sense vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsdref sdet pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xsdinp sdetn sdet vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsdinn sdetn sdet vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsdlim sdsrc pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xsdsw  first sdetn sdsrc vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* PC current ceiling
+* A twelfth of PC against 17 bias units (about 4.3 IB) sets the ceiling
+* near 52 IB, twice PC at ss_cold and below the state where the replicas
+* saturate and the error reverses. Above it csen rises and pulls first down.
+xcsen csen out vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xcref csen ib vss vss sg13_lv_nmos w=34u l=1u ng=17
+xclift first csen vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* D1 guard
+* Conducts only while D1 is below vcas - Vt, where the replica cascode
+* leaves saturation; it then pulls first down and lifts the gate line.
+xd1g first vcas inp vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire loads
 xwire1 first vss cparasitic c=5f

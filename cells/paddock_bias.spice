@@ -2,8 +2,8 @@
 
 .subckt paddock_bias vdd vss vcas trim0 trim1 trim2 iout0 iout1 iout2 iout3
 xcore vdd vss trim0 trim1 trim2 stop sbot inj iota bmcore
-xrep  vdd vss vcas vc vc stop sbot inj d1 d2 replica
-xamp  vdd vss d1 d2 gate iota ota
+xrep  vdd vss vcas vc vc stop sbot inj d1 d2 g1 replica
+xamp  vdd vss d1 d2 gate iota vcas g1 ota
 xdist vdd vss gate vc iout0 iout1 iout2 iout3 mirror
 
 * Wire loads between blocks

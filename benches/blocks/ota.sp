@@ -1,0 +1,91 @@
+ota block bench: gain, phase margin, offset, swing, supply tracking, current and step
+.param vcm=0.15 ibias=10u step=0.05
+
+* Holds out at vdd - target through inn with a 1e9 s time constant, so the
+* OTA runs open loop at every frequency of interest and in the transient.
+.subckt hold vdd inn out target=0.65
+bexcess excess 0 v=v(out)-v(vdd)+{target}
+rslow excess slow 1e9
+cslow slow 0 1
+binn drive 0 v=v(vdd)-{vcm}+v(slow)
+rsource drive inn 1k
+.ends hold
+
+* gain, phase, offset and the rising step
+vdd1 vdd1 0 {vdd}
+ibias1 vdd1 ib1 {ibias}
+vinp1 drive1 vdd1 dc {-vcm} ac 1 pwl(0 {-vcm} 1u {-vcm} 1.01u {step-vcm})
+rinp1 drive1 inp1 1k
+xhold1 vdd1 inn1 out1 hold target=0.65
+xota1 vdd1 0 inp1 inn1 out1 ib1 ota
+cload1 out1 vdd1 2p
+
+* falling step, held near the top of the range
+vdd2 vdd2 0 {vdd}
+ibias2 vdd2 ib2 {ibias}
+vinp2 drive2 vdd2 dc {-vcm} pwl(0 {-vcm} 1u {-vcm} 1.01u {-step-vcm})
+rinp2 drive2 inp2 1k
+xhold2 vdd2 inn2 out2 hold target=0.25
+xota2 vdd2 0 inp2 inn2 out2 ib2 ota
+cload2 out2 vdd2 2p
+
+* supply tracking, both inputs referred to vdd
+vdd3 vdd3 0 dc {vdd} ac 1
+ibias3 vdd3 ib3 {ibias}
+vinp3 drive3 vdd3 {-vcm}
+rinp3 drive3 inp3 1k
+xhold3 vdd3 inn3 out3 hold target=0.65
+xota3 vdd3 0 inp3 inn3 out3 ib3 ota
+cload3 out3 vdd3 2p
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd1) v(inp1) v(inn1) v(out1) v(out2) v(vdd3) v(out3) i(vdd1)
+
+op
+let offset_mv = 1000*(v(inp1)-v(inn1))
+echo "offset_mv = $&offset_mv"
+
+ac dec 50 1 1g
+let gain = vdb(out1)
+let phase = 180/pi*cph(v(out1))
+meas ac gain_10hz find gain at=10
+meas ac unity_hz when gain=0
+meas ac phase_unity find phase when gain=0
+meas ac phase_5mhz find phase at=5e6
+meas ac phase_10mhz find phase at=10e6
+echo "gain_db = $&gain_10hz"
+let ugf_mhz = unity_hz/1e6
+let pm_deg = 180+phase_unity
+let pm5_deg = 180+phase_5mhz
+let pm10_deg = 180+phase_10mhz
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+echo "pm5_deg = $&pm5_deg"
+echo "pm10_deg = $&pm10_deg"
+let tracking = db((v(out3)-v(vdd3))/v(vdd3))
+meas ac tracking_1mhz find tracking at=1e6
+echo "out_vdd_db = $&tracking_1mhz"
+
+* The step windows are vdd - 0.65 to vdd - 0.25 in both directions.
+tran 5n 21u
+meas tran supply_a avg i(vdd1) from=0.2u to=0.9u
+let iq_ua = -1e6*supply_a
+echo "iq_ua = $&iq_ua"
+meas tran rise_start find v(out1) at=0.9u
+meas tran fall_start find v(out2) at=0.9u
+let rise_level = rise_start+0.4
+let fall_level = fall_start-0.4
+meas tran rise_end when v(out1)=rise_level rise=1
+meas tran fall_end when v(out2)=fall_level fall=1
+let rise_us = 1e6*(rise_end-1u)
+let fall_us = 1e6*(fall_end-1u)
+let slew_us = max(rise_us, fall_us)
+echo "slew_us = $&slew_us"
+meas tran top_level find v(out1) at=20u
+meas tran bottom_level find v(out2) at=20u
+echo "out_min = $&bottom_level"
+echo "out_max = $&top_level"
+.endc
+.end
