@@ -5,15 +5,16 @@ CONFIG := signoff/paddock.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-groups
 
-all: signoff
+all: setup signoff
 
 setup:
+	command -v tclsh >/dev/null || (apt-get update -qq && apt-get install -y -qq tcl)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the README's test command
-test: unit signoff
+test: setup unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +34,7 @@ blocks:
 	for deck in benches/blocks/*.sp; do tclsh flow/blocksim.tcl $$deck $(CORNERS) || exit 1; done
 
 crossings:
+	mkdir -p build
 	for deck in benches/blocks/*.sp; do tclsh flow/blocksim.tcl $$deck $(CROSSINGS); done | tee build/crossings.log
 
 lock:
@@ -40,3 +42,7 @@ lock:
 
 clean:
 	rm -rf build spec
+
+# gm x Rref mismatch at typical, one device group at a time
+mismatch-groups:
+	tclsh flow/mismatch_groups.tcl 30

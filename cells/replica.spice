@@ -5,7 +5,7 @@
 * outer segments only scale the whole string, which is the Rref resistor
 * (Rref = RS / (6 k)). Units of w=2u l=11.27u rppd, about 1.5 kOhm each.
 .subckt replica_string top g2 vc g1 bot vss
-xo2  top g2  vss rppd w=2u l=5.82u
+xo2  top g2  vss rppd w=2u l=5.64u
 xu21 g2  u21 vss rppd w=2u l=11.27u
 xu22 u21 u22 vss rppd w=2u l=11.27u
 xu23 u22 u23 vss rppd w=2u l=11.27u
@@ -16,15 +16,17 @@ xu12 u11 u12 vss rppd w=2u l=11.27u
 xu13 u12 u13 vss rppd w=2u l=11.27u
 xu14 u13 u14 vss rppd w=2u l=11.27u
 xu15 u14 g1  vss rppd w=2u l=11.27u
-xo1  g1  bot vss rppd w=2u l=5.82u
+xo1  g1  bot vss rppd w=2u l=5.64u
 .ends replica_string
 
 .subckt replica vdd vss vcas vc mc stop sbot inj d1 d2 g1
 xs stop g2 vc g1 sbot vss replica_string
 
-* Loads, 1 kOhm: 0.1 to 0.2 V drop keeps both cascodes saturated
-xrl1 vdd d1 vss rppd w=2u l=7.58u
-xrl2 vdd d2 vss rppd w=2u l=7.58u
+* Loads, 2 kOhm. The drop of 0.2 to 0.3 V stays inside the OTA's input
+* range and keeps both cascodes saturated, and against 1 kOhm it halves
+* what the OTA's offset and the loads' own mismatch do to dI.
+xrl1 vdd d1 vss rppd w=2u l=15.3u
+xrl2 vdd d2 vss rppd w=2u l=15.3u
 
 * Cascodes on vcas, same 4 fingers as the pair
 xc1 d1 vcas x1 vss sg13_lv_nmos w=8u l=0.13u ng=4

@@ -11,7 +11,7 @@ xbm   vdd 0 vdd vdd 0 stop sbot inj iota bmcore
 
 * zero state
 .ic v(xbm.pg)={vdd} v(xbm.pc)={vdd} v(xbm.t1n)={vdd} v(xbm.t2n)={vdd} v(xbm.t4n)={vdd}
-.ic v(xbm.ng)=0 v(xbm.nc)=0 v(xbm.ny)=0 v(xbm.su)=0
+.ic v(xbm.ng)=0 v(xbm.nc)=0 v(xbm.ny)=0 v(xbm.su)=0 v(xbm.boost)=0
 
 .control
 set num_threads=1

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. Each finding below is the
+failing case as the reviewers worked it through, with the fix taken in the
+circuit and the bench or row that shows it. Figures are schematic, from the
+sign-off run named in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With D2 on the OTA's non-inverting input the servo was positive
+       feedback: vc 5 mV low made the gate line rise and vc fall further.
+     - serious
+     - D1 drives the non-inverting input, D2 the inverting input
+       (``paddock_bias``). The loop bench prints the sign of the
+       low-frequency loop gain.
+     - row ``loop_sign`` (every corner), ``phase_margin``
+   * - F2
+     - A second stable state at high current: with vc high both replica
+       stacks reach triode, dI collapses and the error asks for more
+       current.
+     - serious
+     - k*IB enters at the node between M2 and its cascode; a PC current
+       ceiling near 52 IB and a D1 guard that lifts the gate line while
+       D1 is below vcas - Vt (both in ``ota``).
+     - rows ``startup_gnd`` (gate line released from vss), ``startup_vt``,
+       every corner
+   * - F3
+     - With the injection at D2 the injection PMOS left saturation and the
+       error changed sign near Vt, so a start-up released on a vc
+       threshold settled at 16 to 34 uA per output.
+     - serious
+     - Injection at the M2 node; the start-up sink is released on the
+       current of a one-finger copy of M1 at its own gate, not on vc.
+     - row ``startup_vt`` (release from vc at 0.45 V), every corner
+   * - F4
+     - vcas late left D1 = D2 = vdd, the OTA ran to a rail and the
+       arrival of vcas threw the loop into the state of F2.
+     - serious
+     - The ceiling and the D1 guard hold the loop out of that state. No
+       separate vcas detector was needed, because both vcas cases return
+       to the normal current at every corner.
+     - rows ``startup_late``, ``startup_early``, every corner
+   * - F5
+     - Nothing could centre the typical row: gm x Rref = 1 + eps for any
+       string and ratio.
+     - serious
+     - The replica gates tap the string at a fraction f of its whole;
+       Rref = RS/(6k) is measured on a second instance. f = 0.905 was set
+       once from the typical run (eps is about -9.5 %).
+     - row ``gm_typical``
+   * - F6
+     - Supply rejection was 40 dB short, because the loop gain at 1 MHz is
+       only about 3.
+     - serious
+     - OTA output stage and Miller capacitor on vdd; bias_tap pole near
+       1.6 us (50 kOhm and 32 pF).
+     - row ``psrr``, every corner
+   * - F7
+     - The mismatch row cannot be met as planned: the 1/12 bias_tap diode
+       alone takes about 13 % at 3 sigma.
+     - serious
+     - Replica pair and MC built from single-finger instances. The row
+       stays pending with its figure and the attempts in Design failures.
+     - row ``gm_mismatch`` (pending); the per-group breakdown is not built
+       yet (pending)
+   * - F8
+     - The corner budget had the chord error's sign and size wrong and
+       missed the replica's Vds split.
+     - moderate
+     - Injection at the M2 node gives both replicas one Vds. dV came out at
+       105 mV (ss_cold) to 196 mV (ss_hot), wider than the planned 150 to
+       180 mV, and the gm rows still hold.
+     - row ``gm_corners``
+   * - F9
+     - 60 degrees at typical became 52 to 53 at the hot corners.
+     - moderate
+     - The OTA's Miller capacitor sets a crossover near 1.7 MHz at tt, and
+       the margin by loop break is above 84 degrees at every corner.
+     - row ``phase_margin``
+   * - F10
+     - The trim had no room at wcs.
+     - moderate
+     - k = 30 * (0.88 + 0.04 * code), default 011.
+     - rows ``trim_code0`` and ``trim_code7`` (typical)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With one series resistor, a filter capacitor on the RF gate side
+       shorts the 2.4 GHz input, and a gm bench with its source in series
+       with the gate cannot see it.
+     - serious
+     - bias_tap is diode, R1 (50 kOhm), 32 pF to vss, R2 (20 kOhm), RF
+       gate. A bench drives the gate from 50 Ohm through 5 pF with the
+       tap in place.
+     - row ``rf_2g4`` (gain at 2.4 GHz over gm at 100 kHz, at least 0.8),
+       every corner
+   * - R2
+     - No start-up case began in the zero-current states with the supply
+       settled, where a miswired start-up branch would go unseen.
+     - serious
+     - Cases that release the core from its zero state and the gate line
+       from vdd with the supply settled. The planted start-up fault
+       leaves the core at zero in the 10 us ramp as well.
+     - rows ``startup_core``, ``startup_high``, every corner; fault
+       ``startup_open``

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are schematic unless marked otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures are schematic, from block benches (`flow/blocksim.tcl`) and single-bench `signoff sim` runs made while designing.
 
 ## gm of 18 mS is out of reach of the RF cell
 
@@ -13,10 +13,44 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - IB rose with the supply through DIBL on the 4x core device. Fixed by cascoding that device from nc.
 - The core was stuck partly on at ff_cold. The start-up pull-up (0.3u/10u) beat a one-finger sense device, so the kick device fed 417 nA into the PMOS gate line and IB was 10 % high and supply dependent. Fixed with a 5-finger sense device and a 0.3u/20u pull-up.
 - The kick device leaked 36 nA at ff_hot (0.23 % of IB) as a 1u/1u device at 3 mV of Vgs. Changed to 0.3u/4u, now 7.8 nA.
-- The stop output cannot hold its ratio to 0.5 % above 0.90 V (ss_cold) and 0.80 V (ss_hot) at 1.08 V, because the cascoded PMOS output needs about 0.23 to 0.35 V. The string top sits near 0.76 V at both corners, so the string's own range fits; not changed.
+- IB rose 0.6 to 1.7 % over the supply, because the 4x core device's cascode drain follows vdd and a plain cascode gains only 25 to 40 (in triode at ss_hot, 1.08 V), so DIBL raised the core current. Fixed with a regulated cascode, where one diode finger drives the cascode gate. IB now moves 0.09 to 0.25 %.
+- The stop output at 0.75 V lost 0.3 to 0.5 % at 1.08 V when hot, because 4u/2u mirror fingers in moderate inversion leave no room for the cascode. Fixed with 8u/2u fingers throughout and a longer cascode-line resistor.
+- A 5 fF wire load on the regulated node made the release from the zero state stop with 'timestep too small' at tt. Removed.
+- After the mirror widening, the release from a gate line at vdd stopped with 'timestep too small' at ff_hot, because inj's fall from vdd drags the cascode line pc to 0.1 V for 0.2 us. A 0.6 pF cap_cmim from pc to vdd softens the step.
+- The stop output cannot hold its ratio to 0.5 % above 0.92 V (ss_cold) and 0.83 V (ss_hot) at 1.08 V, because the cascoded PMOS output needs about 0.23 to 0.35 V. The string top sits near 0.76 V at both corners, so the string's own range fits; not changed.
 
 ## fT extractor
 
 - scikit-rf read a Touchstone 1.x file whose frequency falls as one S row followed by noise data, so a whole file became one frequency without an error. The extractor now refuses a row whose frequency does not rise and checks the count of frequencies against the rows.
 - scikit-rf reads the data as one flat list of numbers, so a short row followed by a long one was accepted. Every row is now checked for exactly nine finite numbers first.
 - PSP's cgg is intrinsic only (20.8 fF at tt against 62.8 fF with the overlaps cgsol and cgdol), so gm/(2 pi cgg) read about 100 GHz. The bench's cross-check sums all three.
+
+## ota
+
+- A plain NMOS pair went into triode with the inputs 30 mV below vdd, because the first-stage output sits one PMOS Vsg (about 0.36 V) below vdd, more than a long NMOS's Vt. Gain fell to 44 to 57 dB and the offset rose to 8 mV. Fixed with a self-cascode pair whose upper device is at 0.13 um, where Vt is about 0.48 V.
+- The DC gain was only 55 dB, because the sg13_lv NMOS at 1 um has an Early voltage near 2 V and a plain sink set the second stage's gain. Fixed with a cascoded sink, which also took the supply tracking from -42 to -54 dB.
+- The systematic offset was 1.5 to 2.8 mV. The sink's drain voltage differed from its reference diode's, and the output PMOS was not at the load's current density. Fixed with a cascode inside the reference diode's loop and density matching.
+- The random offset was 7.4 mV (sigma) with a 2u/0.13u upper pair device. Raised to 16u in 8 fingers, 3.8 mV.
+- A pwl value overrides a source's dc value in a transient, so a bench started at the wrong operating point. The DC level is now written into the pwl.
+
+## Servo states
+
+- With no guards, the operating point of the whole generator settled at zero current at ss_cold and ff_cold and at 1.2 mA an output at ff_hot, the two states the design review predicted. A gate-line sweep with the loop open had shown the latch boundary at ff_hot at a gate line of 0.395 V (vc 0.955 V). Fixed with the three guards in the OTA.
+- The first servo start-up guard was a 5 uA sink on the gate line. At ff_hot it lost to the OTA's output stage, whose inputs both sat at vdd, outside their range, and the gate line stayed at 1.24 V. The guard now pulls the first stage's output up with 5 uA, which overrides the 2.5 uA first stage, so the OTA's own 40 uA sink takes the gate line down.
+- One mismatch sample of the gm bench gave gm x Rref = 1.39. The op found the normal state, but the AC run computes its own operating point, gmin stepping hit a singular matrix at the rppd string's inner nodes, and ngspice's transient fallback settled elsewhere. A transient with every source ramped together in 1 us or 10 us returns the same sample to the normal state, so the state is not a DC solution the circuit reaches. Fixed with `rshunt=1e12` in the simulator options, which brings the AC operating point back to the normal one.
+
+## Mismatch of gm x Rref
+
+The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. The kit draws Vt per instance, so layout matching does not enter.
+
+| Attempt | Change | Sigma | 3 sigma band | Supply current |
+|---|---|---|---|---|
+| 1 | replica pair and MC as single fingers (the design as built) | 5.5 % | 0.831 to 1.162 | 0.89 mA |
+| 2 | MC of 7 fingers and PC of 3.5 output units, spending the supply margin on MC's area | 6.6 % | 0.816 to 1.212 | 1.08 mA |
+| 3 | loads RL from 1 to 2 kOhm, so the OTA's offset and the loads' mismatch move dI half as much | 4.4 % | 0.882 to 1.148 | 0.89 mA |
+
+Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 meets the row, with little margin at the top, and was kept. The breakdown below was taken with 1 kOhm loads. The breakdown with one block drawing at a time (`make mismatch-groups`, 30 samples each, schematic) gives sigma 5.4 % for the replica block (pair, MC, loads, string), 3.4 % for the bias_tap diode against its RF cell, 1.7 % for the RF cell, 1.6 % for the OTA's offset, 1.1 % for bmcore and 1.1 % for the mirror. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
+
+## Output current over the supply
+
+The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against the 2 % limit. IB's own rise with the supply was blamed first, but holding IB flat with ideal sources in a scratch run changed ss_hot only from 2.42 to 2.32 %. Feeding the replica loads from a fixed supply instead of vdd took it to 0.61 %, so the main cause is the replica drains following vdd through the short cascodes on vcas. The 2 kOhm loads (attempt 3 of the mismatch) and the regulated core cascode together give 1.90 % at ss_hot, which meets the limit with little margin.
