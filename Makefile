@@ -5,7 +5,7 @@ CONFIG := signoff/paddock.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-groups
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-groups plots
 
 all: setup signoff
 
@@ -46,3 +46,7 @@ clean:
 # gm x Rref mismatch at typical, one device group at a time
 mismatch-groups:
 	tclsh flow/mismatch_groups.tcl 30
+
+# datasheet plots in doc/img (schematic)
+plots:
+	$(PYTHON) flow/plots.py

@@ -16,8 +16,13 @@ vdd1 vdd1 0 {vdd}
 ibias1 vdd1 ib1 {ibias}
 vinp1 drive1 vdd1 dc {-vcm} ac 1 pwl(0 {-vcm} 1u {-vcm} 1.01u {step-vcm})
 rinp1 drive1 inp1 1k
-xhold1 vdd1 inn1 out1 hold target=0.65
-xota1 vdd1 0 inp1 inn1 out1 ib1 ota
+xhold1 vdd1 inn1 out1 hold target=0.45
+
+* guard inputs: vcas present, replica sense above its start-up threshold
+vcasb vcasb 0 {vcas}
+vsense sense 0 0.6
+
+xota1 vdd1 0 inp1 inn1 out1 ib1 vcasb sense ota
 cload1 out1 vdd1 2p
 
 * falling step, held near the top of the range
@@ -26,7 +31,7 @@ ibias2 vdd2 ib2 {ibias}
 vinp2 drive2 vdd2 dc {-vcm} pwl(0 {-vcm} 1u {-vcm} 1.01u {-step-vcm})
 rinp2 drive2 inp2 1k
 xhold2 vdd2 inn2 out2 hold target=0.25
-xota2 vdd2 0 inp2 inn2 out2 ib2 ota
+xota2 vdd2 0 inp2 inn2 out2 ib2 vcasb sense ota
 cload2 out2 vdd2 2p
 
 * supply tracking, both inputs referred to vdd
@@ -34,8 +39,8 @@ vdd3 vdd3 0 dc {vdd} ac 1
 ibias3 vdd3 ib3 {ibias}
 vinp3 drive3 vdd3 {-vcm}
 rinp3 drive3 inp3 1k
-xhold3 vdd3 inn3 out3 hold target=0.65
-xota3 vdd3 0 inp3 inn3 out3 ib3 ota
+xhold3 vdd3 inn3 out3 hold target=0.45
+xota3 vdd3 0 inp3 inn3 out3 ib3 vcasb sense ota
 cload3 out3 vdd3 2p
 
 .options method=gear reltol=1e-4

@@ -12,7 +12,12 @@ rslow excess slow 1e9
 cslow slow 0 1
 binn back 0 v=v(vdd)-{vcm}+v(slow)
 rinn back inn 1k
-xota vdd 0 inp inn out ib ota
+
+* guard inputs: vcas present, replica sense above its start-up threshold
+vcasb vcasb 0 {vcas}
+vsense sense 0 0.6
+
+xota vdd 0 inp inn out ib vcasb sense ota
 cload out vdd 2p
 .ends case
 

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the plot decks in benches/blocks (schematic)."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "blocks"
+IMAGES = ROOT / "doc" / "img"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def run(deck, corners):
+    result = subprocess.run(["tclsh", "flow/blocksim.tcl", deck, *corners], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"plots: {deck} failed:\n{result.stdout}{result.stderr}")
+
+
+def startup():
+    run("benches/blocks/plot_startup.sp", CORNERS)
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        data = np.loadtxt(BUILD / "plot_startup" / corner / "startup.txt")
+        axes.plot(data[:, 0] * 1e6, data[:, 3], label=corner)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("iout0 (uA)")
+    axes.set_title("Start-up from a 10 us supply ramp (schematic)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "startup.png")
+
+
+def temperature():
+    corners = ["tt", "ss_cold", "ff_cold"]
+    labels = {"tt": "tt, 1.20 V", "ss_cold": "ss, 1.08 V, wcs", "ff_cold": "ff, 1.32 V, bcs"}
+    run("benches/blocks/plot_temp.sp", corners)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for corner in corners:
+        data = np.loadtxt(BUILD / "plot_temp" / corner / "temp.txt", skiprows=1)
+        if data.ndim != 2 or data.shape[1] != 3:
+            sys.exit(f"plots: garbled temperature sweep at {corner}")
+        upper.plot(data[:, 0], data[:, 1], marker="o", label=labels[corner])
+        lower.plot(data[:, 0], data[:, 2], marker="o", label=labels[corner])
+    upper.axhspan(0.94, 1.06, color="green", alpha=0.08)
+    upper.set_ylabel("gm x Rref")
+    upper.set_title("Loaded RF cell against temperature (schematic)")
+    lower.set_ylabel("iout0 (uA)")
+    lower.set_xlabel("temperature (C)")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "temperature.png")
+
+
+if __name__ == "__main__":
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    startup()
+    temperature()

@@ -33,6 +33,8 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - The random offset was 7.4 mV (sigma) with a 2u/0.13u upper pair device. Raised to 16u in 8 fingers, 3.8 mV.
 - A pwl value overrides a source's dc value in a transient, so a bench started at the wrong operating point. The DC level is now written into the pwl.
 
+- The PC ceiling, added to the OTA after its block bench was written, clamps the output's low swing. The block bench holds a fixed 10 uA bias at every corner, so at ff_hot the clamp sits near vdd - 0.45 V and the bench's falling slew step and its ff_hot gain fail. Not fixed; listed as open. The bench's held output level was moved from vdd - 0.65 V to vdd - 0.45 V, nearer the generator's own gate line (vdd - 0.44 to vdd - 0.57 V).
+
 ## Servo states
 
 - With no guards, the operating point of the whole generator settled at zero current at ss_cold and ff_cold and at 1.2 mA an output at ff_hot, the two states the design review predicted. A gate-line sweep with the loop open had shown the latch boundary at ff_hot at a gate line of 0.395 V (vc 0.955 V). Fixed with the three guards in the OTA.
@@ -48,8 +50,10 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 1 | replica pair and MC as single fingers (the design as built) | 5.5 % | 0.831 to 1.162 | 0.89 mA |
 | 2 | MC of 7 fingers and PC of 3.5 output units, spending the supply margin on MC's area | 6.6 % | 0.816 to 1.212 | 1.08 mA |
 | 3 | loads RL from 1 to 2 kOhm, so the OTA's offset and the loads' mismatch move dI half as much | 4.4 % | 0.882 to 1.148 | 0.89 mA |
+| 3, final core | attempt 3 with the final bmcore (regulated cascode, wider mirror fingers) | 6.6 % | 0.803 to 1.198 | 0.89 mA |
+| 4 | gate step dV up 20 % (12 inner string units) | 6.6 % | 0.750 to 1.135 | not run |
 
-Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 meets the row, with little margin at the top, and was kept. The breakdown below was taken with 1 kOhm loads. The breakdown with one block drawing at a time (`make mismatch-groups`, 30 samples each, schematic) gives sigma 5.4 % for the replica block (pair, MC, loads, string), 3.4 % for the bias_tap diode against its RF cell, 1.7 % for the RF cell, 1.6 % for the OTA's offset, 1.1 % for bmcore and 1.1 % for the mirror. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
+Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown below was taken with 1 kOhm loads. The breakdown with one block drawing at a time (`make mismatch-groups`, 30 samples each, schematic) gives sigma 5.4 % for the replica block (pair, MC, loads, string), 3.4 % for the bias_tap diode against its RF cell, 1.7 % for the RF cell, 1.6 % for the OTA's offset, 1.1 % for bmcore and 1.1 % for the mirror. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
 
 ## Output current over the supply
 
