@@ -57,8 +57,8 @@ First review
        string and ratio.
      - serious
      - The replica gates tap the string at a fraction f of its whole;
-       Rref = RS/(6k) is measured on a second instance. f = 0.905 was set
-       once from the typical run (eps is about -9.5 %).
+       Rref = RS/(6k) is measured on a second instance. f = 0.91 was set
+       once from the typical run (eps is about -9 %).
      - row ``gm_typical``
    * - F6
      - Supply rejection was 40 dB short, because the loop gain at 1 MHz is

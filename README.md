@@ -18,7 +18,7 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 | Block | Contents |
 |---|---|
 | bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code) |
-| replica | M1 and M2 (4 single fingers each) with cascodes on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.905 |
+| replica | M1 and M2 (4 single fingers each) with cascodes on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.91 |
 | ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard |
 | mirror | PC and four cascoded outputs, PO = PC/2 |
 | bias_tap | diode of 1/12 of the RF cell, R1 50 kOhm, 32 pF cap_cmim to vss, R2 20 kOhm to the RF gate |
@@ -39,7 +39,7 @@ RESULTS_TABLE
 
 ## Operation
 
-The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9.5 % at typical) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
+The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9 % at typical) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
 
 The cascoded RF cell peaks at 16 mS at typical, and 12 mS at ss_hot, so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The string is sized for the cell's 1.5 mA region instead, which gives gm = 10.9 mS (Rref = 91.6 Ohm) at typical. Every row is a ratio to Rref and is unaffected.
 
