@@ -86,8 +86,10 @@ First review
    * - F9
      - 60 degrees at typical became 52 to 53 at the hot corners.
      - moderate
-     - The OTA's Miller capacitor sets a crossover near 1.7 MHz at tt, and
-       the margin by loop break is above 84 degrees at every corner.
+     - The OTA's Miller capacitor sets the crossover: 3.25 MHz at tt,
+       2.15 to 4.18 MHz over the corners, with a margin by loop break of
+       81.5 degrees or more at every corner (clean-clone CI run of
+       2026-12-24, schematic).
      - row ``phase_margin``
    * - F10
      - The trim had no room at wcs.

@@ -26,7 +26,41 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 ## Results
 
-RESULTS_TABLE
+From the clean-clone `.ci/run` of 2026-12-24 at commit b17e0c3 (`build/signoff/paddock/spec/table.md`, copied by hand). Every figure is schematic: transistors with junction areas and estimated wire loads, no layout is drawn yet. Rows marked extracted in the specification are met on the schematic only. The fT figure is in GHz. The verdict of that run is SIGNOFF OPEN; what is open is listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gm x Rref of each loaded RF cell at typical, untrimmed (transistors) | at least 0.985, at most 1.015 | 0.99992 |  | tt | 0.99992 | 0.99992 | met on the schematic |
+| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical (extracted core) | at least 0.94, at most 1.06 | 0.97846 |  | ss_cold | 0.97846 | 1.0168 | met on the schematic |
+| gm x Rref within +/-4 % over all corners (stretch) | at least 0.96, at most 1.04 | 0.97846 |  | ss_cold | 0.97846 | 1.0168 | met on the schematic (stretch) |
+| gm x Rref of output 0, mean +/- 3 sigma of 30 fixed-seed mismatch samples at typical (transistors) | at least 0.85, at most 1.15 | 1.1978 |  | tt, 3sigma of 30 samples | 0.80349 | 1.1978 | missed on the schematic |
+| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 | 1.8944 | % | ss_hot | 0.99884 | 1.8944 | met on the schematic |
+| supply rejection (dV/V)/(dI/I) to the RF cell drain current at 1 MHz (extracted core) | at least 26 | 36.402 | dB | ss_hot | 36.402 | 40.155 | met on the schematic |
+| supply current excluding outputs at typical, 1.2 V, 27 C (transistors) | at most 1.2 | 0.89766 | mA | tt | 0.89766 | 0.89766 | met on the schematic |
+| time from the start of a 10 us supply ramp to 95 % of final output current, slowest output (transistors) | at most 20 | 11.493 | us | ss_hot | 6.2911 | 11.493 | met on the schematic |
+| least output current at the end of the start-up run: no zero-current state (transistors) | at least 50 | 104.32 | uA | ss_cold | 104.32 | 153.31 | met on the schematic |
+| servo loop phase margin by loop break (transistors) | at least 55 | 81.468 | deg | ff_cold | 81.468 | 83.96 | met on the schematic |
+| Verilog-A model against transistors on the RF cell gm, worst point over supply and temperature at each corner | at most 3 |  | % |  |  |  | not measured |
+| sign of the low-frequency loop gain by loop break, +1 for negative feedback | at least 0.5 | 1 |  | tt | 1 | 1 | met on the schematic |
+| final output current after release from a gate line at vss, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
+| final output current after release from a gate line at vdd, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
+| final output current after release from vc near Vt, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
+| final output current after release of the core from its zero state, supply settled, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
+| final output current with vcas 10 us late, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
+| final output current with vcas 10 us early, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
+| RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.93171 |  | ss_cold | 0.93171 | 0.9648 | met on the schematic |
+| gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87773 |  | tt | 0.87773 | 0.87773 | met on the schematic |
+| gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1577 |  | tt | 1.1577 | 1.1577 | met on the schematic |
+| fT of the RF cell at output 0 biased by the generator (extracted from \|H21\| at -20 dB/decade) | at least 10 | 18.903 |  | tt | 18.903 | 18.903 | met on the schematic |
+
+
+## Plots
+
+Made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) at commit 4d756d6 on 2026-12-24, schematic: start-up at the five corners, gm x Rref and iout0 against temperature at tt, ss_cold and ff_cold with their supplies.
+
+![Start-up from a 10 us supply ramp](doc/img/startup.png)
+
+![gm x Rref and output current against temperature](doc/img/temperature.png)
 
 ## Ports
 
@@ -41,7 +75,7 @@ RESULTS_TABLE
 
 The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9 % at typical) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
 
-The cascoded RF cell peaks at 16 mS at typical, and 12 mS at ss_hot, so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The string is sized for the cell's 1.5 mA region instead, which gives gm = 10.9 mS (Rref = 91.6 Ohm) at typical. Every row is a ratio to Rref and is unaffected.
+The cascoded RF cell peaks at 16 mS at typical, and 12 mS at ss_hot, so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The string is sized for the cell's 1.5 mA region instead, which gives gm = 10.9 mS (Rref = 91.3 Ohm) at typical in the clean-clone `.ci/run` of 2026-12-24 (schematic). Every row is a ratio to Rref and is unaffected.
 
 The three guards in the OTA act only outside normal operation. A one-finger copy of M1 at its own gate holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC compared with about 4.3 IB limits PC near 52 IB, below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt.
 

@@ -53,7 +53,7 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 3, final core | attempt 3 with the final bmcore (regulated cascode, wider mirror fingers) | 6.6 % | 0.803 to 1.198 | 0.89 mA |
 | 4 | gate step dV up 20 % (12 inner string units) | 6.6 % | 0.750 to 1.135 | not run |
 
-Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown below was taken with 1 kOhm loads. The breakdown with one block drawing at a time (`make mismatch-groups`, 30 samples each, schematic) gives sigma 5.4 % for the replica block (pair, MC, loads, string), 3.4 % for the bias_tap diode against its RF cell, 1.7 % for the RF cell, 1.6 % for the OTA's offset, 1.1 % for bmcore and 1.1 % for the mirror. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
+Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown with one block's devices drawing at a time (`make mismatch-groups`, 30 samples each, schematic, 2 kOhm loads and the final bmcore, run on 2026-12-24) gives sigma 5.33 % for the replica block (pair, MC, loads, string), 3.36 % for the bias_tap diode against its RF cell, 1.45 % for the RF cell, 0.80 % for the OTA's offset, 0.76 % for bmcore and 0.61 % for the mirror, and 6.57 % with all drawing together. The replica group's mean is 0.980, 2 % low, so its draws are skewed as well as wide. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
 
 ## Output current over the supply
 
