@@ -29,9 +29,10 @@ xrset nr   vss  vss  rppd w=2u l=43.5u
 * 4x device drain regulation
 * The cascode drain pc follows the supply, and a plain cascode at these
 * currents gains only 25 to 40, so nd moved 8 to 23 mV over 1.08 to 1.32 V
-* and DIBL on the 4x device raised IB by up to 1.4 %. One diode finger at
-* the diode's density drives the cascode gate and holds nd at about ng.
-* Its load has no source switch, since its current only sets nd.
+* and DIBL on the 4x device raised IB by up to 1.4 %. xboost, one finger
+* of the diode's size at the diode's current density, senses nd and drives
+* the cascode gate, so nd is held at about ng (a regulated cascode). Its
+* load has no source switch, since its current only sets nd.
 xpl   pl   pg   vdd  vdd  sg13_lv_pmos w=8u l=2u ng=1
 xplc  boost pc  pl   vdd  sg13_lv_pmos w=8u l=1u ng=1
 xboost boost nd vss  vss  sg13_lv_nmos w=4u l=2u ng=1

@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## gm of 18 mS is out of reach of the RF cell
 
-The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peaks at 16.1 mS at tt and 12.0 mS at ss_hot, because the cascode pushes the lower device into triode as the current rises. At 1.5 mA it gives 12.0 mS (tt, 27 C). The servo holds gm = 1/Rref for whatever Rref the string defines, so we size Rref for the cell's 1.5 mA bias, which gives about 12 mS at typical, and keep the 18 mS nominal as a stated deviation (README, results). Found with a DC sweep of the cascoded cell at each corner.
+The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peaks at 16.1 mS at tt and 12.0 mS at ss_hot, because the cascode pushes the lower device into triode as the current rises. At 1.5 mA it gives 12.0 mS (tt, 27 C). The servo holds gm = 1/Rref for whatever Rref the string defines, so we size Rref for the cell's 1.5 mA region and keep the 18 mS nominal as a stated deviation (README, Operation). With the final string (f = 0.91) the generator holds 10.9 mS (Rref 91.3 Ohm) at typical in the clean-clone CI run of 2026-12-24 (schematic). Found with a DC sweep of the cascoded cell at each corner.
 
 ## bmcore
 
@@ -13,7 +13,7 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - IB rose with the supply through DIBL on the 4x core device. Fixed by cascoding that device from nc.
 - The core was stuck partly on at ff_cold. The start-up pull-up (0.3u/10u) beat a one-finger sense device, so the kick device fed 417 nA into the PMOS gate line and IB was 10 % high and supply dependent. Fixed with a 5-finger sense device and a 0.3u/20u pull-up.
 - The kick device leaked 36 nA at ff_hot (0.23 % of IB) as a 1u/1u device at 3 mV of Vgs. Changed to 0.3u/4u, now 7.8 nA.
-- IB rose 0.6 to 1.7 % over the supply, because the 4x core device's cascode drain follows vdd and a plain cascode gains only 25 to 40 (in triode at ss_hot, 1.08 V), so DIBL raised the core current. Fixed with a regulated cascode, where one diode finger drives the cascode gate. IB now moves 0.09 to 0.25 %.
+- IB rose 0.6 to 1.7 % over the supply, because the 4x core device's cascode drain follows vdd and a plain cascode gains only 25 to 40 (in triode at ss_hot, 1.08 V), so DIBL raised the core current. Fixed with a regulated cascode: a one-finger NMOS at the diode's current density senses the cascode's source and drives its gate. IB now moves 0.09 to 0.25 %.
 - The stop output at 0.75 V lost 0.3 to 0.5 % at 1.08 V when hot, because 4u/2u mirror fingers in moderate inversion leave no room for the cascode. Fixed with 8u/2u fingers throughout and a longer cascode-line resistor.
 - A 5 fF wire load on the regulated node made the release from the zero state stop with 'timestep too small' at tt. Removed.
 - After the mirror widening, the release from a gate line at vdd stopped with 'timestep too small' at ff_hot, because inj's fall from vdd drags the cascode line pc to 0.1 V for 0.2 us. A 0.6 pF cap_cmim from pc to vdd softens the step.
