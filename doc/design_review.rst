@@ -73,15 +73,16 @@ First review
      - serious
      - Replica pair and MC built from single-finger instances. The row
        stays pending with its figure and the attempts in Design failures.
-     - row ``gm_mismatch`` (pending); the per-group breakdown is not built
-       yet (pending)
+     - row ``gm_mismatch`` (pending); ``make mismatch-groups`` gives the
+       bias_tap diode alone 10.1 % at 3 sigma (2026-12-24, schematic)
    * - F8
      - The corner budget had the chord error's sign and size wrong and
        missed the replica's Vds split.
      - moderate
      - Injection at the M2 node gives both replicas one Vds. dV came out at
-       105 mV (ss_cold) to 196 mV (ss_hot), wider than the planned 150 to
-       180 mV, and the gm rows still hold.
+       106 mV (ss_cold) to 206 mV (ff_hot), 143 mV at tt, wider than the
+       planned 150 to 180 mV (block deck ``gate_step`` at the five
+       corners, 2026-12-24, schematic), and the gm rows still hold.
      - row ``gm_corners``
    * - F9
      - 60 degrees at typical became 52 to 53 at the hot corners.
