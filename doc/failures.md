@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## gm of 18 mS is out of reach of the RF cell
 
-The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peaks at 16.1 mS at tt and 12.0 mS at ss_hot, because the cascode pushes the lower device into triode as the current rises. At 1.5 mA it gives 12.0 mS (tt, 27 C). The servo holds gm = 1/Rref for whatever Rref the string defines, so we size Rref for the cell's 1.5 mA region and keep the 18 mS nominal as a stated deviation (README, Operation). With the final string (f = 0.91) the generator holds 10.9 mS (Rref 91.3 Ohm) at typical in the clean-clone CI run of 2026-12-24 (schematic). Found with a DC sweep of the cascoded cell at each corner.
+The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peaks at 16.1 mS at tt and 12.0 mS at ss_hot, because the cascode pushes the lower device into triode as the current rises. At 1.5 mA it gives 12.0 mS (tt, 27 C). The servo holds gm = 1/Rref for whatever Rref the string defines, so we size Rref for the cell's 1.5 mA region and keep the 18 mS nominal as a stated deviation (README, Operation). With the final string (f = 0.91) the generator holds 10.9 mS (Rref 91.3 Ohm) at typical in the clean-clone CI run of 2026-12-24 (schematic). Found with a DC sweep of the cascoded cell at each corner, now the block deck `rfcell_peak` (peak 16.1 mS tt, 14.5 mS ss_cold, 12.0 mS ss_hot, 19.4 mS ff_cold, 15.7 mS ff_hot, 2026-12-24).
 
 ## bmcore
 
