@@ -1,5 +1,14 @@
 * Bench fixture: the generator with every output loaded
 
+* Leaf blocks. signoff drops those that it supplies itself (schematic or
+* extracted), so a configuration that draws one block still finds the rest.
+.include $ROOT/cells/bmcore.spice
+.include $ROOT/cells/replica.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/mirror.spice
+.include $ROOT/cells/bias_tap.spice
+.include $ROOT/cells/paddock_bias.spice
+
 * One output: probe, bias_tap, RF cell and its cascode. The drain probe
 * vd and the output probe vin are read as v.xdut.xlN.vd#branch and
 * v.xdut.xlN.vin#branch; vsig sits in series with the RF gate.
@@ -21,7 +30,25 @@ xl0 iout0 vcas vrf vss rf_load acg={acg}
 xl1 iout1 vcas vrf vss rf_load acg={acg}
 xl2 iout2 vcas vrf vss rf_load acg={acg}
 xl3 iout3 vcas vrf vss rf_load acg={acg}
-xstr rtop rg2 rvc rg1 rbot vss replica_string
+xstr rtop rg2 rvc rg1 rbot vss reference_string
 vrtop rtop vss dc 0.75
 vrbot rbot vss dc 0.55
 .ends dut
+
+* Reference string for Rref, unit for unit the replica's drawn string. It
+* lives here because the replica's extracted netlist is flat and keeps no
+* subcircuit of its own.
+.subckt reference_string top g2 vc g1 bot vss
+xo2  top g2  vss rppd w=2u l=5.64u
+xu21 g2  u21 vss rppd w=2u l=11.27u
+xu22 u21 u22 vss rppd w=2u l=11.27u
+xu23 u22 u23 vss rppd w=2u l=11.27u
+xu24 u23 u24 vss rppd w=2u l=11.27u
+xu25 u24 vc  vss rppd w=2u l=11.27u
+xu11 vc  u11 vss rppd w=2u l=11.27u
+xu12 u11 u12 vss rppd w=2u l=11.27u
+xu13 u12 u13 vss rppd w=2u l=11.27u
+xu14 u13 u14 vss rppd w=2u l=11.27u
+xu15 u14 g1  vss rppd w=2u l=11.27u
+xo1  g1  bot vss rppd w=2u l=5.64u
+.ends reference_string

@@ -1,5 +1,4 @@
 * ft: fT of the RF cell at output 0, biased by the generator
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 .csparam Rbase=50
 

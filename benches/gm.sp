@@ -1,5 +1,4 @@
 * gm: gm x Rref of every loaded RF cell
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 {vdd}

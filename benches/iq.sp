@@ -1,5 +1,4 @@
 * iq: supply current excluding the outputs, from a transient
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 * psrr: supply rejection to each RF cell's drain current at 1 MHz
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 dc {vdd} ac 1

@@ -1,5 +1,4 @@
 * rf2g4: RF cell gain at 2.4 GHz through a 50 Ohm source, bias_tap in place
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 {vdd}

@@ -1,5 +1,4 @@
 * startup: 10 us supply ramp, every output to 95 % of its final current
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 * startup_core: release from the core's zero state, supply settled
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 * reference: the normal 10 us ramp

@@ -1,5 +1,4 @@
 * startup_early: vcas 10 us before the supply ramp starts
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 * reference: the normal 10 us ramp

@@ -1,5 +1,4 @@
 * startup_gnd: release from a gate line held at vss, supply settled
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 * reference: the normal 10 us ramp

@@ -1,5 +1,4 @@
 * startup_high: release from a gate line held at vdd, supply settled
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 * reference: the normal 10 us ramp

@@ -1,5 +1,4 @@
 * startup_late: vcas 10 us after the supply ramp starts
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 * reference: the normal 10 us ramp

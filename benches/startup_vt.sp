@@ -1,5 +1,4 @@
 * startup_vt: release from vc held near Vt, supply settled
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 * reference: the normal 10 us ramp

@@ -1,5 +1,4 @@
 * supply: output current over 1.08 to 1.32 V
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 {vdd}

@@ -1,5 +1,4 @@
 * trim: gm x Rref of output 0 at every trim code
-.include $ROOT/cells/paddock_bias.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 {vdd}

@@ -37,6 +37,16 @@ proc header {name} {
     return [join $lines \n]
 }
 
+# The header already includes every cell, so an included bench file
+# comes in without its own cell includes.
+proc inline {path} {
+    set lines {}
+    foreach line [split [read [set f [open $path]]][close $f] \n] {
+        if {![regexp {^\.include\s+\$ROOT/cells/} $line]} { lappend lines $line }
+    }
+    return [join $lines \n]
+}
+
 proc run {deck name} {
     global root
     set base [file rootname [file tail $deck]]
@@ -44,7 +54,15 @@ proc run {deck name} {
     file mkdir $dir
     set text [read [set f [open $deck]]][close $f]
     set title [lindex [split $text \n] 0]
-    set body [join [lrange [split $text \n] 1 end] \n]
+    set body {}
+    foreach line [lrange [split $text \n] 1 end] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> path]} {
+            lappend body [inline $root/$path]
+        } else {
+            lappend body $line
+        }
+    }
+    set body [join $body \n]
     set out [open $dir/run.sp w]
     puts $out "$title\n[header $name]\n$body"
     close $out

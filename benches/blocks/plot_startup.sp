@@ -1,5 +1,5 @@
 plot_startup: output current during a 10 us supply ramp, for the plots
-.include ../../../../benches/fixture.spice
+.include $ROOT/benches/fixture.spice
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 vcasq vcasq 0 {vcas}

@@ -1,5 +1,5 @@
 plot_temp: gm x Rref and output current against temperature, for the plots
-.include ../../../../benches/fixture.spice
+.include $ROOT/benches/fixture.spice
 
 vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}
