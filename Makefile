@@ -5,7 +5,7 @@ CONFIG := signoff/paddock.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-groups plots
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-groups mismatch-study plots layout rules layout-plots
 
 all: setup signoff
 
@@ -18,6 +18,16 @@ test: setup unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# drawn blocks: build/layout/CELL.mag and .gds from layout/CELL.tcl
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := replica ota
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
+	test -s $@
 
 # signoff exits non-zero on SIGNOFF FAIL or ERROR
 signoff:
@@ -50,3 +60,7 @@ mismatch-groups:
 # datasheet plots in doc/img (schematic)
 plots:
 	$(PYTHON) flow/plots.py
+
+# gm x Rref over 300 samples for each variant, with the group breakdown
+mismatch-study:
+	tclsh flow/mismatch_study.tcl 300
