@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/paddock.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot
+CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
+GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
 .PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-groups mismatch-study plots layout rules layout-plots
 
@@ -45,7 +46,7 @@ blocks:
 
 crossings:
 	mkdir -p build
-	for deck in benches/blocks/*.sp; do tclsh flow/blocksim.tcl $$deck $(CROSSINGS); done | tee build/crossings.log
+	for deck in benches/blocks/*.sp $(GENERATOR); do tclsh flow/blocksim.tcl $$deck $(CROSSINGS); done | tee build/crossings.log
 
 lock:
 	signoff lock

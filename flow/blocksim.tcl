@@ -31,6 +31,9 @@ proc header {name} {
     lappend lines ".lib $models/cornerCAP.lib cap_$rc"
     lappend lines ".temp $temp"
     lappend lines ".param vdd=$vdd vcas=1.0 vrf=$vdd"
+    # the sign-off configuration's own options, so a whole-generator deck
+    # settles the same way here as in signoff
+    lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
     foreach cell [lsort [glob -directory $root/cells *.spice]] {
         lappend lines ".include $cell"
     }

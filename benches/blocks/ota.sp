@@ -1,5 +1,5 @@
 ota block bench: gain, phase margin, offset, swing, supply tracking, current and step
-.param vcm=0.15 ibias=10u step=0.05
+.param vcm=0.15 step=0.05
 
 * Holds out at vdd - target through inn with a 1e9 s time constant, so the
 * OTA runs open loop at every frequency of interest and in the transient.
@@ -11,9 +11,16 @@ binn drive 0 v=v(vdd)-{vcm}+v(slow)
 rsource drive inn 1k
 .ends hold
 
+* Each OTA takes its bias from its own core, as in the generator, so the
+* bias and the PC ceiling follow IB over the corners. The core's string and
+* injection outputs sit at their typical voltages.
+
 * gain, phase, offset and the rising step
 vdd1 vdd1 0 {vdd}
-ibias1 vdd1 ib1 {ibias}
+xcore1 vdd1 0 vdd1 vdd1 0 stop1 sbot1 inj1 ib1 bmcore
+vstop1 stop1 0 0.75
+vsbot1 sbot1 0 0.62
+vinj1 inj1 0 0.40
 vinp1 drive1 vdd1 dc {-vcm} ac 1 pwl(0 {-vcm} 1u {-vcm} 1.01u {step-vcm})
 rinp1 drive1 inp1 1k
 xhold1 vdd1 inn1 out1 hold target=0.45
@@ -22,12 +29,16 @@ xhold1 vdd1 inn1 out1 hold target=0.45
 vcasb vcasb 0 {vcas}
 vsense sense 0 0.6
 
-xota1 vdd1 0 inp1 inn1 out1 ib1 vcasb sense ota
+viq1 vdd1 vota1 0
+xota1 vota1 0 inp1 inn1 out1 ib1 vcasb sense ota
 cload1 out1 vdd1 2p
 
 * falling step, held near the top of the range
 vdd2 vdd2 0 {vdd}
-ibias2 vdd2 ib2 {ibias}
+xcore2 vdd2 0 vdd2 vdd2 0 stop2 sbot2 inj2 ib2 bmcore
+vstop2 stop2 0 0.75
+vsbot2 sbot2 0 0.62
+vinj2 inj2 0 0.40
 vinp2 drive2 vdd2 dc {-vcm} pwl(0 {-vcm} 1u {-vcm} 1.01u {-step-vcm})
 rinp2 drive2 inp2 1k
 xhold2 vdd2 inn2 out2 hold target=0.25
@@ -36,7 +47,10 @@ cload2 out2 vdd2 2p
 
 * supply tracking, both inputs referred to vdd
 vdd3 vdd3 0 dc {vdd} ac 1
-ibias3 vdd3 ib3 {ibias}
+xcore3 vdd3 0 vdd3 vdd3 0 stop3 sbot3 inj3 ib3 bmcore
+vstop3 stop3 0 0.75
+vsbot3 sbot3 0 0.62
+vinj3 inj3 0 0.40
 vinp3 drive3 vdd3 {-vcm}
 rinp3 drive3 inp3 1k
 xhold3 vdd3 inn3 out3 hold target=0.45
@@ -46,7 +60,7 @@ cload3 out3 vdd3 2p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd1) v(inp1) v(inn1) v(out1) v(out2) v(vdd3) v(out3) i(vdd1)
+save v(vdd1) v(inp1) v(inn1) v(out1) v(out2) v(vdd3) v(out3) i(viq1)
 
 op
 let offset_mv = 1000*(v(inp1)-v(inn1))
@@ -75,8 +89,8 @@ echo "out_vdd_db = $&tracking_1mhz"
 
 * The step windows are vdd - 0.65 to vdd - 0.25 in both directions.
 tran 5n 21u
-meas tran supply_a avg i(vdd1) from=0.2u to=0.9u
-let iq_ua = -1e6*supply_a
+meas tran supply_a avg i(viq1) from=0.2u to=0.9u
+let iq_ua = 1e6*supply_a
 echo "iq_ua = $&iq_ua"
 meas tran rise_start find v(out1) at=0.9u
 meas tran fall_start find v(out2) at=0.9u
