@@ -15,7 +15,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the README's test command
-test: setup unit signoff
+test: setup unit layout rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,10 +30,18 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@
 
-# signoff exits non-zero on SIGNOFF FAIL or ERROR
-signoff:
+# our own LU.b and wide-metal measurement on the drawn blocks
+rules: layout
+	$(PYTHON) measure/rules.py $(DRAWN:%=build/layout/%.gds)
+
+# signoff exits non-zero on SIGNOFF FAIL or ERROR; every configuration is
+# run before the status is returned
+SIGNOFF_CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
+signoff: layout
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=gm CORNER=tt
 BENCH ?= gm
