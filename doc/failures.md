@@ -33,7 +33,7 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - The random offset was 7.4 mV (sigma) with a 2u/0.13u upper pair device. Raised to 16u in 8 fingers, 3.8 mV.
 - A pwl value overrides a source's dc value in a transient, so a bench started at the wrong operating point. The DC level is now written into the pwl.
 
-- The PC ceiling, added to the OTA after its block bench was written, clamps the output's low swing. The block bench holds a fixed 10 uA bias at every corner, so at ff_hot the clamp sits near vdd - 0.45 V and the bench's falling slew step and its ff_hot gain fail. Not fixed; listed as open. The bench's held output level was moved from vdd - 0.65 V to vdd - 0.45 V, nearer the generator's own gate line (vdd - 0.44 to vdd - 0.57 V).
+- The PC ceiling, added to the OTA after its block bench was written, clamps the output's low swing. The block bench held a fixed 10 uA bias at every corner, so at ff_hot the clamp sat near vdd - 0.45 V and the bench's falling slew step and its ff_hot gain failed. The bench's held output level was moved from vdd - 0.65 V to vdd - 0.45 V, nearer the generator's own gate line (vdd - 0.44 to vdd - 0.57 V). Each OTA of the bench now takes its bias from a bmcore of its own, as in the generator (`make blocks`, ota, 2026-12-24, schematic). The falling step still fails at every corner, because it runs past the ceiling (vdd - 0.54 V at ff, vdd - 0.63 V at ss). At ff_hot the ceiling's lift device already carries 0.11 uA at the operating point, so the OTA's gain there is 23 dB and the servo's loop gain 32 dB (loop bench, schematic, against 68 dB at tt). Every gm and loop row passes, so this is not fixed yet and stays listed.
 
 ## Servo states
 
@@ -58,3 +58,7 @@ Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and w
 ## Output current over the supply
 
 The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against the 2 % limit. IB's own rise with the supply was blamed first, but holding IB flat with ideal sources in a scratch run changed ss_hot only from 2.42 to 2.32 %. Feeding the replica loads from a fixed supply instead of vdd took it to 0.61 %, so the main cause is the replica drains following vdd through the short cascodes on vcas. The 2 kOhm loads (attempt 3 of the mismatch) and the regulated core cascode together give 1.90 % at ss_hot, which meets the limit with little margin.
+
+## Crossings
+
+`make crossings` (2026-12-24, schematic) ran the whole generator at six crossings of process, supply, temperature and passives. At ss with bcs passives at 125 C and 1.08 V (ss_res_bcs) Rref is low and the RF cell runs at 1.93 mA, 95 % of its 12.0 mS peak. The output current then changes 4.9 % over the supply against the specification's 2 %, and bmcore's stop output holds its ratio only to 0.80 V. gm x Rref there is 0.963, inside the corner band. Not fixed; listed as open, since this crossing is outside the sign-off corners and the cure (more headroom for the mirror at 1.08 V, or a lower cell current) touches every row.
