@@ -24,9 +24,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 DRAWN := replica ota
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl flow/extblock.py
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
+	$(PYTHON) flow/extblock.py $@
 	test -s $@
 
 # signoff exits non-zero on SIGNOFF FAIL or ERROR

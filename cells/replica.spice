@@ -1,11 +1,11 @@
 * replica: cascoded replica pair, centre diode MC, loads and gate string
 
-* Gate string, top to bottom: top, G2, vc, G1, bot.
-* The inner segments (G2 to G1) carry the gate step dV = IB * Rinner; the
-* outer segments only scale the whole string, which is the Rref resistor
-* (Rref = RS / (6 k)). Units of w=2u l=11.27u rppd, about 1.5 kOhm each.
-.subckt replica_string top g2 vc g1 bot vss
-xo2  top g2  vss rppd w=2u l=5.64u
+.subckt replica vdd vss vcas vc mc stop sbot inj d1 d2 g1
+* Gate string, top to bottom: stop, g2, vc, g1, sbot. The inner units
+* (g2 to g1) carry the gate step dV = IB * Rinner; the outer units only scale
+* the whole string, which is the Rref resistor (Rref = RS / (6 k)). The
+* benches' reference string repeats it unit for unit.
+xo2  stop g2  vss rppd w=2u l=5.64u
 xu21 g2  u21 vss rppd w=2u l=11.27u
 xu22 u21 u22 vss rppd w=2u l=11.27u
 xu23 u22 u23 vss rppd w=2u l=11.27u
@@ -16,11 +16,7 @@ xu12 u11 u12 vss rppd w=2u l=11.27u
 xu13 u12 u13 vss rppd w=2u l=11.27u
 xu14 u13 u14 vss rppd w=2u l=11.27u
 xu15 u14 g1  vss rppd w=2u l=11.27u
-xo1  g1  bot vss rppd w=2u l=5.64u
-.ends replica_string
-
-.subckt replica vdd vss vcas vc mc stop sbot inj d1 d2 g1
-xs stop g2 vc g1 sbot vss replica_string
+xo1  g1  sbot vss rppd w=2u l=5.64u
 
 * Loads, 2 kOhm. The drop of 0.2 to 0.3 V stays inside the OTA's input
 * range and keeps both cascodes saturated, and against 1 kOhm it halves
@@ -28,11 +24,17 @@ xs stop g2 vc g1 sbot vss replica_string
 xrl1 vdd d1 vss rppd w=2u l=15.3u
 xrl2 vdd d2 vss rppd w=2u l=15.3u
 
-* Cascodes on vcas, same 4 fingers as the pair
-xc1 d1 vcas x1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-* k*IB enters at inj, between M2 and its cascode, so both cascodes
-* carry I1 at balance and the pair shares one Vds
-xc2 d2 vcas inj vss sg13_lv_nmos w=8u l=0.13u ng=4
+* Cascodes on vcas, 4 single fingers each like the pair. k*IB enters at
+* inj, between M2 and its cascode, so both cascodes carry I1 at balance and
+* the pair shares one Vds.
+xc1a d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc1b d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc1c d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc1d d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc2a d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc2b d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc2c d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc2d d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Pair, one sixth of the RF cell each, as single fingers so that the
 * kit draws mismatch per finger as it will per drawn device
@@ -52,10 +54,4 @@ xmca mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmcb mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmcc mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmcd mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* Wire loads
-xw1 d1 vss cparasitic c=5f
-xw2 d2 vss cparasitic c=5f
-xw3 mc vss cparasitic c=10f
-xw4 inj vss cparasitic c=5f
 .ends replica
