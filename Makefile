@@ -21,7 +21,7 @@ unit:
 
 # drawn blocks: build/layout/CELL.mag and .gds from layout/CELL.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := replica ota
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl flow/extblock.py
@@ -29,6 +29,10 @@ build/layout/%.gds: layout/%.tcl flow/extblock.py
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
 	$(PYTHON) flow/extblock.py $@
 	test -s $@
+
+# layout images of the drawn blocks in doc/img
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON) flow/layout_png.py build/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 # signoff exits non-zero on SIGNOFF FAIL or ERROR
 signoff:

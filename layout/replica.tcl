@@ -229,7 +229,11 @@ foreach name {d2 d1} x $load_x {
     via via2 $x $load_top
 }
 
-# gate string: parallel strips, joined alternately at the bottom and the top
+# gate string: parallel strips, joined alternately at the bottom and the top.
+# vc sits in the middle of the inner units, so their count must be even.
+if {$string_inner_units % 2} {
+    error "string_inner_units must be even, not $string_inner_units"
+}
 set half_units [expr {$string_inner_units / 2}]
 set lengths [concat $string_outer_length [lrepeat $string_inner_units $string_inner_length] $string_outer_length]
 set strips [llength $lengths]
