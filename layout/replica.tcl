@@ -124,7 +124,7 @@ proc port_label {text layer x y} {
     label $text c $layer
 }
 
-load replica
+cellname rename (UNNAMED) replica
 tool box
 snap internal
 
