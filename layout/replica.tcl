@@ -12,7 +12,6 @@ set load_length 15.3
 
 # transistor grid
 set pitch 1.2
-set rail_pitch 0.6
 set rail_half 0.15
 set via_half 0.1
 
@@ -57,6 +56,7 @@ set string_x0 21.1
 set string_pitch 2.8
 set head_y -3.35
 set head_offset 0.24
+set head_edge 0.19
 set head_half 0.185
 set head_width 1.86
 
@@ -87,7 +87,8 @@ proc drop {x from name} {
     via via2 $x $y
 }
 
-# one finger, placed by its channel centre; gate contact at top or bottom
+# one finger, placed by its channel centre. The generator's cell is 0.81 by
+# 2.55 um, with the channel 0.095 um off its centre away from the gate contact.
 proc finger {name x y side} {
     if {$side eq "top"} {
         set params {topc 1 botc 0}
@@ -107,13 +108,18 @@ proc gate {x y side name} {
     set pad [expr {$y + $sign * 1.22}]
     set target $::rail($name)
     set near [expr {$pad + $sign * 0.145}]
-    set far [expr {$sign * max($sign * ($near + $sign * 0.35), $sign * ($target + $sign * $::rail_half))}]
+    if {$side eq "top"} {
+        set far [expr {max($near + 0.35, $target + $::rail_half)}]
+    } else {
+        set far [expr {min($near - 0.35, $target - $::rail_half)}]
+    }
     rect metal2 [expr {$x - 0.15}] [expr {min($near, $far)}] [expr {$x + 0.15}] [expr {max($near, $far)}]
     via via2 $x $target
 }
 
+# one rppd strip by the centre of its bottom head; returns its top head's y
 proc resistor {name x bottom length width} {
-    set lower [expr {$bottom - $::head_offset + 0.05}]
+    set lower [expr {$bottom - $::head_edge}]
     box [um [expr {$x - $width / 2.0}]] [um $lower] [um [expr {$x - $width / 2.0}]] [um $lower]
     magic::gencell sg13g2::rppd $name w $width l $length bar 0 guard 0
     return [expr {$bottom + 2 * $::head_offset + $length}]
@@ -275,7 +281,7 @@ foreach name {vcas mc inj d1 d2 g1} {
     port_label $name metal3 [expr {[column 4] + 0.6}] $rail($name)
 }
 
-# inner nets that benches probe
+# inner nets, named for probes
 port_label g2 metal3 [expr {[column 4] + 0.6}] $rail(g2)
 port_label x1 metal3 [expr {[column 4] + 0.6}] $rail(x1)
 
