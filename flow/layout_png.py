@@ -8,6 +8,7 @@ width and every layer shown, so two runs on the same GDS give the same PNG.
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 1000
@@ -25,15 +26,26 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    view.load_layout(gds, True)
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+
+    # device labels of the generators' cells would bury the block's ports
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for index in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
+
+    view.show_layout(layout, True)
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PROPERTIES)
     if os.path.isfile(properties):
         view.load_layer_props(properties)
     view.max_hier()
-    for node in view.each_layer():
-        if (node.source_layer, node.source_datatype) in HIDDEN:
-            node.visible = False
-    box = view.cellview(0).layout().top_cell().dbbox()
+
+    box = top.dbbox()
     box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
     height = max(1, round(WIDTH * box.height() / box.width()))
     view.resize(WIDTH, height)
