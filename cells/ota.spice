@@ -1,5 +1,5 @@
 * ota: two-stage Miller OTA of the servo loop
-.subckt ota vdd vss inp inn out ib vcas sense cc_w=36u rz_l=20u
+.subckt ota vdd vss inp inn out ib vcas sense
 
 * bias reference
 xbias foot ib vss vss sg13_lv_nmos w=8u l=1u ng=4 $ 2.5 uA a finger at 10 uA, the unit of every mirror below
@@ -27,8 +27,13 @@ xsinkcas out cascode sink vss sg13_lv_nmos w=32u l=0.5u ng=16 $ without it the s
 xsink sink ib vss vss sg13_lv_nmos w=32u l=1u ng=16 $ 40 uA
 
 * compensation
-xnull first zero vss rppd w=2u l={rz_l} b=0 $ about 2.7 kOhm, three times 1/gm of xdrive, so the zero sits in the left half plane near 40 MHz
-xmiller zero out cap_cmim w={cc_w} l=36u $ 2 pF at 36u gives 1.1 MHz at tt
+xnull first zero vss rppd w=2u l=20u b=0 $ about 2.7 kOhm, three times 1/gm of xdrive, so the zero sits in the left half plane near 40 MHz
+* Four 18 um units, as drawn, for 1.94 pF (1.1 MHz at tt); the kit's
+* generator stops at 30 um a side.
+xmiller1 zero out cap_cmim w=18u l=18u
+xmiller2 zero out cap_cmim w=18u l=18u
+xmiller3 zero out cap_cmim w=18u l=18u
+xmiller4 zero out cap_cmim w=18u l=18u
 
 * servo start-up
 * One finger at the replica's lower gate carries a quarter of I1. While it
@@ -55,10 +60,4 @@ xclift first csen vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 * leaves saturation; it then pulls first down and lifts the gate line.
 xd1g first vcas inp vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* wire loads
-xwire1 first vss cparasitic c=5f
-xwire2 mirror vss cparasitic c=5f
-xwire3 tail vss cparasitic c=5f
-xwire4 cascode vss cparasitic c=5f
-xwire5 out vss cparasitic c=5f
 .ends ota

@@ -1,0 +1,34 @@
+"""Generates the PNG of a drawn block from its GDS, with the kit's layer colours.
+
+    python3 flow/layout_png.py build/layout/ota.gds doc/img/ota_layout.png
+"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH = 1000
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: layout_png.py GDS PNG")
+    gds, png = sys.argv[1:]
+    if not os.path.isfile(gds):
+        sys.exit(f"no GDS at {gds}")
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+
+    box = view.box()
+    height = int(WIDTH * box.height() / box.width())
+    view.save_image(png, WIDTH, height)
+
+
+if __name__ == "__main__":
+    main()

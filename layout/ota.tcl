@@ -1,0 +1,338 @@
+# OTA of the servo loop, built by make layout into build/layout/ota.mag and ota.gds
+
+drc off
+load ota
+box 0um 0um 0um 0um
+
+proc um {v} {format %.3fum $v}
+
+proc paintrect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc cut {layer x y half} {
+    paintrect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
+    if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
+    select clear
+}
+
+# Transistor with its left edge at x and its diffusion top at ytop. Gate
+# contacts are on top only and the kit's vias are left off, so the row
+# below owns metal2. Returns the left and right edges, the contact
+# positions and the gate positions.
+proc fet {name type w l nf x ytop} {
+    box [um $x] 0um [um $x] 0um
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    place $name $x [expr {$ytop + 0.37 - ($y2 - $y1)}]
+    set centre [expr {$x + ($x2 - $x1) / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set contacts {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend contacts [expr {$centre + ($i - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$centre + ($i + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    return [list $x [expr {$x + $x2 - $x1}] $contacts $gates]
+}
+
+# One row of transistors below the line ceiling. Gates rise in
+# metal1 to metal2 rails above the row, sources and drains drop in metal1
+# to rails below it, and the tap strip (vss or vdd) runs along the bottom.
+# A transistor whose gate is the tap net is a dummy and is tied down at
+# the row's end. Returns the bottom of the row.
+proc row {ceiling tapnet above below entries} {
+    global rails taps xstart xend
+    set ytop [expr {$ceiling - 0.3 - 0.6 * [llength $above]}]
+    set gap [expr {$tapnet eq "vss" ? 0.6 : 0.2}]
+    set x $xstart
+    set wmax 0
+    set placed {}
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "gap"} {
+            set x [expr {$x + [lindex $entry 1]}]
+            continue
+        }
+        lassign $entry name w l nf drain gate source
+        set type [expr {$tapnet eq "vss" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        set geometry [fet $name $type $w $l $nf $x $ytop]
+        lappend placed [list $geometry $w $drain $gate $source]
+        set x [expr {[lindex $geometry 1] + $gap}]
+        if {$w > $wmax} {set wmax $w}
+    }
+    set right [expr {$x - $gap}]
+    if {$right > $xend} {set xend $right}
+
+    set above_y {}
+    set k 0
+    foreach net $above {
+        dict set above_y $net [expr {$ytop + 0.6 + 0.6 * $k}]
+        incr k
+    }
+    set below_y {}
+    set k 0
+    foreach net $below {
+        dict set below_y $net [expr {$ytop - $wmax - 0.8 - 0.6 * $k}]
+        incr k
+    }
+    set tapbottom [expr {$ytop - $wmax - 0.8 - 0.6 * ($k - 1) - 0.3 - 0.46}]
+    set tapwire [expr {$tapbottom + 0.1}]
+    set terminals {}
+
+    set index 0
+    foreach item $placed {
+        lassign $item geometry w drain gate source
+        lassign $geometry x1 x2 contacts gates
+        set strap_lo [expr {$ytop + 0.115}]
+        set strap_hi [expr {$ytop + 0.325}]
+        paintrect metal1 [expr {[lindex $gates 0] - 0.215}] $strap_lo [expr {[lindex $gates end] + 0.215}] $strap_hi
+
+        if {$gate eq $tapnet} {
+            # dummy: gate led out past the row's end and down to the tap
+            if {$index == 0} {
+                set jog [expr {$x1 - 0.6}]
+                paintrect metal1 $jog $strap_lo [lindex $gates 0] $strap_hi
+            } else {
+                set jog [expr {$x2 + 0.34}]
+                paintrect metal1 [lindex $gates end] $strap_lo [expr {$jog + 0.26}] $strap_hi
+            }
+            paintrect metal1 $jog $tapwire [expr {$jog + 0.26}] $strap_hi
+        } else {
+            set rail [dict get $above_y $gate]
+            foreach g $gates {
+                paintrect metal1 [expr {$g - 0.13}] $strap_lo [expr {$g + 0.13}] [expr {$rail + 0.3}]
+                cut via1 $g [expr {$rail + 0.15}] 0.1
+                dict lappend terminals "a $gate" $g
+            }
+        }
+
+        set i 0
+        foreach c $contacts {
+            set net [expr {$i % 2 == 0 ? $drain : $source}]
+            set top [expr {$ytop - $w / 2.0}]
+            if {$net eq $tapnet} {
+                paintrect metal1 [expr {$c - 0.13}] $tapwire [expr {$c + 0.13}] $top
+            } else {
+                set rail [dict get $below_y $net]
+                paintrect metal1 [expr {$c - 0.13}] $rail [expr {$c + 0.13}] $top
+                cut via1 $c [expr {$rail + 0.15}] 0.1
+                dict lappend terminals "b $net" $c
+            }
+            incr i
+        }
+        incr index
+    }
+
+    foreach side {a b} ys [list $above_y $below_y] {
+        dict for {net y} $ys {
+            set xs [lsort -real [dict get $terminals "$side $net"]]
+            lappend rails [list $net $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]]
+        }
+    }
+
+    set tapleft [expr {$xstart - 1.0}]
+    set tapright [expr {$right + 0.6}]
+    set diffusion [expr {$tapnet eq "vss" ? "psd" : "nsd"}]
+    set contact [expr {$tapnet eq "vss" ? "psc" : "nsc"}]
+    paintrect $diffusion $tapleft $tapbottom $tapright [expr {$tapbottom + 0.46}]
+    paintrect metal1 $tapleft $tapwire $tapright [expr {$tapbottom + 0.36}]
+    paintrect $contact [expr {$tapleft + 0.2}] [expr {$tapbottom + 0.15}] [expr {$tapright - 0.2}] [expr {$tapbottom + 0.31}]
+    lappend taps [list $tapnet [expr {$tapbottom + 0.23}] $tapright]
+    return $tapbottom
+}
+
+set rails {}
+set taps {}
+set xstart 1.0
+set xend 0
+
+# rows from the top: output device, PMOS, input pair, NMOS mirrors
+# name, finger width, L, fingers, drain, gate, source
+
+set ceiling 100.0
+foreach part {1 2 3} {
+    set bottom [row $ceiling vdd {first} {out} [list [list xdrive$part 4 0.5 34 out first vdd]]]
+    set ceiling [expr {$bottom - 0.4}]
+}
+set bottom [row $ceiling vdd {pbias mirror sdet sdetn out} {sdsrc first sdetn sdet pbias cascode mirror csen} {
+    {xsdinp 0.5 0.13 1 sdetn sdet vdd}
+    {xsdsw 1 0.13 1 first sdetn sdsrc}
+    {xsdlim 4 0.5 4 sdsrc pbias vdd}
+    {xsdref 4 0.5 2 sdet pbias vdd}
+    {xcasdiode 4 0.5 2 pbias pbias vdd}
+    {xcasfeed 4 0.5 2 cascode pbias vdd}
+    {xload1 4 0.5 4 mirror mirror vdd}
+    {xload2 4 0.5 4 first mirror vdd}
+    {xcsen 5 0.5 2 csen out vdd}
+}]
+set pmos_bottom [expr {$bottom - 0.3}]
+
+# Input pair: each self-cascode's upper device as four 2-finger pieces in
+# ABBA order on both sides of the two lower devices, dummies at the ends.
+set bottom [row [expr {$bottom - 0.4}] vss {inp inn vcas sense sdet} {mid1 mid2 tail first mirror inp sdet sdetn} {
+    {xdummy1 2 0.13 1 vss vss vss}
+    {xupper1a 2 0.13 2 first inp mid1}
+    {xupper2a 2 0.13 2 mirror inn mid2}
+    {xupper2b 2 0.13 2 mirror inn mid2}
+    {xupper1b 2 0.13 2 first inp mid1}
+    {xlower1 1 4 1 mid1 inp tail}
+    {xlower2 1 4 1 mid2 inn tail}
+    {xupper1c 2 0.13 2 first inp mid1}
+    {xupper2c 2 0.13 2 mirror inn mid2}
+    {xupper2d 2 0.13 2 mirror inn mid2}
+    {xupper1d 2 0.13 2 first inp mid1}
+    {xdummy2 2 0.13 1 vss vss vss}
+    {gap 0.6}
+    {xd1g 2 0.13 1 first vcas inp}
+    {xsdsen 2 0.13 1 sdet sense vss}
+    {xsdinn 0.5 0.13 1 sdetn sdet vss}
+}]
+
+set bottom [row [expr {$bottom - 0.4}] vss {ib cascode} {cascode pbias tail foot csen} {
+    {xcascode 0.3 1 1 cascode cascode vss}
+    {xcasref 2 1 1 pbias ib vss}
+    {xtail 2 1 1 tail ib vss}
+    {xbias 2 1 4 foot ib vss}
+    {xcref 2 1 17 csen ib vss}
+}]
+
+set bottom [row [expr {$bottom - 0.4}] vss {ib cascode csen} {sink out ib foot first} {
+    {xsink 2 1 16 sink ib vss}
+    {xsinkcas 2 0.5 16 out cascode sink}
+    {xbiascas 2 0.5 4 ib cascode foot}
+    {xclift 1 0.5 1 first csen vss}
+}]
+set block_bottom $bottom
+
+# one nwell over the PMOS rows and their taps
+paintrect nwell [expr {$xstart - 1.3}] $pmos_bottom [expr {$xend + 0.9}] 100.5
+
+# Spine channel: one metal3 line for each net that leaves its row, met by
+# the metal2 rails through via2 and by the tap strips through a via stack.
+set spine_order {inp tail foot ib csen cascode pbias mirror sdet sdetn first out vdd vss}
+set channel [expr {$xend + 1.6}]
+set spines {}
+set k 0
+foreach net $spine_order {
+    dict set spines $net [expr {$channel + 0.15 + 0.6 * $k}]
+    incr k
+}
+set reach {}
+
+foreach rail $rails {
+    lassign $rail net y x1 x2
+    if {[dict exists $spines $net]} {
+        set sx [dict get $spines $net]
+        set x2 [expr {$sx + 0.2}]
+        cut via2 $sx [expr {$y + 0.15}] 0.1
+        dict lappend reach $net $y [expr {$y + 0.3}]
+    }
+    if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
+    paintrect metal2 $x1 $y $x2 [expr {$y + 0.3}]
+}
+
+foreach tap $taps {
+    lassign $tap net y x1
+    set sx [dict get $spines $net]
+    paintrect metal1 $x1 [expr {$y - 0.13}] [expr {$sx + 0.2}] [expr {$y + 0.13}]
+    cut via1 $sx $y 0.1
+    paintrect metal2 [expr {$sx - 0.15}] [expr {$y - 0.3}] [expr {$sx + 0.15}] [expr {$y + 0.3}]
+    cut via2 $sx $y 0.1
+    dict lappend reach $net [expr {$y - 0.3}] [expr {$y + 0.3}]
+}
+
+# Nulling resistor and Miller cap: four 18 um units, the kit's generator
+# stopping at 30 um a side.
+set resistor_x [expr {$channel + 0.6 * [llength $spine_order] + 2.5}]
+set tap_y [lindex [lindex $taps end] 1]
+set resistor_y [expr {$tap_y + 9.0}]
+box 0um 0um 0um 0um
+magic::gencell sg13g2::rppd xnull w 2 l 20 bar 0
+place xnull [expr {$resistor_x - 2.02}] [expr {$resistor_y - 11.45}]
+
+set cap_x [expr {$resistor_x + 2.02 + 1.5 + 19.8}]
+set cap_y [expr {$resistor_y - 10.24 + 22.0}]
+box 0um 0um 0um 0um
+magic::gencell sg13g2::cap_cmim xmiller w 18 l 18 nx 2 ny 2
+place xmiller [expr {$cap_x - 19.5}] [expr {$cap_y - 19.8}]
+
+# The generator joins the units of each column only: join the columns'
+# top plates above the array and their bottom plates below it.
+paintrect metal6 [expr {$cap_x - 10.72}] [expr {$cap_y + 18.7}] [expr {$cap_x + 10.72}] [expr {$cap_y + 20.34}]
+paintrect metal5 [expr {$cap_x - 10.4}] [expr {$cap_y - 20.4}] [expr {$cap_x + 10.4}] [expr {$cap_y - 19.5}]
+
+# resistor body tied to the lowest tap
+paintrect metal1 [lindex [lindex $taps end] 2] [expr {$tap_y - 0.13}] [expr {$resistor_x - 1.5}] [expr {$tap_y + 0.13}]
+
+# resistor to first
+set y [expr {$resistor_y + 10.24}]
+set sx [dict get $spines first]
+cut via2 $resistor_x $y 0.1
+cut metal3 $resistor_x $y 0.25
+cut via3 $resistor_x $y 0.1
+paintrect metal4 [expr {$sx - 0.15}] [expr {$y - 0.15}] [expr {$resistor_x + 0.25}] [expr {$y + 0.15}]
+cut via3 $sx $y 0.1
+dict lappend reach first [expr {$y - 0.15}] [expr {$y + 0.15}]
+
+# resistor to the cap's top plates (zero)
+set y [expr {$resistor_y - 10.24}]
+set plate_x [expr {$cap_x - 9.9}]
+cut via2 $resistor_x $y 0.1
+cut metal3 $resistor_x $y 0.25
+cut via3 $resistor_x $y 0.1
+paintrect metal4 [expr {$resistor_x - 0.25}] [expr {$y - 0.15}] [expr {$plate_x + 0.25}] [expr {$y + 0.15}]
+cut via4 $plate_x $y 0.1
+cut metal5 $plate_x $y 0.82
+cut via5 $plate_x $y 0.4
+paintrect metal6 [expr {$plate_x - 0.82}] [expr {$y - 0.82}] [expr {$plate_x + 0.82}] [expr {$cap_y - 18.7}]
+
+# cap's bottom plates to out
+set y [expr {$resistor_y - 10.24 - 1.5}]
+set plate_x [expr {$cap_x + 9.9}]
+set sx [dict get $spines out]
+paintrect metal5 [expr {$plate_x - 0.5}] [expr {$y - 0.3}] [expr {$plate_x + 0.5}] [expr {$cap_y - 19.5}]
+cut via4 $plate_x $y 0.1
+paintrect metal4 [expr {$sx - 0.15}] [expr {$y - 0.15}] [expr {$plate_x + 0.25}] [expr {$y + 0.15}]
+cut via3 $sx $y 0.1
+dict lappend reach out [expr {$y - 0.15}] [expr {$y + 0.15}]
+
+dict for {net ys} $reach {
+    set ys [lsort -real $ys]
+    set sx [dict get $spines $net]
+    paintrect metal3 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.1}] [expr {$sx + 0.15}] [expr {[lindex $ys end] + 0.1}]
+}
+
+# port labels
+proc port_label {net layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make
+}
+foreach net {vdd vss inp out ib} {
+    set ys [lsort -real [dict get $reach $net]]
+    port_label $net metal3 [dict get $spines $net] [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+}
+foreach rail $rails {
+    lassign $rail net y x1
+    if {$net in {inn vcas sense}} {
+        port_label $net metal2 [expr {$x1 + 0.3}] [expr {$y + 0.15}]
+    }
+}
+
+select top cell
+gds write ota
+exec python3 [file join [file dirname [info script]] .. flow extblock.py] ota.gds
+writeall force
+quit -noprompt
