@@ -19,15 +19,17 @@ def main():
         sys.exit(f"no GDS at {gds}")
 
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(properties)
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
     height = int(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":

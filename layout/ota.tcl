@@ -1,7 +1,9 @@
 # OTA of the servo loop, built by make layout into build/layout/ota.mag and ota.gds
 
+# Start from the empty cell that Magic opens with, so that an ota.mag left
+# by an earlier build is never loaded and drawn over.
 drc off
-load ota
+cellname rename (UNNAMED) ota
 box 0um 0um 0um 0um
 
 proc um {v} {format %.3fum $v}
@@ -253,60 +255,64 @@ foreach tap $taps {
     dict lappend reach $net [expr {$y - 0.3}] [expr {$y + 0.3}]
 }
 
-# Nulling resistor and Miller cap: four 18 um units, the kit's generator
-# stopping at 30 um a side.
+# Nulling resistor and Miller cap. The cap is six 12 x 18 um units in two
+# columns, as the kit's generator stops at 30 um a side.
 set resistor_x [expr {$channel + 0.6 * [llength $spine_order] + 2.5}]
-set tap_y [lindex [lindex $taps end] 1]
-set resistor_y [expr {$tap_y + 9.0}]
+set cap_x [expr {$resistor_x + 19.34}]
+set cap_y 70.8
+set gap_y [expr {$cap_y - 9.9}]
+set resistor_y [expr {$gap_y - 10.24}]
+box 0um 0um 0um 0um
+magic::gencell sg13g2::cap_cmim xmiller w 12 l 18 nx 2 ny 3
+place xmiller [expr {$cap_x - 13.5}] [expr {$cap_y - 29.7}]
 box 0um 0um 0um 0um
 magic::gencell sg13g2::rppd xnull w 2 l 20 bar 0
 place xnull [expr {$resistor_x - 2.02}] [expr {$resistor_y - 11.45}]
 
-set cap_x [expr {$resistor_x + 2.02 + 1.5 + 19.8}]
-set cap_y [expr {$resistor_y - 10.24 + 22.0}]
-box 0um 0um 0um 0um
-magic::gencell sg13g2::cap_cmim xmiller w 18 l 18 nx 2 ny 2
-place xmiller [expr {$cap_x - 19.5}] [expr {$cap_y - 19.8}]
+# The generator joins the units of each column only. Bottom plates are
+# joined down the gap between the columns, top plates along the gap between
+# the lower two rows, where no MIM lies and the strip meets the plates edge
+# to edge (a narrow notch would break TM1.b).
+paintrect metal5 [expr {$cap_x - 0.3}] [expr {$cap_y - 29.4}] [expr {$cap_x + 0.3}] [expr {$cap_y + 29.4}]
+paintrect metal6 [expr {$cap_x - 16.82}] [expr {$gap_y - 1.1}] [expr {$cap_x + 7.72}] [expr {$gap_y + 1.1}]
 
-# The generator joins the units of each column only: join the columns'
-# top plates above the array and their bottom plates below it.
-paintrect metal6 [expr {$cap_x - 10.72}] [expr {$cap_y + 18.7}] [expr {$cap_x + 10.72}] [expr {$cap_y + 20.34}]
-paintrect metal5 [expr {$cap_x - 10.4}] [expr {$cap_y - 20.4}] [expr {$cap_x + 10.4}] [expr {$cap_y - 19.5}]
+# resistor body tied to the pair row's tap
+foreach tap $taps {
+    lassign $tap net y x1
+    if {$net eq "vss" && abs($y - $resistor_y) < 10.5} {
+        paintrect metal1 $x1 [expr {$y - 0.13}] [expr {$resistor_x - 1.5}] [expr {$y + 0.13}]
+    }
+}
 
-# resistor body tied to the lowest tap
-paintrect metal1 [lindex [lindex $taps end] 2] [expr {$tap_y - 0.13}] [expr {$resistor_x - 1.5}] [expr {$tap_y + 0.13}]
+proc resistor_end {x y} {
+    cut via2 $x $y 0.1
+    cut metal3 $x $y 0.25
+    cut via3 $x $y 0.1
+}
 
-# resistor to first
-set y [expr {$resistor_y + 10.24}]
+# zero: resistor top to the top plates
+set island_x [expr {$cap_x - 16.0}]
+resistor_end $resistor_x $gap_y
+paintrect metal4 [expr {$resistor_x - 0.25}] [expr {$gap_y - 0.15}] [expr {$island_x + 0.25}] [expr {$gap_y + 0.15}]
+cut via4 $island_x $gap_y 0.1
+cut metal5 $island_x $gap_y 0.82
+cut via5 $island_x $gap_y 0.4
+
+# first: resistor bottom to the spine
+set y [expr {$resistor_y - 10.24}]
 set sx [dict get $spines first]
-cut via2 $resistor_x $y 0.1
-cut metal3 $resistor_x $y 0.25
-cut via3 $resistor_x $y 0.1
+resistor_end $resistor_x $y
 paintrect metal4 [expr {$sx - 0.15}] [expr {$y - 0.15}] [expr {$resistor_x + 0.25}] [expr {$y + 0.15}]
 cut via3 $sx $y 0.1
 dict lappend reach first [expr {$y - 0.15}] [expr {$y + 0.15}]
 
-# resistor to the cap's top plates (zero)
-set y [expr {$resistor_y - 10.24}]
-set plate_x [expr {$cap_x - 9.9}]
-cut via2 $resistor_x $y 0.1
-cut metal3 $resistor_x $y 0.25
-cut via3 $resistor_x $y 0.1
-paintrect metal4 [expr {$resistor_x - 0.25}] [expr {$y - 0.15}] [expr {$plate_x + 0.25}] [expr {$y + 0.15}]
-cut via4 $plate_x $y 0.1
-cut metal5 $plate_x $y 0.82
-cut via5 $plate_x $y 0.4
-paintrect metal6 [expr {$plate_x - 0.82}] [expr {$y - 0.82}] [expr {$plate_x + 0.82}] [expr {$cap_y - 18.7}]
-
-# cap's bottom plates to out
-set y [expr {$resistor_y - 10.24 - 1.5}]
-set plate_x [expr {$cap_x + 9.9}]
+# out: bottom plates to the spine
 set sx [dict get $spines out]
-paintrect metal5 [expr {$plate_x - 0.5}] [expr {$y - 0.3}] [expr {$plate_x + 0.5}] [expr {$cap_y - 19.5}]
-cut via4 $plate_x $y 0.1
-paintrect metal4 [expr {$sx - 0.15}] [expr {$y - 0.15}] [expr {$plate_x + 0.25}] [expr {$y + 0.15}]
-cut via3 $sx $y 0.1
-dict lappend reach out [expr {$y - 0.15}] [expr {$y + 0.15}]
+paintrect metal5 [expr {$island_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cap_x - 13.5}] [expr {$cap_y + 0.5}]
+cut via4 $island_x $cap_y 0.1
+paintrect metal4 [expr {$sx - 0.15}] [expr {$cap_y - 0.15}] [expr {$island_x + 0.25}] [expr {$cap_y + 0.15}]
+cut via3 $sx $cap_y 0.1
+dict lappend reach out [expr {$cap_y - 0.15}] [expr {$cap_y + 0.15}]
 
 dict for {net ys} $reach {
     set ys [lsort -real $ys]
