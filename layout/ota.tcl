@@ -1,7 +1,7 @@
-# OTA of the servo loop, built by make layout into build/layout/ota.mag and ota.gds
+# Servo OTA from the kit's device generators (make layout runs it in build/layout)
 
-# Start from the empty cell that Magic opens with, so that an ota.mag left
-# by an earlier build is never loaded and drawn over.
+# Rename the empty start-up cell rather than load ota, so that an ota.mag
+# left by an earlier build is never drawn over.
 drc off
 cellname rename (UNNAMED) ota
 box 0um 0um 0um 0um
@@ -13,7 +13,7 @@ proc paintrect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc cut {layer x y half} {
+proc square {layer x y half} {
     paintrect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -28,9 +28,8 @@ proc place {name x y} {
 }
 
 # Transistor with its left edge at x and its diffusion top at ytop. Gate
-# contacts are on top only and the kit's vias are left off, so the row
-# below owns metal2. Returns the left and right edges, the contact
-# positions and the gate positions.
+# contacts go on top only and the generator's vias are left off, so that
+# metal2 belongs to the rails.
 proc fet {name type w l nf x ytop} {
     box [um $x] 0um [um $x] 0um
     magic::gencell sg13g2::$type $name w $w l $l nf $nf botc 0 viasrc 0 viadrn 0 viagate 0
@@ -50,11 +49,10 @@ proc fet {name type w l nf x ytop} {
     return [list $x [expr {$x + $x2 - $x1}] $contacts $gates]
 }
 
-# One row of transistors below the line ceiling. Gates rise in
-# metal1 to metal2 rails above the row, sources and drains drop in metal1
-# to rails below it, and the tap strip (vss or vdd) runs along the bottom.
-# A transistor whose gate is the tap net is a dummy and is tied down at
-# the row's end. Returns the bottom of the row.
+# One row of transistors under the line ceiling. Gates rise in metal1 to
+# metal2 rails above the row, sources and drains drop to rails below it,
+# and the tap strip (vss or vdd) runs along the bottom. A transistor with
+# its gate on the tap net is a dummy.
 proc row {ceiling tapnet above below entries} {
     global rails taps xstart xend
     set ytop [expr {$ceiling - 0.3 - 0.6 * [llength $above]}]
@@ -115,11 +113,12 @@ proc row {ceiling tapnet above below entries} {
             set rail [dict get $above_y $gate]
             foreach g $gates {
                 paintrect metal1 [expr {$g - 0.13}] $strap_lo [expr {$g + 0.13}] [expr {$rail + 0.3}]
-                cut via1 $g [expr {$rail + 0.15}] 0.1
+                square via1 $g [expr {$rail + 0.15}] 0.1
                 dict lappend terminals "a $gate" $g
             }
         }
 
+        # the generator starts every device with a drain on the left
         set i 0
         foreach c $contacts {
             set net [expr {$i % 2 == 0 ? $drain : $source}]
@@ -129,7 +128,7 @@ proc row {ceiling tapnet above below entries} {
             } else {
                 set rail [dict get $below_y $net]
                 paintrect metal1 [expr {$c - 0.13}] $rail [expr {$c + 0.13}] $top
-                cut via1 $c [expr {$rail + 0.15}] 0.1
+                square via1 $c [expr {$rail + 0.15}] 0.1
                 dict lappend terminals "b $net" $c
             }
             incr i
@@ -163,7 +162,8 @@ set xend 0
 # rows from the top: output device, PMOS, input pair, NMOS mirrors
 # name, finger width, L, fingers, drain, gate, source
 
-set ceiling 100.0
+set top 100.0
+set ceiling $top
 foreach part {1 2 3} {
     set bottom [row $ceiling vdd {first} {out} [list [list xdrive$part 4 0.5 34 out first vdd]]]
     set ceiling [expr {$bottom - 0.4}]
@@ -216,13 +216,11 @@ set bottom [row [expr {$bottom - 0.4}] vss {ib cascode csen} {sink out ib foot f
     {xbiascas 2 0.5 4 ib cascode foot}
     {xclift 1 0.5 1 first csen vss}
 }]
-set block_bottom $bottom
 
 # one nwell over the PMOS rows and their taps
-paintrect nwell [expr {$xstart - 1.3}] $pmos_bottom [expr {$xend + 0.9}] 100.5
+paintrect nwell [expr {$xstart - 1.3}] $pmos_bottom [expr {$xend + 0.9}] [expr {$top + 0.5}]
 
-# Spine channel: one metal3 line for each net that leaves its row, met by
-# the metal2 rails through via2 and by the tap strips through a via stack.
+# spine channel: a metal3 line for each net that leaves its row
 set spine_order {inp tail foot ib csen cascode pbias mirror sdet sdetn first out vdd vss}
 set channel [expr {$xend + 1.6}]
 set spines {}
@@ -238,7 +236,7 @@ foreach rail $rails {
     if {[dict exists $spines $net]} {
         set sx [dict get $spines $net]
         set x2 [expr {$sx + 0.2}]
-        cut via2 $sx [expr {$y + 0.15}] 0.1
+        square via2 $sx [expr {$y + 0.15}] 0.1
         dict lappend reach $net $y [expr {$y + 0.3}]
     }
     if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
@@ -249,9 +247,9 @@ foreach tap $taps {
     lassign $tap net y x1
     set sx [dict get $spines $net]
     paintrect metal1 $x1 [expr {$y - 0.13}] [expr {$sx + 0.2}] [expr {$y + 0.13}]
-    cut via1 $sx $y 0.1
+    square via1 $sx $y 0.1
     paintrect metal2 [expr {$sx - 0.15}] [expr {$y - 0.3}] [expr {$sx + 0.15}] [expr {$y + 0.3}]
-    cut via2 $sx $y 0.1
+    square via2 $sx $y 0.1
     dict lappend reach $net [expr {$y - 0.3}] [expr {$y + 0.3}]
 }
 
@@ -259,7 +257,7 @@ foreach tap $taps {
 # columns, as the kit's generator stops at 30 um a side.
 set resistor_x [expr {$channel + 0.6 * [llength $spine_order] + 2.5}]
 set cap_x [expr {$resistor_x + 19.34}]
-set cap_y 70.8
+set cap_y [expr {$top - 29.2}]
 set gap_y [expr {$cap_y - 9.9}]
 set resistor_y [expr {$gap_y - 10.24}]
 box 0um 0um 0um 0um
@@ -276,7 +274,7 @@ place xnull [expr {$resistor_x - 2.02}] [expr {$resistor_y - 11.45}]
 paintrect metal5 [expr {$cap_x - 0.3}] [expr {$cap_y - 29.4}] [expr {$cap_x + 0.3}] [expr {$cap_y + 29.4}]
 paintrect metal6 [expr {$cap_x - 16.82}] [expr {$gap_y - 1.1}] [expr {$cap_x + 7.72}] [expr {$gap_y + 1.1}]
 
-# resistor body tied to the pair row's tap
+# resistor body to the pair row's tap
 foreach tap $taps {
     lassign $tap net y x1
     if {$net eq "vss" && abs($y - $resistor_y) < 10.5} {
@@ -285,33 +283,33 @@ foreach tap $taps {
 }
 
 proc resistor_end {x y} {
-    cut via2 $x $y 0.1
-    cut metal3 $x $y 0.25
-    cut via3 $x $y 0.1
+    square via2 $x $y 0.1
+    square metal3 $x $y 0.25
+    square via3 $x $y 0.1
 }
 
 # zero: resistor top to the top plates
 set island_x [expr {$cap_x - 16.0}]
 resistor_end $resistor_x $gap_y
 paintrect metal4 [expr {$resistor_x - 0.25}] [expr {$gap_y - 0.15}] [expr {$island_x + 0.25}] [expr {$gap_y + 0.15}]
-cut via4 $island_x $gap_y 0.1
-cut metal5 $island_x $gap_y 0.82
-cut via5 $island_x $gap_y 0.4
+square via4 $island_x $gap_y 0.1
+square metal5 $island_x $gap_y 0.82
+square via5 $island_x $gap_y 0.4
 
 # first: resistor bottom to the spine
 set y [expr {$resistor_y - 10.24}]
 set sx [dict get $spines first]
 resistor_end $resistor_x $y
 paintrect metal4 [expr {$sx - 0.15}] [expr {$y - 0.15}] [expr {$resistor_x + 0.25}] [expr {$y + 0.15}]
-cut via3 $sx $y 0.1
+square via3 $sx $y 0.1
 dict lappend reach first [expr {$y - 0.15}] [expr {$y + 0.15}]
 
 # out: bottom plates to the spine
 set sx [dict get $spines out]
 paintrect metal5 [expr {$island_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cap_x - 13.5}] [expr {$cap_y + 0.5}]
-cut via4 $island_x $cap_y 0.1
+square via4 $island_x $cap_y 0.1
 paintrect metal4 [expr {$sx - 0.15}] [expr {$cap_y - 0.15}] [expr {$island_x + 0.25}] [expr {$cap_y + 0.15}]
-cut via3 $sx $cap_y 0.1
+square via3 $sx $cap_y 0.1
 dict lappend reach out [expr {$cap_y - 0.15}] [expr {$cap_y + 0.15}]
 
 dict for {net ys} $reach {
@@ -339,6 +337,9 @@ foreach rail $rails {
 
 select top cell
 gds write ota
+
+# Magic leaves EXTBlock off the rppd, and without it the kit's rules and LVS
+# see no resistor.
 exec python3 [file join [file dirname [info script]] .. flow extblock.py] ota.gds
 writeall force
 quit -noprompt
