@@ -1,5 +1,6 @@
 * gm: gm x Rref of every loaded RF cell
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
 
 vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}

@@ -1,5 +1,6 @@
 * psrr: supply rejection to each RF cell's drain current at 1 MHz
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
 
 vsup vdd 0 dc {vdd} ac 1
 vcasq vcasq 0 {vcas}

@@ -1,5 +1,6 @@
 * supply: output current over 1.08 to 1.32 V
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
 
 vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}

@@ -1,5 +1,6 @@
 * trim: gm x Rref of output 0 at every trim code
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
 
 vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}

@@ -1,5 +1,6 @@
 gate_step: the replica's gate step dV and the core current at the operating point
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
 
 vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}

@@ -1,5 +1,6 @@
 plot_temp: gm x Rref and output current against temperature, for the plots
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
 
 vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}
