@@ -20,6 +20,12 @@ let ioua = v.xdut.xl0.vin#branch*1e6
 echo "id_ma = $&idma"
 echo "iout_ua = $&ioua"
 
+* top of the replica's gate string, on bmcore's stop output
+let top = v(xdut.xbias.stop)
+let headroom = v(vdd) - top
+echo "string_top_v = $&top"
+echo "string_headroom_v = $&headroom"
+
 * gm at 100 kHz, far below the gate's own pole
 ac lin 1 100k 100k
 let g0 = abs(v.xdut.xl0.vd#branch)*op1.rref
