@@ -1,5 +1,6 @@
 * gm: gm x Rref of every loaded RF cell
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
 
 vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}
@@ -18,6 +19,12 @@ let idma = i0*1e3
 let ioua = v.xdut.xl0.vin#branch*1e6
 echo "id_ma = $&idma"
 echo "iout_ua = $&ioua"
+
+* top of the replica's gate string, on bmcore's stop output
+let top = v(xdut.xbias.stop)
+let headroom = v(vdd) - top
+echo "string_top_v = $&top"
+echo "string_headroom_v = $&headroom"
 
 * gm at 100 kHz, far below the gate's own pole
 ac lin 1 100k 100k
