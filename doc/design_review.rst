@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. Each finding below is the
-failing case as the reviewers worked it through, with the fix taken in the
-circuit and the bench or row that shows it. Figures are schematic, from the
-sign-off run named in the README.
+The plan was reviewed twice before design work and a third time after the
+first cut. Each finding below is the failing case as the reviewers worked it
+through, with the fix taken in the circuit and the bench or row that shows
+it. Figures of the first two reviews are schematic, from the sign-off run
+named in the README. Figures of the third name their own run.
 
 First review
 ------------
@@ -129,3 +130,68 @@ Second review
        leaves the core at zero in the 10 us ramp as well.
      - rows ``startup_core``, ``startup_high``, every corner; fault
        ``startup_open``
+
+Third review
+------------
+
+The third review looked at the first cut's plan for a larger gate step
+against mismatch, and at what the layout would do to the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - A larger gate step needs a larger injection, since the servo holds
+       k IB at the chord gm times dV. Carried by IB, a 240 mV step would
+       take the supply current to about 1 mA with MC of 4 fingers and past
+       the 1.2 mA limit with 8.
+     - serious
+     - The step grows with the inner string and k (more bank fingers a
+       unit), and IB stays. MC of 8 fingers is not tried.
+     - @@R3@@
+   * - R4
+     - The mismatch budget shrank MC's term with the step, but MC's error
+       does not depend on dV, and a 30-sample mean wanders by about 0.9 %.
+       The row needs a sigma near 4.2 %, and MC, the tap and the RF cell
+       alone leave about 4.6 %.
+     - serious
+     - MC and the pair are budgeted apart and the row is expected to stay
+       out of reach. Each variant is judged on 300 samples with the group
+       breakdown.
+     - @@R4@@
+   * - R5
+     - A larger step lifts the top of the gate string (vc + 0.55 dV) past
+       the 0.83 V up to which bmcore's stop output holds its ratio at
+       ss_hot and 1.08 V. The step then shrinks at low supply and the
+       output current's supply change grows to about 2.4 %.
+     - serious
+     - The gm bench prints the string top, and a row keeps it at least
+       0.3 V below vdd at ss_hot.
+     - row ``string_headroom``: 0.313 V at ss_hot, and ``iout_supply``:
+       1.89 % at ss_hot (signoff run of ``signoff/paddock.toml``,
+       2026-12-25, replica and OTA extracted)
+   * - R6
+     - At 1.5 mA the untrimmed demand at ss_hot is 91 % of the cell's
+       12.0 mS peak, so the +12 % code on a wcs die asks more than the
+       peak and no row sees it, because the trim bench runs at typical.
+     - serious
+     - The cell stays at 1.25 mA, and the two highest codes are run at
+       ss_hot.
+     - rows ``trim_step6_ss_hot`` and ``trim_step7_ss_hot``: steps of
+       0.0333 and 0.0304 against at least 0.02 (same run)
+   * - R7
+     - The extracted netlist is flat, so the reference string that the
+       fixture took from inside the replica's subcircuit would vanish and
+       every bench that measures Rref would fail to elaborate.
+     - serious
+     - The reference string is written out in the bench fixture, unit for
+       unit like the drawn string, and the drawn string has no bends.
+     - ``signoff run signoff/replica.toml`` (2026-12-25): DRC clean, LVS
+       match, and gm x Rref 0.979 to 1.017 over the corners on the
+       extracted replica
