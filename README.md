@@ -62,6 +62,21 @@ Made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) at c
 
 ![gm x Rref and output current against temperature](doc/img/temperature.png)
 
+## Layout
+
+The replica and the OTA are drawn in Magic from the kit's device generators by one short Tcl script each (`layout/replica.tcl`, `layout/ota.tcl`), and the generator's rows run on their extracted netlists. bmcore, the mirror and the bias taps stay schematic. Each drawn block has its own sign-off configuration, which checks DRC and LVS and runs its own row on the extracted block. Figures are from `signoff run signoff/replica.toml` and `signoff run signoff/ota.toml` of 2026-12-25, extracted.
+
+| Block | Area | Row on the extracted block | Matching |
+|---|---|---|---|
+| replica | 920 um2 | gm x Rref 0.979 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, cascodes above in the same order, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
+| ota | 5691 um2 | phase margin 81.3 to 83.8 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 12 x 18 um cap_cmim units with the nulling rppd beside it |
+
+`make rules` measures the largest distance from N+ diffusion outside an nwell to a substrate tie (LU.b, 20 um at most) and the least space beside wide metal on every metal layer, on both blocks. The worst LU.b distance is 6.8 um on the replica and 7.3 um on the OTA, and every wide-metal space that is drawn keeps its rule (`make rules`, 2026-12-25).
+
+![Replica layout](doc/img/replica_layout.png)
+
+![OTA layout](doc/img/ota_layout.png)
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -75,7 +90,7 @@ Made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) at c
 
 The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9 % at typical, from gm x Rref = 0.99992 and f = 0.91) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
 
-The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The string is sized for the cell's 1.5 mA region instead, which gives gm = 10.9 mS (Rref = 91.3 Ohm) at typical in the clean-clone `.ci/run` of 2026-12-24 (schematic). Every row is a ratio to Rref and is unaffected.
+The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.95 mS (Rref = 91.3 Ohm) at typical in `signoff run signoff/paddock.toml` of 2026-12-25 with the replica and OTA extracted. At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
 
 The three guards in the OTA act only outside normal operation. A one-finger copy of M1 at its own gate holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC compared with about 4.3 IB limits PC near 52 IB, below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt.
 
@@ -90,9 +105,11 @@ Two commands do all the set-up and the work on a fresh machine with the tools an
 
 `signoff` is a tool the project needs and does not contain. It runs the benches of `signoff/paddock.toml` at every corner, with the fixed-seed mismatch run and the planted faults, and judges them against the limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which `make test` prints first.
 
-While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, and `make crossings` at the crossings. `make mismatch-groups` runs the mismatch of gm x Rref with one block's devices drawing at a time.
+While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, and `make crossings` at the crossings. `make mismatch-groups` runs the mismatch of gm x Rref with one block's devices drawing at a time, and `make mismatch-study` runs 300 samples for each design variant with the group breakdown (both outside CI, on the schematic).
 
-The Python packages are numpy, scipy, pytest, scikit-rf and matplotlib (`requirements.txt`).
+`make layout` draws the replica and the OTA into `build/layout/` with Magic, `make rules` measures two kit rules on them with our own KLayout script, and `make layout-plots` redraws their images in `doc/img/`.
+
+The Python packages are numpy, scipy, pytest, scikit-rf, matplotlib and klayout (`requirements.txt`). Magic and KLayout come with the EDA tools.
 
 ## Files
 
@@ -102,6 +119,9 @@ The Python packages are numpy, scipy, pytest, scikit-rf and matplotlib (`require
 | `benches/` | ngspice decks of the sign-off, named after their figure prefixes; `fixture.spice` loads every output with a bias_tap, an RF cell and its cascode |
 | `benches/blocks/` | block benches, run with `flow/blocksim.tcl` |
 | `measure/ft.py` | fT from a two-port Touchstone file by the -20 dB/decade line of H21 |
+| `measure/rules.py` | our own measurement of LU.b and of the space beside wide metal on a drawn block's GDS |
+| `layout/` | one Magic Tcl script a drawn block, placing the kit's device generators |
+| `flow/` | make targets' scripts: block benches, mismatch runs, the rppd extraction marker, layout images, plots |
 | `tests/` | pytest cases and their inputs (`tests/cases/`), planted faults (`tests/faults/`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`paddock.toml` for the generator, `replica.toml` and `ota.toml` for the drawn blocks), the locked limits and the pending list |
 | `doc/` | design review and design failures |
