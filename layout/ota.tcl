@@ -214,7 +214,7 @@ set bottom [row [expr {$bottom - 0.4}] vss {ib cascode csen} {sink out ib foot f
     {xsink 2 1 16 sink ib vss}
     {xsinkcas 2 0.5 16 out cascode sink}
     {xbiascas 2 0.5 4 ib cascode foot}
-    {xclift 1 0.5 1 first csen vss}
+    {xclift 0.3 8 1 first csen vss}
 }]
 
 # one nwell over the PMOS rows and their taps
