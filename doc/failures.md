@@ -40,6 +40,23 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - With no guards, the operating point of the whole generator settled at zero current at ss_cold and ff_cold and at 1.2 mA an output at ff_hot, the two states the design review predicted. A gate-line sweep with the loop open had shown the latch boundary at ff_hot at a gate line of 0.395 V (vc 0.955 V). Fixed with the three guards in the OTA.
 - The first servo start-up guard was a 5 uA sink on the gate line. At ff_hot it lost to the OTA's output stage, whose inputs both sat at vdd, outside their range, and the gate line stayed at 1.24 V. The guard now pulls the first stage's output up with 5 uA, which overrides the 2.5 uA first stage, so the OTA's own 40 uA sink takes the gate line down.
 - One mismatch sample of the gm bench gave gm x Rref = 1.39. The op found the normal state, but the AC run computes its own operating point, gmin stepping hit a singular matrix at the rppd string's inner nodes, and ngspice's transient fallback settled elsewhere. A transient with every source ramped together in 1 us or 10 us returns the same sample to the normal state, so the state is not a DC solution the circuit reaches. Fixed with `rshunt=1e12` in the simulator options, which brings the AC operating point back to the normal one.
+- During the 10 us supply ramp at ff_cold the output current rose in a train of twelve spikes of 83 to 108 uA between 5.57 and 6.13 us, while the supply passed 0.73 to 0.81 V, and tt showed a single 30 uA spike at 6.85 us (`make plots`, 2026-12-24, schematic). Both are circuit behaviour, not a step artefact: the same ramp with a 1 ns maximum step, and at ff_cold with 0.2 ns and reltol 1e-6, gives the same spikes to 1 uA. At that supply IB is still low, so the PC ceiling sits near the current the servo asks for. Each time csen crossed, the 1u/0.5u lift device dumped up to 55 uA into the first stage's output, the output device pulled the gate line up and the current fell by 60 uA, the lift let go, and the OTA's sink slewed the gate line down again, a limit cycle of 13 to 26 MHz. Fixed with a long, weak lift (0.3u/8u), so the ceiling holds the gate line in a linear loop. A 1u/2u lift, or a 10 x 10 um cmim cap from csen to vss, left the train in place. With the weak lift (`make plots` and `tclsh flow/blocksim.tcl benches/blocks/plot_startup.sp CORNER`, 2026-12-25, schematic) ff_cold keeps one overshoot to 118 uA at 5.59 us, and tt (36 uA at 6.92 us) and ss_cold (73 uA at 7.91 us) keep their single spikes. Each is the gate line overshooting once as the start-up guard lets go, stays below the final current and decays within 0.1 us, so it is left alone. The weaker lift also stops the ceiling from pulling at the hot corners' operating point. At ff_hot the output current goes from 153.3 to 156.5 uA and gm x Rref from 0.979 to 0.989 (`signoff sim signoff/paddock.toml gm --corner ff_hot --samples 0`, 2026-12-25, extracted replica and OTA, before and after). The loop bench's low-frequency gain there is now 52.8 dB (`signoff sim signoff/paddock.toml loop --corner ff_hot`, same date, extracted), against 32 dB on the schematic with the strong lift.
+
+## Operating point at ss_cold
+
+At ss_cold Newton's method does not reach the generator's operating point from zero, and gmin and source stepping fail as well. ngspice then falls back to its transient op, a 10 us run with every source at its full value, and takes the run's last point as the operating point. By then the servo has settled, but the bias_tap filters have not, so each RF gate still sits about 5 mV below vc. The output current is right and the RF cell's is 5 % low, so gm x Rref reads 0.978 to 0.981 depending on the path the run took. The same deck with ngspice's transient op run to 100 us, and the last point of the 10 us supply ramp, agree with each other to 1 uV and give 1.013.
+
+| State | iout0 | RF drain | Gate line | vc | RF gate | RF Vds | Pair Vds | Vds - Vdsat: RF, RF cascode, M1, M2, replica cascodes | gm x Rref |
+|---|---|---|---|---|---|---|---|---|---|
+| transient op, 10 us | 104.316 uA | 0.947 mA | 0.5095 V | 0.7026 V | 0.6972 V | 0.296 V | 0.329 V | 0.123, 0.622, 0.181, 0.121, 0.411 V | 0.981 |
+| transient op, 100 us | 104.316 uA | 1.001 mA | 0.5095 V | 0.7026 V | 0.7026 V | 0.292 V | 0.329 V | 0.115, 0.624, 0.181, 0.121, 0.411 V | 1.013 |
+| 10 us ramp, at 60 us | 104.316 uA | 1.001 mA | 0.5095 V | 0.7026 V | 0.7026 V | 0.292 V | 0.329 V | 0.115, 0.624, 0.181, 0.121, 0.411 V | not run |
+
+The figures are from `tclsh flow/blocksim.tcl benches/blocks/op_states.sp ss_cold` (2026-12-25, schematic, with the weak ceiling lift described under Servo states). Every device keeps at least 0.115 V of Vds - Vdsat in all three states, so no device is near its knee and the servo's state is the same in all of them. Only the filter differs.
+
+The fix is a set of `.nodeset` hints near the normal state (nodesets.spice among the benches), included by the DC and AC benches. With them Newton's method converges at ss_cold and gm x Rref is 1.013, on the trend of the other cold corners (1.012 at tt and 1.017 at ff, both at -40 C, on the temperature plot). On the extracted replica and OTA the gm bench gives 1.01297 (`signoff sim signoff/paddock.toml gm --corner ss_cold`, 2026-12-25), and the same deck with the hints taken out falls back and gives 0.975.
+
+The hints are true hints, not a forced state. We compared three operating points for each of 57 runs of the gm bench (2026-12-25, before the lift change): the gm deck as signoff wrote it, the same deck without the hints, and the same netlist with the 10 us supply ramp. The runs were the five corners and 17 fixed-seed samples at tt, extracted, 30 samples at ss_cold, extracted, and samples 1, 5, 9, 15 and 17 at tt on the schematic. The op with the hints never fell back, and its output and RF drain currents agree with the ramp's final currents to 2e-5 in every run. Without the hints every ss_cold run falls back, 3.7 % low in gm x Rref, and so do samples 3, 13 and 14 at tt, 0.2 to 0.3 % low.
 
 ## Mismatch of gm x Rref
 
