@@ -12,7 +12,7 @@ xdut vdd 0 vcas vrf vdd vdd 0 dut acg=1
 set num_threads=1
 set devices = ( xl0.xrf xl0.xcas xbias.xrep.xm1a xbias.xrep.xm2a xbias.xrep.xc1a xbias.xrep.xc2a )
 set nodes = ( xbias.gate xbias.vc xl0.tap xl0.rfgate xl0.rfx xbias.xrep.x1 xbias.inj )
-echo "state rref_ohm iout0_ua id_ma $nodes $devices gm_rref" > states.txt
+echo "state rref_ohm iout0_ua id_ma gate vc tap rfgate rfdrain pair1 pair2 margin_rf margin_rfcas margin_m1 margin_m2 margin_cas1 margin_cas2 gm_rref" > states.txt
 
 * op as found, then with ngspice's transient op run to 100 us
 foreach window default 100u

@@ -40,7 +40,9 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - With no guards, the operating point of the whole generator settled at zero current at ss_cold and ff_cold and at 1.2 mA an output at ff_hot, the two states the design review predicted. A gate-line sweep with the loop open had shown the latch boundary at ff_hot at a gate line of 0.395 V (vc 0.955 V). Fixed with the three guards in the OTA.
 - The first servo start-up guard was a 5 uA sink on the gate line. At ff_hot it lost to the OTA's output stage, whose inputs both sat at vdd, outside their range, and the gate line stayed at 1.24 V. The guard now pulls the first stage's output up with 5 uA, which overrides the 2.5 uA first stage, so the OTA's own 40 uA sink takes the gate line down.
 - One mismatch sample of the gm bench gave gm x Rref = 1.39. The op found the normal state, but the AC run computes its own operating point, gmin stepping hit a singular matrix at the rppd string's inner nodes, and ngspice's transient fallback settled elsewhere. A transient with every source ramped together in 1 us or 10 us returns the same sample to the normal state, so the state is not a DC solution the circuit reaches. Fixed with `rshunt=1e12` in the simulator options, which brings the AC operating point back to the normal one.
-- During the 10 us supply ramp at ff_cold the output current rose in a train of twelve spikes of 83 to 108 uA between 5.57 and 6.13 us, while the supply passed 0.73 to 0.81 V, and tt showed a single 30 uA spike at 6.85 us (`make plots`, 2026-12-24, schematic). Both are circuit behaviour, not a step artefact: the same ramp with a 1 ns maximum step, and at ff_cold with 0.2 ns and reltol 1e-6, gives the same spikes to 1 uA (the plot_startup deck with only its tran line changed, 2026-12-25, schematic). At that supply IB is still low, so the PC ceiling sits near the current the servo asks for. Each time csen crossed, the 1u/0.5u lift device dumped up to 55 uA into the first stage's output, the output device pulled the gate line up and the current fell by 60 uA, the lift let go, and the OTA's sink slewed the gate line down again, a limit cycle of 13 to 26 MHz. Fixed with a long, weak lift (0.3u/8u), so the ceiling holds the gate line in a linear loop. A 1u/2u lift, or a 10 x 10 um cmim cap from csen to vss, left the train in place. With the weak lift (`make plots` and `tclsh flow/blocksim.tcl benches/blocks/plot_startup.sp CORNER`, 2026-12-25, schematic) ff_cold keeps one overshoot to 118 uA at 5.59 us, and tt (36 uA at 6.92 us) and ss_cold (73 uA at 7.91 us) keep their single spikes. Each is the ceiling catching the fast rise that follows the start-up guard's release (the same deck at 0.5 ns steps, 2026-12-25, schematic). At that supply the ceiling is below the final current, so the output then follows the ceiling up with the supply until the servo takes over. The overshoot stays below the final current and is gone within 0.1 us, so it is left alone. The weaker lift also stops the ceiling from pulling at the hot corners' operating point. At ff_hot the output current goes from 153.3 to 156.5 uA and gm x Rref from 0.979 to 0.989 (`signoff sim signoff/paddock.toml gm --corner ff_hot --samples 0`, 2026-12-25, extracted replica and OTA, before and after). The loop bench's low-frequency gain there is now 52.8 dB (`signoff sim signoff/paddock.toml loop --corner ff_hot`, same date, extracted), against 32 dB on the schematic with the strong lift. On the OTA's block bench (`tclsh flow/blocksim.tcl benches/blocks/ota.sp` at the five corners, 2026-12-25, schematic) the gain at ff_hot is 42.8 dB against 23 dB, and the ceiling lets the output fall to vdd - 0.55 V (ff_cold) to vdd - 0.66 V (ss_hot), so the falling step now passes at ss_hot and still fails at the other four corners.
+- During the 10 us supply ramp at ff_cold the output current rose in a train of twelve spikes of 83 to 108 uA between 5.57 and 6.13 us, while the supply passed 0.73 to 0.81 V (`make plots`, 2026-12-24, schematic). This is circuit behaviour, not a step artefact, because the plot_startup deck with a 1 ns maximum step, and with 0.2 ns and reltol 1e-6, gives the same spikes to 1 uA (2026-12-25, schematic). At that supply IB is still low, so the PC ceiling sits near the current the servo asks for. Each time csen crossed, the 1u/0.5u lift device dumped up to 55 uA into the first stage's output, the output device pulled the gate line up and the current fell by 60 uA. The lift then let go and the OTA's sink slewed the gate line down again, a limit cycle of 13 to 26 MHz. Fixed with a long, weak lift (0.3u/8u), so the ceiling holds the gate line in a linear loop. A 1u/2u lift, or a 10 x 10 um cmim cap from csen to vss, left the train in place.
+- With the weak lift each corner keeps at most one overshoot during the ramp, 118 uA at 5.59 us at ff_cold, 36 uA at 6.92 us at tt (30 uA before) and 73 uA at 7.91 us at ss_cold (`make plots`, 2026-12-25, schematic). Each is the ceiling catching the fast rise that follows the start-up guard's release, as the same deck at 0.5 ns steps shows. The ceiling is below the final current at that supply, so the output then follows it up with the supply until the servo takes over. The overshoot stays below the final current and is gone within 0.1 us, so it is left alone.
+- The weak lift also stops the ceiling from pulling at the hot corners' operating point. At ff_hot the output current goes from 153.3 to 156.5 uA and gm x Rref from 0.979 to 0.989 (`signoff sim signoff/paddock.toml gm --corner ff_hot --samples 0`, 2026-12-25, extracted replica and OTA). The servo's low-frequency loop gain there goes from 32 to 52.8 dB (loop bench with `--schematic`, 2026-12-25). On the OTA's block bench (`tclsh flow/blocksim.tcl benches/blocks/ota.sp` at the five corners, 2026-12-25, schematic) the gain at ff_hot goes from 23 to 42.8 dB, and the ceiling lets the output fall to vdd - 0.55 V (ff_cold) to vdd - 0.66 V (ss_hot). The falling step now passes at ss_hot and still fails at the other four corners.
 
 ## Operating point at ss_cold
 
