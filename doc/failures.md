@@ -46,7 +46,7 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
 ## Operating point at ss_cold
 
-At ss_cold Newton's method does not reach the generator's operating point from zero, and gmin and source stepping fail as well. ngspice then falls back to its transient op, a 10 us run with every source at its full value, and takes the run's last point as the operating point. By then the servo has settled, but the bias_tap filters have not, so each RF gate still sits about 5 mV below vc. The output current is right and the RF cell's is 5 % low, so gm x Rref reads 0.978 to 0.981 depending on the path the run took. The same deck with ngspice's transient op run to 100 us, and the last point of the 10 us supply ramp, agree with each other to 1 uV and give 1.013.
+At ss_cold Newton's method does not reach the generator's operating point from zero, and gmin and source stepping fail as well. ngspice then falls back to its transient op, a 10 us run with every source at its full value, and takes the run's last point as the operating point. By then the servo has settled, but the bias_tap filters have not, so each RF gate still sits about 5 mV below vc. The output current is right and the RF cell's is 5 % low, so gm x Rref reads 0.981 (0.978 with the earlier ceiling lift, since the figure depends on the path the run took). The same deck with ngspice's transient op run to 100 us, and the last point of the 10 us supply ramp, agree with each other to 1 uV and give 1.013.
 
 | State | iout0 | RF drain | Gate line | vc | RF gate | RF Vds | Pair Vds | Vds - Vdsat: RF, RF cascode, M1, M2, replica cascodes | gm x Rref |
 |---|---|---|---|---|---|---|---|---|---|
@@ -59,6 +59,8 @@ The figures are from `tclsh flow/blocksim.tcl benches/blocks/op_states.sp ss_col
 The fix is a set of `.nodeset` hints near the normal state (nodesets.spice among the benches), included by the DC and AC benches. With them Newton's method converges at ss_cold and gm x Rref is 1.013, on the trend of the other cold corners (1.012 at tt and 1.017 at ff, both at -40 C, on the temperature plot). On the extracted replica and OTA the gm bench gives 1.01297 (`signoff sim signoff/paddock.toml gm --corner ss_cold`, 2026-12-25), and the same deck with the hints taken out falls back and gives 0.975.
 
 The hints are true hints, not a forced state. We compared three operating points for each of 57 runs of the gm bench (2026-12-25, before the lift change): the gm deck as signoff wrote it, the same deck without the hints, and the same netlist with the 10 us supply ramp. The runs were the five corners and 17 fixed-seed samples at tt, extracted, 30 samples at ss_cold, extracted, and samples 1, 5, 9, 15 and 17 at tt on the schematic. The op with the hints never fell back, and its output and RF drain currents agree with the ramp's final currents to 2e-5 in every run. Without the hints every ss_cold run falls back, 3.7 % low in gm x Rref, and so do samples 3, 13 and 14 at tt, 0.2 to 0.3 % low.
+
+With the hints and the weak lift, no run shows ngspice's transient op: gm (30 samples), supply, psrr, loop and rf2g4 at ss_cold, gm at tt with 17 samples (`signoff sim signoff/paddock.toml BENCH --corner C`), and the 94 runs of `signoff run signoff/paddock.toml` (2026-12-25, extracted replica and OTA).
 
 ## Mismatch of gm x Rref
 
