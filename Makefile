@@ -75,6 +75,10 @@ mismatch-groups:
 plots:
 	$(PYTHON) flow/plots.py
 
-# gm x Rref over 300 samples for each variant, with the group breakdown
+# gm x Rref over 300 samples for each design variant, with the group
+# breakdown, in build/study/VARIANT/report.txt. Not part of CI. mc6 is kept
+# in because its supply current at tt (1.02 mA) stays under 1.1 mA.
+STUDY_VARIANTS := built dv133 dv167 mc6
+STUDY_SAMPLES ?= 300
 mismatch-study:
-	tclsh flow/mismatch_study.tcl 300
+	for variant in $(STUDY_VARIANTS); do tclsh flow/mismatch_study.tcl $(STUDY_SAMPLES) $$variant || exit 1; done

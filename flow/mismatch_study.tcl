@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
 # Mismatch of gm x Rref at typical for one design variant, with the group breakdown
-# usage: tclsh flow/mismatch_study.tcl SAMPLES [VARIANT] [GROUP...]
+# usage: tclsh flow/mismatch_study.tcl SAMPLES VARIANT [GROUP...]
+#        tclsh flow/mismatch_study.tcl centre VARIANT
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set samples [expr {[llength $argv] ? [lindex $argv 0] : 300}]
-set variant [expr {[llength $argv] > 1 ? [lindex $argv 1] : "built"}]
-set chosen [lrange $argv 2 end]
-set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 4}]
+set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [exec nproc]}]
+
+# Every variant is simulated on the schematic, because the drawn replica
+# does not follow a change of cells/*.spice.
+set sim [list signoff sim signoff/paddock.toml --schematic -j $jobs]
 
 # group name, then file and instance pattern of every device that keeps its draw
 set groups {
@@ -18,12 +20,38 @@ set groups {
     rest     {}
 }
 set files [concat [glob -directory $root -tails cells/*.spice] benches/fixture.spice]
+set benches {gm supply psrr iq startup loop startup_gnd startup_high startup_vt
+    startup_core startup_late startup_early rf2g4 trim trim_high ft}
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
 # Variants
 
-# k = 5 * fingers * IB for fingers per bank unit (6 today, k = 30). The
-# inner string units and k grow together, so IB stays and dV grows with
-# fingers / 6. The outer segment is the one recentred for f.
+# name, then bank fingers per unit, inner and outer string unit lengths (um)
+# and MC fingers. k = 5 * fingers at the default code (6 fingers, k = 30 as
+# built). The inner units grow with the fingers, so IB stays and the gate
+# step grows by fingers / 6. The outer units are set by `centre`, which
+# brings gm x Rref at typical back to 1. MC's size leaves that figure as it
+# is, so an MC variant keeps the outer units of its step.
+set variants {
+    built     {6  11.27 5.64 4}
+    dv133     {8  15.03 8.81 4}
+    dv150     {9  16.91 10.68 4}
+    dv167     {10 18.78 12.75 4}
+    mc6       {6  11.27 5.64 6}
+    dv133_mc6 {8  15.03 8.81 6}
+}
+
+# The edits are identities for the built design, but they still check that
+# every pattern is found, so a variant never goes stale.
+proc variant {copy name {outer {}}} {
+    global variants
+    if {![dict exists $variants $name]} { puts stderr "unknown variant $name"; exit 2 }
+    lassign [dict get $variants $name] fingers inner drawn_outer mc
+    if {$outer eq ""} { set outer $drawn_outer }
+    bank $copy $fingers $inner $outer
+    centre_diode $copy $mc
+}
+
 proc bank {copy fingers inner outer} {
     edit $copy cells/bmcore.spice {
         {(xsw0 .*w=)264u( .*ng=)132} {w0 n0}
@@ -48,28 +76,26 @@ proc bank {copy fingers inner outer} {
         substitute $copy $path {rppd w=2u l=5.64u} "rppd w=2u l=${outer}u" 2
     }
     set k [expr {5 * $fingers}]
-    foreach path {benches/gm.sp benches/trim.sp} {
+    foreach path {benches/gm.sp benches/trim.sp benches/trim_high.sp} {
         substitute $copy $path {/180} "/[expr {6 * $k}]" 1
     }
 }
 
-proc variant {copy name} {
-    switch -- $name {
-        built {}
-        dv133 { bank $copy 8 15.03 8.81 }
-        dv167 { bank $copy 10 18.78 12.75 }
-        mc6 {
-            substitute $copy cells/replica.spice \
-                "xmcd mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1\n" \
-                "xmcd mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1\nxmce mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1\nxmcf mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1\n" 1
-            substitute $copy cells/mirror.spice "w={2*pw} l={pl} ng=24" "w={3*pw} l={pl} ng=36" 1
-            substitute $copy cells/mirror.spice "w={2*cw} l={cl} ng=24" "w={3*cw} l={cl} ng=36" 1
-        }
-        default { puts stderr "unknown variant $name"; exit 2 }
+# MC fingers at the taps' density, fed by PC of mc / 2 output units
+proc centre_diode {copy fingers} {
+    if {$fingers == 4} return
+    set last "xmcd mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1\n"
+    set added $last
+    foreach letter [lrange {e f g h i j k l} 0 [expr {$fingers - 5}]] {
+        append added "xmc$letter mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1\n"
     }
+    substitute $copy cells/replica.spice $last $added 1
+    set units [expr {$fingers / 2.0}]
+    set ng [expr {int(12 * $units)}]
+    substitute $copy cells/mirror.spice "w={2*pw} l={pl} ng=24" "w={$units*pw} l={pl} ng=$ng" 1
+    substitute $copy cells/mirror.spice "w={2*cw} l={cl} ng=24" "w={$units*cw} l={cl} ng=$ng" 1
 }
 
-# Each pattern must match as often as given, so a variant never goes stale
 proc substitute {copy path from to count} {
     set file [file join $copy $path]
     set text [read [set f [open $file]]][close $f]
@@ -106,7 +132,6 @@ proc edit {copy path rules values} {
 # draws, so every group sees the same draw for its own devices.
 proc quiet {copy path group} {
     global groups
-    set keep [dict get $groups $group]
     set file [file join $copy $path]
     set text [read [set f [open $file]]][close $f]
     set out {}
@@ -146,9 +171,34 @@ proc prepare {copy} {
     }
 }
 
+# signoff's own exit status is not used: a missed row exits non-zero too
+proc run {copy out args} {
+    global sim
+    set here [pwd]
+    cd $copy
+    catch {exec {*}$sim {*}$args --out $out 2>@1} output
+    cd $here
+    set f [open [file join $copy $out.log] w]
+    puts $f $output
+    close $f
+    return $output
+}
+
 proc figures {log name} {
+    if {![file exists $log]} { return {} }
     set text [read [set f [open $log]]][close $f]
-    return [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    set values {}
+    foreach {line value} [regexp -all -inline -line "^$name = (\\S+)\$" $text] {
+        lappend values $value
+    }
+    return $values
+}
+
+proc notes {fallback failed} {
+    set notes {}
+    if {$fallback} { lappend notes "transient fallback in $fallback" }
+    if {$failed ne ""} { lappend notes "no figure from sample [join $failed {, }]" }
+    return [expr {$notes eq "" ? "" : "  ([join $notes {; }])"}]
 }
 
 proc statistics {values} {
@@ -160,7 +210,46 @@ proc statistics {values} {
     return [list $mean $sigma $count]
 }
 
-set base [file join $root build study $variant]
+# Centring
+
+# Secant on the outer unit length until gm x Rref at typical is 1, rounded
+# to the kit's 10 nm grid
+if {[lindex $argv 0] eq "centre"} {
+    set name [lindex $argv 1]
+    set copy [file join $root build study centre $name]
+    lassign [dict get $variants $name] fingers inner outer
+    set points {}
+    foreach length [list $outer [expr {$outer * 1.05}]] {
+        prepare $copy
+        variant $copy $name $length
+        run $copy build/gm gm --corner tt --samples 0
+        set value [lindex [figures [file join $copy build/gm/spec/gm/tt/run.log] gm_rref0] 0]
+        if {$value eq ""} { puts stderr "no gm_rref0 at l=$length"; exit 1 }
+        puts [format "outer %.2f um: gm x Rref %.5f" $length $value]
+        lappend points $length $value
+    }
+    for {set step 0} {$step < 6} {incr step} {
+        lassign [lrange $points end-3 end] l1 g1 l2 g2
+        if {abs($g2 - $g1) < 1e-7} break
+        set length [format %.2f [expr {$l2 + (1.0 - $g2) * ($l2 - $l1) / ($g2 - $g1)}]]
+        if {$length == $l2} break
+        prepare $copy
+        variant $copy $name $length
+        run $copy build/gm gm --corner tt --samples 0
+        set value [lindex [figures [file join $copy build/gm/spec/gm/tt/run.log] gm_rref0] 0]
+        puts [format "outer %.2f um: gm x Rref %.5f" $length $value]
+        lappend points $length $value
+    }
+    exit 0
+}
+
+set samples [lindex $argv 0]
+set name [lindex $argv 1]
+set chosen [lrange $argv 2 end]
+if {$name eq ""} { puts stderr "usage: mismatch_study.tcl SAMPLES VARIANT \[GROUP...\]"; exit 2 }
+if {![dict exists $variants $name]} { puts stderr "unknown variant $name"; exit 2 }
+
+set base [file join $root build study $name]
 file mkdir $base
 set report [open [file join $base report.txt] w]
 proc say {line} {
@@ -170,55 +259,125 @@ proc say {line} {
     flush $report
 }
 
-# nominal figures of the variant at every corner
+# Nominal rows
+
+# Every bench at every corner of its rows, so the variant is judged against
+# every row the built design meets
 set copy [file join $base nominal]
 prepare $copy
-variant $copy $variant
-cd $copy
-catch {exec taskset -c 0-[expr {$jobs - 1}] signoff sim signoff/paddock.toml gm iq --samples 0 -j $jobs 2>@ stderr} output
-say "variant $variant, $samples samples at tt"
-foreach line [split $output \n] {
-    if {[regexp {^(gm|iq) (\S+): (.*)$} $line -> bench corner rest]} {
-        set keep {}
-        foreach item [split $rest ,] {
-            if {[regexp {^\s*(gm_rref0|string_top_v|string_headroom_v|iq_ma|id_ma)=(\S+)} $item -> key value]} {
-                lappend keep "$key=$value"
-            }
+variant $copy $name
+set output [run $copy build/check {*}$benches --samples 0]
+set spec [file join $copy build/check/spec]
+lassign [dict get $variants $name] fingers inner outer mc
+say "variant $name: bank $fingers fingers a unit (k = [expr {5 * $fingers}]), inner units ${inner} um, outer ${outer} um, MC $mc fingers (schematic, signoff sim --schematic)"
+
+set iq [lindex [figures $spec/iq/tt/run.log iq_ma] 0]
+set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
+set headroom [lindex [figures $spec/gm/ss_hot/run.log string_headroom_v] 0]
+set worst {}
+set spread {}
+foreach corner $corners {
+    set values [figures $spec/gm/$corner/run.log gm_rref]
+    if {$values eq ""} { puts stderr "gm gave no figure at $corner"; exit 1 }
+    foreach value $values {
+        if {$worst eq "" || abs($value - 1) > abs([lindex $worst 0] - 1)} {
+            set worst [list $value $corner]
         }
-        say "  $bench $corner: [join $keep {  }]"
+    }
+    lappend spread "$corner [format %.4f [tcl::mathfunc::min {*}$values]]..[format %.4f [tcl::mathfunc::max {*}$values]]"
+}
+say "  gm x Rref at tt [format %.5f [lindex [figures $spec/gm/tt/run.log gm_rref0] 0]], worst corner [format %.4f [lindex $worst 0]] at [lindex $worst 1]"
+say "  gm x Rref by corner: [join $spread {, }]"
+say "  iq at tt $iq mA, string top at ss_hot $top V (headroom $headroom V)"
+
+# a row that gave no value (a solver stop, say) is told apart from a miss
+set rows [open [file join $base rows.txt] w]
+set states {}
+foreach line [split $output \n] {
+    if {[regexp {^row ([^,]+), (met|missed|not measured)} $line -> row state]} {
+        set state [string map {"not measured" unmeasured} $state]
+        dict set states $row $state
+        puts $rows "$row $state"
     }
 }
-cd $root
+close $rows
+set reference [file join $root build study built rows.txt]
+if {$name ne "built" && [file exists $reference]} {
+    set lost {}
+    foreach line [split [read [set f [open $reference]]][close $f] \n] {
+        lassign $line row state
+        if {$state ne "met" || ![dict exists $states $row]} continue
+        switch -- [dict get $states $row] {
+            missed { lappend lost $row }
+            unmeasured { lappend lost "$row (no value)" }
+        }
+    }
+    say "  rows met as built and lost here: [expr {$lost eq "" ? "none" : [join $lost {, }]}]"
+} else {
+    set missed {}
+    dict for {row state} $states {
+        if {$state ne "met"} { lappend missed "$row ($state)" }
+    }
+    say "  rows not met: [expr {$missed eq "" ? "none" : [join $missed {, }]}]"
+}
 
-say [format "%-8s %8s %10s %9s %9s" group mean mean_se sigma_pct sigma_se]
+# Mismatch by group
+
 if {$chosen eq ""} { set chosen [dict keys $groups] }
 if {$samples == 0} { set chosen {} }
+if {$chosen ne ""} {
+    say "$samples fixed-seed samples at tt (schematic)"
+    say [format "%-8s %8s %8s %9s %9s" group mean mean_se sigma_pct sigma_se]
+}
+set terms {}
 foreach group $chosen {
     if {![dict exists $groups $group]} { puts stderr "unknown group $group"; exit 2 }
     set copy [file join $base $group]
     prepare $copy
-    variant $copy $variant
-    foreach name $files { quiet $copy $name $group }
-    cd $copy
-    catch {exec taskset -c 0-[expr {$jobs - 1}] signoff sim signoff/paddock.toml gm --corner tt --samples $samples -j $jobs >/dev/null 2>@ stderr}
+    variant $copy $name
+    foreach path $files { quiet $copy $path $group }
+    run $copy build/gm gm --corner tt --samples $samples
+    # A sample whose operating point fails is listed and left out of the
+    # figures rather than stopping the run, so one solver stop does not cost
+    # the whole variant.
     set values {}
     set fallback 0
-    foreach log [glob -nocomplain build/signoff/*/spec/gm/tt_sample_*/run.log] {
-        lappend values {*}[lrange [figures $log gm_rref0] 1 1]
-        set text [read [set f [open $log]]][close $f]
-        if {[string match "*Transient op*" $text]} { incr fallback }
+    set failed {}
+    for {set index 1} {$index <= $samples} {incr index} {
+        set log [file join $copy build/gm/spec/gm/tt_sample_$index/run.log]
+        set value [lindex [figures $log gm_rref0] 0]
+        if {$value eq ""} {
+            lappend failed $index
+            continue
+        }
+        lappend values $value
+        if {[string match "*Transient op*" [read [set f [open $log]]][close $f]]} {
+            incr fallback
+        }
     }
-    cd $root
-    if {[llength $values] != $samples} {
+    if {[llength $values] < 2} {
         puts stderr "$group: [llength $values] of $samples samples gave a figure"
         exit 1
     }
-    lassign [statistics $values] mean sigma count
+    set f [open [file join $base $group.txt] w]
+    puts $f [join $values \n]
+    close $f
+
     # standard errors for a normal population
+    lassign [statistics $values] mean sigma count
     set mean_se [expr {$sigma / sqrt($count)}]
     set relative [expr {100 * $sigma / $mean}]
     set relative_se [expr {$relative / sqrt(2.0 * ($count - 1))}]
-    say [format "%-8s %8.4f %10.4f %9.2f %9.2f%s" $group $mean $mean_se $relative $relative_se \
-        [expr {$fallback ? "  ($fallback samples by transient fallback)" : ""}]]
+    dict set terms $group $relative
+    say [format "%-8s %8.4f %8.4f %9.2f %9.2f%s" $group $mean $mean_se $relative $relative_se \
+        [notes $fallback $failed]]
+}
+
+# floor with a perfect pair: the other terms summed in power
+if {[llength [dict keys $terms]] == [dict size $groups]} {
+    set power 0.0
+    foreach group {mc tap rf_cell rest} { set power [expr {$power + [dict get $terms $group] ** 2}] }
+    say [format "floor without the pair %.2f %%, groups summed in power %.2f %%" [expr {sqrt($power)}] \
+        [expr {sqrt($power + [dict get $terms pair] ** 2)}]]
 }
 close $report

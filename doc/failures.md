@@ -45,15 +45,48 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
 The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. The kit draws Vt per instance, so layout matching does not enter.
 
-| Attempt | Change | Sigma | 3 sigma band | Supply current |
-|---|---|---|---|---|
-| 1 | replica pair and MC as single fingers (the design as built) | 5.5 % | 0.831 to 1.162 | 0.89 mA |
-| 2 | MC of 7 fingers and PC of 3.5 output units, spending the supply margin on MC's area | 6.6 % | 0.816 to 1.212 | 1.08 mA |
-| 3 | loads RL from 1 to 2 kOhm, so the OTA's offset and the loads' mismatch move dI half as much | 4.4 % | 0.882 to 1.148 | 0.89 mA |
-| 3, final core | attempt 3 with the final bmcore (regulated cascode, wider mirror fingers) | 6.6 % | 0.803 to 1.198 | 0.89 mA |
-| 4 | gate step dV up 20 % (12 inner string units) | 6.6 % | 0.750 to 1.135 | not run |
+| Attempt | Change | Samples | Sigma | Mean | 3 sigma band | Supply current | Worst corner | String top at ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| 1 | replica pair and MC as single fingers (the design as built) | 30 | 5.5 % | not recorded | 0.831 to 1.162 | 0.89 mA | not recorded | not recorded |
+| 2 | MC of 7 fingers and PC of 3.5 output units, spending the supply margin on MC's area | 30 | 6.6 % | not recorded | 0.816 to 1.212 | 1.08 mA | not recorded | not recorded |
+| 3 | loads RL from 1 to 2 kOhm, so the OTA's offset and the loads' mismatch move dI half as much | 30 | 4.4 % | not recorded | 0.882 to 1.148 | 0.89 mA | not recorded | not recorded |
+| 3, final core | attempt 3 with the final bmcore (regulated cascode, wider mirror fingers) | 30 | 6.6 % | not recorded | 0.803 to 1.198 | 0.89 mA | not recorded | not recorded |
+| 4 | gate step dV up 20 % (12 inner string units) | 30 | 6.6 % | not recorded | 0.750 to 1.135 | not run | not recorded | not recorded |
+| 5 | the design as built (variant built: bank units of 6 fingers, k = 30, inner string units 11.27 um, outer 5.64 um, MC of 4 fingers) | 300 | 5.79 +/- 0.24 % | 0.9969 | 0.824 to 1.170 | 0.898 mA | 0.9790 at ff_hot | 0.767 V |
+| 6 | gate step up a third (dv133: bank units of 8 fingers, k = 40, inner units 15.03 um, outer 8.81 um) | 300 | 5.26 +/- 0.22 % | 0.9967 | 0.839 to 1.154 | 0.938 mA | 1.0202 at ff_cold | 0.803 V |
+| 7 | gate step up two thirds (dv167: bank units of 10 fingers, k = 50, inner units 18.78 um, outer 12.75 um) | 299 | 5.05 +/- 0.21 % | 0.9964 | 0.846 to 1.147 | 0.985 mA | 1.0239 at ff_cold | 0.840 V |
+| 8 | MC of 6 fingers fed by PC of 3 output units (mc6) | 300 | 5.73 +/- 0.23 % | 0.9967 | 0.825 to 1.168 | 1.020 mA | 0.9790 at ff_hot | 0.767 V |
 
 Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown with one block's devices drawing at a time (`make mismatch-groups`, 30 samples each, schematic, 2 kOhm loads and the final bmcore, run on 2026-12-24) gives sigma 5.33 % for the replica block (pair, MC, loads, string), 3.36 % for the bias_tap diode against its RF cell, 1.45 % for the RF cell, 0.80 % for the OTA's offset, 0.76 % for bmcore and 0.61 % for the mirror, and 6.57 % with all drawing together. The replica group's mean is 0.980, 2 % low, so its draws are skewed as well as wide. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
+
+Attempts 5 to 8 come from `JOBS=4 make mismatch-study` (`flow/mismatch_study.tcl`), run on 2026-12-25 on the schematic, because the drawn replica does not follow a change of the cells. Each variant is built in its own copy of the cells and benches and run at every bench and corner without mismatch, which gives the supply current at tt, the worst corner of gm x Rref and the string top at ss_hot (the gm bench at ss_hot runs at 1.08 V). Then the gm bench runs 300 fixed-seed samples at tt. The outer string units of dv133 and dv167 were found with `tclsh flow/mismatch_study.tcl centre VARIANT` on the same date, which brings gm x Rref at typical to 0.99997 and 1.00000. The standard error of sigma is sigma/sqrt(2(n-1)), as for a normal population, so about 4 % of sigma at 300 samples against 13 % at 30.
+
+A larger gate step narrows the pair's term and the total, by more than the combined standard error of the two runs (0.33 %), but both step variants lose rows that the design as built meets:
+
+| Variant | Rows lost | Figure |
+|---|---|---|
+| dv133 | string_headroom | string top 0.277 V below vdd at ss_hot (at least 0.3 V) |
+| dv133 | iout_supply | 2.37 % at ss_hot (at most 2 %) |
+| dv133 | startup_high | no value: the release from a gate line at vdd stops with 'timestep too small' at ss_cold |
+| dv167 | string_headroom | 0.240 V at ss_hot |
+| dv167 | iout_supply | 3.66 % at ss_hot, 2.15 % at ff_hot |
+| dv167 | startup_vt | no value: the release from vc near Vt stops with 'timestep too small' at tt |
+
+The string top rises with the step, 0.803 V (dv133) and 0.840 V (dv167) against 0.767 V as built at ss_hot and 1.08 V. That takes bmcore's stop output near or past the 0.83 V where it stops holding its ratio at ss_hot (see bmcore above), which is the likely cause of the supply row's loss. mc6 holds every row at 1.02 mA, but its 5.73 +/- 0.23 % is no real gain over 5.79 +/- 0.24 %. We keep the design as built. In dv167 one sample (216) of the run with every device drawing gave no figure, because its operating point stopped on 'timestep too small', so its figures are over 299 samples. 23 of its samples needed ngspice's transient fallback for the AC operating point (5 in dv133, none as built).
+
+The breakdown below has only one group's devices drawing at a time. A device outside the group gets mm_ok=0, which still takes its random draws, so every group sees the same draws for its own devices as the run with every device drawing. The groups are the pair (M1 and M2), MC, the four bias_tap diodes, the RF cells with their cascodes in the testbench's fixture, and the rest (replica loads and cascodes, the strings, OTA, mirror, bmcore and the taps' resistors and capacitors). Sigma is in % with its standard error, from the same runs as attempts 5 to 8:
+
+| Group | built | dv133 | dv167 | mc6 |
+|---|---|---|---|---|
+| all | 5.79 +/- 0.24 | 5.26 +/- 0.22 | 5.05 +/- 0.21 | 5.73 +/- 0.23 |
+| pair | 4.42 +/- 0.18 | 3.60 +/- 0.15 | 3.16 +/- 0.13 | 4.42 +/- 0.18 |
+| mc | 1.86 +/- 0.08 | 1.88 +/- 0.08 | 1.90 +/- 0.08 | 1.53 +/- 0.06 |
+| tap | 3.16 +/- 0.13 | 3.20 +/- 0.13 | 3.24 +/- 0.13 | 3.16 +/- 0.13 |
+| rf_cell | 1.17 +/- 0.05 | 1.19 +/- 0.05 | 1.21 +/- 0.05 | 1.17 +/- 0.05 |
+| rest | 1.13 +/- 0.05 | 0.99 +/- 0.04 | 0.95 +/- 0.04 | 1.13 +/- 0.05 |
+| floor without the pair | 4.01 | 4.01 | 4.06 | 3.88 |
+
+The floor is the mc, tap, rf_cell and rest terms summed in power, so it is what a perfect pair would leave. It measures 3.9 to 4.1 %, a little under the design review's estimate of 4.6 % (item R4), and the groups summed in power (5.97 % as built) come close to the run with every device drawing (5.79 %), so the terms are nearly independent. Only the pair's term follows the gate step. A sigma near 4.2 % would need the pair's term near 1.3 %, far below the 3.60 % of dv133, which already costs the string headroom.
 
 ## Output current over the supply
 
