@@ -154,7 +154,9 @@ against mismatch, and at what the layout would do to the benches.
      - serious
      - The step grows with the inner string and k (more bank fingers a
        unit), and IB stays. MC of 8 fingers is not tried.
-     - @@R3@@
+     - ``make mismatch-study`` (2026-12-25, schematic): supply current at
+       tt 0.898 mA as built, 0.938 mA with a third more step, 0.985 mA
+       with two thirds more, 1.020 mA with MC of 6 fingers; row ``iq``
    * - R4
      - The mismatch budget shrank MC's term with the step, but MC's error
        does not depend on dV, and a 30-sample mean wanders by about 0.9 %.
@@ -164,7 +166,10 @@ against mismatch, and at what the layout would do to the benches.
      - MC and the pair are budgeted apart and the row is expected to stay
        out of reach. Each variant is judged on 300 samples with the group
        breakdown.
-     - @@R4@@
+     - ``make mismatch-study`` (2026-12-25, schematic): 5.79 +/- 0.24 % as
+       built over 300 samples, 5.05 % at best with a larger step, which
+       loses ``string_headroom`` and ``iout_supply``, and 4.0 % left by a
+       perfect pair; row ``gm_mismatch`` stays open
    * - R5
      - A larger step lifts the top of the gate string (vc + 0.55 dV) past
        the 0.83 V up to which bmcore's stop output holds its ratio at
@@ -195,3 +200,51 @@ against mismatch, and at what the layout would do to the benches.
      - ``signoff run signoff/replica.toml`` (2026-12-25): DRC clean, LVS
        match, and gm x Rref 0.979 to 1.017 over the corners on the
        extracted replica
+
+Repairs after the first cut
+---------------------------
+
+The review of the first cut also asked for the repairs below. Each names
+the run or row that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Item
+     - What was found and done
+     - Run or row
+   * - Nominal gm
+     - The 18 mS of the specification is beyond the cascoded RF cell. The
+       cell stays at 1.25 mA and gives 10.95 mS at typical.
+     - pending row ``nominal_gm``, with the peak of the cell at each corner
+       from the block deck ``rfcell_peak``
+   * - gm x Rref at ss_cold
+     - The 0.978 came from ngspice's transient fallback, which ended
+       before the bias_tap filters had settled, so the RF gates sat 5 mV
+       low. The servo's state was the same and no device was near its
+       knee. Nodesets near the normal state give 1.013, on the trend of the
+       other cold corners.
+     - block deck ``op_states`` at ss_cold, and row ``gm_corners``
+   * - Operating points
+     - With the nodesets no bench falls back to the transient operating
+       point at ss_cold, nor do the mismatch samples at tt, and the
+       operating point agrees with the 10 us ramp's end to 2e-5.
+     - the 94 runs of ``signoff run signoff/paddock.toml`` (2026-12-25,
+       replica and OTA extracted), in Design failures, Operating point at
+       ss_cold
+   * - Start-up waveform
+     - The spikes were real: the PC ceiling's lift device made the ceiling
+       fire in bursts at 13 to 26 MHz while the supply passed 0.73 to
+       0.81 V. A long, weak lift (0.3/8 um) makes the ceiling a linear
+       clamp. One overshoot per corner remains, below the final current.
+     - ``make plots`` (start-up image), rows ``startup_time`` and
+       ``startup_alive``
+   * - Crossings
+     - gm x Rref holds 0.964 to 1.017. The output current's supply change
+       misses at ss with bcs passives at 125 C and 1.08 V (4.9 %).
+     - ``make crossings``, pending row ``crossings``
+   * - OTA block bench
+     - The bench takes its bias from the OTA's own core. Its falling slew
+       step still runs into the PC ceiling at four corners.
+     - ``make blocks``, pending row ``ota_block_bench``
