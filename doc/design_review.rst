@@ -198,7 +198,7 @@ against mismatch, and at what the layout would do to the benches.
      - The reference string is written out in the bench fixture, unit for
        unit like the drawn string, and the drawn string has no bends.
      - ``signoff run signoff/replica.toml`` (2026-12-25): DRC clean, LVS
-       match, and gm x Rref 0.979 to 1.017 over the corners on the
+       match, and gm x Rref 0.985 to 1.017 over the corners on the
        extracted replica
 
 Repairs after the first cut

@@ -56,7 +56,7 @@ From the clean-clone `.ci/run` of 2026-12-24 at commit b17e0c3 (`build/signoff/p
 
 ## Plots
 
-Made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) at commit 4d756d6 on 2026-12-24, schematic: start-up at the five corners, gm x Rref and iout0 against temperature at tt, ss_cold and ff_cold with their supplies.
+Made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) on 2026-12-25 with the weak ceiling lift (commits a3cb072 and f210c96), schematic: start-up at the five corners, gm x Rref and iout0 against temperature at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives). The short step near the start of each rise is the PC ceiling catching the current after the servo start-up guard lets go. It stays below the final current and is gone within 0.1 us.
 
 ![Start-up from a 10 us supply ramp](doc/img/startup.png)
 
@@ -68,8 +68,8 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 
 | Block | Area | Row on the extracted block | Matching |
 |---|---|---|---|
-| replica | 920 um2 | gm x Rref 0.979 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, cascodes above in the same order, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
-| ota | 5691 um2 | phase margin 81.3 to 83.8 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 12 x 18 um cap_cmim units with the nulling rppd beside it |
+| replica | 920 um2 | gm x Rref 0.985 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, cascodes above in the same order, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
+| ota | 6164 um2 | phase margin 81.2 to 82.9 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 12 x 18 um cap_cmim units with the nulling rppd beside it |
 
 `make rules` measures the largest distance from N+ diffusion outside an nwell to a substrate tie (LU.b, 20 um at most) and the least space beside wide metal on every metal layer, on both blocks. The worst LU.b distance is 6.8 um on the replica and 7.3 um on the OTA, and every wide-metal space that is drawn keeps its rule (`make rules`, 2026-12-25).
 
