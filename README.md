@@ -26,33 +26,37 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 ## Results
 
-From the clean-clone `.ci/run` of 2026-12-24 at commit b17e0c3 (`build/signoff/paddock/spec/table.md`, copied by hand). Every figure is schematic: transistors with junction areas and estimated wire loads, no layout is drawn yet. Rows marked extracted in the specification are met on the schematic only. The fT figure is in GHz. The verdict of that run is SIGNOFF OPEN; what is open is listed in `signoff/pending`.
+From `signoff run` of `signoff/paddock.toml`, `signoff/replica.toml` and `signoff/ota.toml` on 2026-12-25 at commit 11aed59 (`build/signoff/*/spec/table.md`, copied with a script, with the status cut to met or missed and a column for the netlist). The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror). signoff's own table calls these rows "met on the schematic", because not every block is extracted. The last two rows run on one drawn block alone. The fT figure is in GHz. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator, whose two failing rows, mismatch and the model's agreement, stand in `signoff/pending` with every other open item (the model, its fault, the datasheet, the nominal 18 mS, a crossing and the OTA's block bench).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| gm x Rref of each loaded RF cell at typical, untrimmed (transistors) | at least 0.985, at most 1.015 | 0.99992 |  | tt | 0.99992 | 0.99992 | met on the schematic |
-| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical (extracted core) | at least 0.94, at most 1.06 | 0.97846 |  | ss_cold | 0.97846 | 1.0168 | met on the schematic |
-| gm x Rref within +/-4 % over all corners (stretch) | at least 0.96, at most 1.04 | 0.97846 |  | ss_cold | 0.97846 | 1.0168 | met on the schematic (stretch) |
-| gm x Rref of output 0, mean +/- 3 sigma of 30 fixed-seed mismatch samples at typical (transistors) | at least 0.85, at most 1.15 | 1.1978 |  | tt, 3sigma of 30 samples | 0.80349 | 1.1978 | missed on the schematic |
-| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 | 1.8944 | % | ss_hot | 0.99884 | 1.8944 | met on the schematic |
-| supply rejection (dV/V)/(dI/I) to the RF cell drain current at 1 MHz (extracted core) | at least 26 | 36.402 | dB | ss_hot | 36.402 | 40.155 | met on the schematic |
-| supply current excluding outputs at typical, 1.2 V, 27 C (transistors) | at most 1.2 | 0.89766 | mA | tt | 0.89766 | 0.89766 | met on the schematic |
-| time from the start of a 10 us supply ramp to 95 % of final output current, slowest output (transistors) | at most 20 | 11.493 | us | ss_hot | 6.2911 | 11.493 | met on the schematic |
-| least output current at the end of the start-up run: no zero-current state (transistors) | at least 50 | 104.32 | uA | ss_cold | 104.32 | 153.31 | met on the schematic |
-| servo loop phase margin by loop break (transistors) | at least 55 | 81.468 | deg | ff_cold | 81.468 | 83.96 | met on the schematic |
-| Verilog-A model against transistors on the RF cell gm, worst point over supply and temperature at each corner | at most 3 |  | % |  |  |  | not measured |
-| sign of the low-frequency loop gain by loop break, +1 for negative feedback | at least 0.5 | 1 |  | tt | 1 | 1 | met on the schematic |
-| final output current after release from a gate line at vss, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| final output current after release from a gate line at vdd, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| final output current after release from vc near Vt, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| final output current after release of the core from its zero state, supply settled, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| final output current with vcas 10 us late, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| final output current with vcas 10 us early, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.93171 |  | ss_cold | 0.93171 | 0.9648 | met on the schematic |
-| gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87773 |  | tt | 0.87773 | 0.87773 | met on the schematic |
-| gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1577 |  | tt | 1.1577 | 1.1577 | met on the schematic |
-| fT of the RF cell at output 0 biased by the generator (extracted from \|H21\| at -20 dB/decade) | at least 10 | 18.903 |  | tt | 18.903 | 18.903 | met on the schematic |
-
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| gm x Rref of each loaded RF cell at typical, untrimmed (transistors) | at least 0.985, at most 1.015 | 0.99999 |  | tt | 0.99999 | 0.99999 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical (extracted core) | at least 0.94, at most 1.06 | 1.0168 |  | ff_cold | 0.98467 | 1.0168 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref within +/-4 % over all corners (stretch) | at least 0.96, at most 1.04 | 1.0168 |  | ff_cold | 0.98467 | 1.0168 | met (stretch) | replica and OTA extracted, the rest schematic |
+| gm x Rref of output 0, mean +/- 3 sigma of 30 fixed-seed mismatch samples at typical (transistors) | at least 0.85, at most 1.15 | 0.80922 |  | tt, 3sigma of 30 samples | 0.80922 | 1.1854 | missed, pending | replica and OTA extracted, the rest schematic |
+| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 | 1.883 | % | ss_hot | 1.0015 | 1.883 | met | replica and OTA extracted, the rest schematic |
+| supply rejection (dV/V)/(dI/I) to the RF cell drain current at 1 MHz (extracted core) | at least 26 | 36.227 | dB | ss_hot | 36.227 | 40.043 | met | replica and OTA extracted, the rest schematic |
+| supply current excluding outputs at typical, 1.2 V, 27 C (transistors) | at most 1.2 | 0.89774 | mA | tt | 0.89774 | 0.89774 | met | replica and OTA extracted, the rest schematic |
+| time from the start of a 10 us supply ramp to 95 % of final output current, slowest output (transistors) | at most 20 | 11.333 | us | ss_hot | 6.1421 | 11.333 | met | replica and OTA extracted, the rest schematic |
+| least output current at the end of the start-up run: no zero-current state (transistors) | at least 50 | 104.31 | uA | ss_cold | 104.31 | 156.48 | met | replica and OTA extracted, the rest schematic |
+| servo loop phase margin by loop break (transistors) | at least 55 | 81.141 | deg | ff_cold | 81.141 | 82.916 | met | replica and OTA extracted, the rest schematic |
+| Verilog-A model against transistors on the RF cell gm, worst point over supply and temperature at each corner | at most 3 |  | % |  |  |  | not built, pending | model not built |
+| sign of the low-frequency loop gain by loop break, +1 for negative feedback | at least 0.5 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
+| final output current after release from a gate line at vss, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
+| final output current after release from a gate line at vdd, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
+| final output current after release from vc near Vt, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
+| final output current after release of the core from its zero state, supply settled, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
+| final output current with vcas 10 us late, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
+| final output current with vcas 10 us early, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
+| supply less the top of the replica's gate string: a larger gate step must leave the stop output its headroom | at least 0.3 | 0.31229 |  | ss_hot | 0.31229 | 0.31229 | met | replica and OTA extracted, the rest schematic |
+| RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.96172 |  | ff_hot | 0.96172 | 0.96637 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87778 |  | tt | 0.87778 | 0.87778 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1578 |  | tt | 1.1578 | 1.1578 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.033392 |  | ss_hot | 0.033392 | 0.033392 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.030571 |  | ss_hot | 0.030571 | 0.030571 | met | replica and OTA extracted, the rest schematic |
+| fT of the RF cell at output 0 biased by the generator (extracted from \|H21\| at -20 dB/decade) | at least 10 | 18.942 |  | tt | 18.942 | 18.942 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical, with the drawn replica extracted | at least 0.94, at most 1.06 | 1.0168 |  | ff_cold | 0.98468 | 1.0168 | met | replica extracted alone (replica configuration) |
+| servo loop phase margin by loop break, with the drawn OTA extracted | at least 55 | 81.168 | deg | ff_cold | 81.168 | 82.944 | met | OTA extracted alone (ota configuration) |
 
 ## Plots
 
