@@ -88,11 +88,11 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vcas | input | cascode gate bias of the RF cells, 1.0 V, gates only |
 | trim0, trim1, trim2 | input | static CMOS levels, default 011 |
-| iout0..iout3 | output | sourced currents, 122 uA at typical (clean-clone CI run of 2026-12-24, schematic), each into a bias_tap |
+| iout0..iout3 | output | sourced currents, 122.5 uA at typical (signoff run of 2026-12-25, replica and OTA extracted), each into a bias_tap |
 
 ## Operation
 
-The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9 % at typical, from gm x Rref = 0.99992 and f = 0.91) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
+The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9 % at typical, from gm x Rref = 0.99999 and f = 0.91 in the run of 2026-12-25) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
 
 The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.95 mS (Rref = 91.3 Ohm) at typical in `signoff run signoff/paddock.toml` of 2026-12-25 with the replica and OTA extracted. At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
 
