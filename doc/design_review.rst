@@ -178,8 +178,8 @@ against mismatch, and at what the layout would do to the benches.
      - serious
      - The gm bench prints the string top, and a row keeps it at least
        0.3 V below vdd at ss_hot.
-     - row ``string_headroom``: 0.313 V at ss_hot, and ``iout_supply``:
-       1.89 % at ss_hot (signoff run of ``signoff/paddock.toml``,
+     - row ``string_headroom``: 0.312 V at ss_hot, and ``iout_supply``:
+       1.88 % at ss_hot (signoff run of ``signoff/paddock.toml``,
        2026-12-25, replica and OTA extracted)
    * - R6
      - At 1.5 mA the untrimmed demand at ss_hot is 91 % of the cell's
@@ -189,7 +189,7 @@ against mismatch, and at what the layout would do to the benches.
      - The cell stays at 1.25 mA, and the two highest codes are run at
        ss_hot.
      - rows ``trim_step6_ss_hot`` and ``trim_step7_ss_hot``: steps of
-       0.0333 and 0.0304 against at least 0.02 (same run)
+       0.0334 and 0.0306 against at least 0.02 (same run)
    * - R7
      - The extracted netlist is flat, so the reference string that the
        fixture took from inside the replica's subcircuit would vanish and
