@@ -1,4 +1,4 @@
-* trim: gm x Rref of output 0 at every trim code
+* trim: gm x Rref of output 0 at every trim code, and each code's step
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/nodesets.spice
 
@@ -29,6 +29,13 @@ foreach code 0 1 2 3 4 5 6 7
   ac lin 1 100k 100k
   let g = abs(v.xdut.xl0.vd#branch)*op1.rref
   echo "gm_rref_code$code = $&g"
+
+  * a vector stays with its own plot, so the last code's figure is carried as a variable
+  if $code > 0
+    let step = g/$last - 1
+    echo "step_code$code = $&step"
+  end
+  set last = "$&g"
 end
 .endc
 .end

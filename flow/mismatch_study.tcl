@@ -21,7 +21,7 @@ set groups {
 }
 set files [concat [glob -directory $root -tails cells/*.spice] benches/fixture.spice]
 set benches {gm supply psrr iq startup loop startup_gnd startup_high startup_vt
-    startup_core startup_late startup_early rf2g4 trim trim_high ft}
+    startup_core startup_late startup_early rf2g4 trim ft}
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
 # Variants
@@ -76,7 +76,7 @@ proc bank {copy fingers inner outer} {
         substitute $copy $path {rppd w=2u l=5.64u} "rppd w=2u l=${outer}u" 2
     }
     set k [expr {5 * $fingers}]
-    foreach path {benches/gm.sp benches/trim.sp benches/trim_high.sp} {
+    foreach path {benches/gm.sp benches/trim.sp} {
         substitute $copy $path {/180} "/[expr {6 * $k}]" 1
     }
 }
