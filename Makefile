@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
 GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-groups mismatch-study plots layout rules layout-plots
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots
 
 all: setup signoff
 
@@ -66,10 +66,6 @@ lock:
 
 clean:
 	rm -rf build spec
-
-# gm x Rref mismatch at typical, one device group at a time
-mismatch-groups:
-	tclsh flow/mismatch_groups.tcl 30
 
 # datasheet plots in doc/img (schematic)
 plots:

@@ -74,8 +74,9 @@ First review
      - serious
      - Replica pair and MC built from single-finger instances. The row
        stays pending with its figure and the attempts in Design failures.
-     - row ``gm_mismatch`` (pending); ``make mismatch-groups`` gives the
-       bias_tap diode alone 10.1 % at 3 sigma (2026-12-24, schematic)
+     - row ``gm_mismatch`` (pending); ``make mismatch-study`` gives the
+       bias_tap diodes alone 3.16 % sigma (9.5 % at 3 sigma) over 300
+       samples (2026-12-25, schematic)
    * - F8
      - The corner budget had the chord error's sign and size wrong and
        missed the replica's Vds split.

@@ -109,7 +109,7 @@ Two commands do all the set-up and the work on a fresh machine with the tools an
 
 `signoff` is a tool the project needs and does not contain. It runs the benches of `signoff/paddock.toml` at every corner, with the fixed-seed mismatch run and the planted faults, and judges them against the limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which `make test` prints first.
 
-While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, and `make crossings` at the crossings. `make mismatch-groups` runs the mismatch of gm x Rref with one block's devices drawing at a time, and `make mismatch-study` runs 300 samples for each design variant with the group breakdown (both outside CI, on the schematic).
+While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, and `make crossings` at the crossings. `make mismatch-study` runs 300 samples of gm x Rref for each design variant, with the breakdown by device group (outside CI, on the schematic).
 
 `make layout` draws the replica and the OTA into `build/layout/` with Magic, `make rules` measures two kit rules on them with our own KLayout script, and `make layout-plots` redraws their images in `doc/img/`.
 

@@ -78,7 +78,7 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 7 | gate step up two thirds (dv167: bank units of 10 fingers, k = 50, inner units 18.78 um, outer 12.75 um) | 299 | 5.05 +/- 0.21 % | 0.9964 | 0.846 to 1.147 | 0.985 mA | 1.0239 at ff_cold | 0.840 V |
 | 8 | MC of 6 fingers fed by PC of 3 output units (mc6) | 300 | 5.73 +/- 0.23 % | 0.9967 | 0.825 to 1.168 | 1.020 mA | 0.9790 at ff_hot | 0.767 V |
 
-Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown with one block's devices drawing at a time (`make mismatch-groups`, 30 samples each, schematic, 2 kOhm loads and the final bmcore, run on 2026-12-24) gives sigma 5.33 % for the replica block (pair, MC, loads, string), 3.36 % for the bias_tap diode against its RF cell, 1.45 % for the RF cell, 0.80 % for the OTA's offset, 0.76 % for bmcore and 0.61 % for the mirror, and 6.57 % with all drawing together. The replica group's mean is 0.980, 2 % low, so its draws are skewed as well as wide. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
+Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown with one block's devices drawing at a time (30 samples each, schematic, 2 kOhm loads and the final bmcore, run on 2026-12-24 with a first group script that the study below has replaced) gives sigma 5.33 % for the replica block (pair, MC, loads, string), 3.36 % for the bias_tap diode against its RF cell, 1.45 % for the RF cell, 0.80 % for the OTA's offset, 0.76 % for bmcore and 0.61 % for the mirror, and 6.57 % with all drawing together. The replica group's mean is 0.980, 2 % low, so its draws are skewed as well as wide. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
 
 Attempts 5 to 8 come from `JOBS=4 make mismatch-study` (`flow/mismatch_study.tcl`), run on 2026-12-25 on the schematic, because the drawn replica does not follow a change of the cells. Each variant is built in its own copy of the cells and benches and run at every bench and corner without mismatch, which gives the supply current at tt, the worst corner of gm x Rref and the string top at ss_hot (the gm bench at ss_hot runs at 1.08 V). Then the gm bench runs 300 fixed-seed samples at tt. The outer string units of dv133 and dv167 were found with `tclsh flow/mismatch_study.tcl centre VARIANT` on the same date, which brings gm x Rref at typical to 0.99997 and 1.00000. The standard error of sigma is sigma/sqrt(2(n-1)), as for a normal population, so about 4 % of sigma at 300 samples against 13 % at 30.
 
