@@ -21,6 +21,18 @@ set corners {
     ff_res_wcs {ff 1.32 -40 wcs}
 }
 
+# The sign-off configuration's own simulator options, so a whole-generator
+# deck settles the same way here as in signoff
+proc options {} {
+    global root
+    set text [read [set f [open $root/signoff/paddock.toml]]][close $f]
+    if {![regexp {\[spice\]\s*\noptions\s*=\s*"([^"]+)"} $text -> options]} {
+        puts stderr "no \[spice\] options in signoff/paddock.toml"
+        exit 1
+    }
+    return $options
+}
+
 proc header {name} {
     global corners models root
     lassign [dict get $corners $name] process vdd temp rc
@@ -31,9 +43,7 @@ proc header {name} {
     lappend lines ".lib $models/cornerCAP.lib cap_$rc"
     lappend lines ".temp $temp"
     lappend lines ".param vdd=$vdd vcas=1.0 vrf=$vdd"
-    # the sign-off configuration's own options, so a whole-generator deck
-    # settles the same way here as in signoff
-    lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
+    lappend lines ".options [options]"
     foreach cell [lsort [glob -directory $root/cells *.spice]] {
         lappend lines ".include $cell"
     }
