@@ -134,59 +134,46 @@ cellname rename (UNNAMED) replica
 tool box
 snap internal
 
-# pair row: gates at the bottom, drains and sources up
-foreach name $pair_row index {0 1 2 3 4 5 6 7 8 9} {
-    set x [column $index]
-    if {$name eq "dummy"} { set name xd$index } else { set name x$name }
-    finger $name $x $pair_y bottom
-    set top [expr {$pair_y + 0.865}]
-    switch -glob $name {
-        xd* { gate $x $pair_y bottom pair_dummy_gate
-              drop [expr {$x - 0.255}] $top pair_source
-              drop [expr {$x + 0.255}] $top pair_source }
-        xm1* { gate $x $pair_y bottom g1
-               drop [expr {$x - 0.255}] $top x1
-               drop [expr {$x + 0.255}] $top pair_source }
-        xm2* { gate $x $pair_y bottom g2
-               drop [expr {$x - 0.255}] $top inj
-               drop [expr {$x + 0.255}] $top pair_source }
+# One row of single fingers on the grid. Each device's gate, left and right
+# terminals come from the first pattern in nets that matches its name, and
+# the terminals drop to rails on the side away from the gates.
+proc device_row {names y side dummy nets} {
+    set end [expr {$side eq "bottom" ? $y + 0.865 : $y - 0.865}]
+    foreach name $names index {0 1 2 3 4 5 6 7 8 9} {
+        if {$name eq ""} continue
+        set x [column $index]
+        set name [expr {$name eq "dummy" ? "$dummy$index" : "x$name"}]
+        set terminals {}
+        foreach {pattern wiring} $nets {
+            if {[string match $pattern $name]} { set terminals $wiring; break }
+        }
+        if {$terminals eq ""} { error "no nets for $name" }
+        lassign $terminals gate left right
+        finger $name $x $y $side
+        gate $x $y $side $gate
+        drop [expr {$x - 0.255}] $end $left
+        drop [expr {$x + 0.255}] $end $right
     }
+}
+
+# pair row: gates at the bottom, drains and sources up
+device_row $pair_row $pair_y bottom xd {
+    xd*  {pair_dummy_gate pair_source pair_source}
+    xm1* {g1 x1 pair_source}
+    xm2* {g2 inj pair_source}
 }
 
 # cascode row: gates at the top, drains and sources down to the shared rails
-foreach name $cascode_row index {0 1 2 3 4 5 6 7 8 9} {
-    set x [column $index]
-    if {$name eq "dummy"} { set name xe$index } else { set name x$name }
-    finger $name $x $cascode_y top
-    set bottom [expr {$cascode_y - 0.865}]
-    switch -glob $name {
-        xe* { gate $x $cascode_y top gate_dummy
-              drop [expr {$x - 0.255}] $bottom pair_source
-              drop [expr {$x + 0.255}] $bottom pair_source }
-        xc1* { gate $x $cascode_y top vcas
-               drop [expr {$x - 0.255}] $bottom d1
-               drop [expr {$x + 0.255}] $bottom x1 }
-        xc2* { gate $x $cascode_y top vcas
-               drop [expr {$x - 0.255}] $bottom d2
-               drop [expr {$x + 0.255}] $bottom inj }
-    }
+device_row $cascode_row $cascode_y top xe {
+    xe*  {gate_dummy pair_source pair_source}
+    xc1* {vcas d1 x1}
+    xc2* {vcas d2 inj}
 }
 
 # MC row: diode fingers, gates at the top, drains and sources down
-foreach name $mc_row index {0 1 2 3 4 5 6 7 8 9} {
-    if {$name eq ""} continue
-    set x [column $index]
-    if {$name eq "dummy"} { set name xf$index } else { set name x$name }
-    finger $name $x $mc_y top
-    set bottom [expr {$mc_y - 0.865}]
-    if {$name eq "xf$index"} {
-        gate $x $mc_y top mc_dummy_gate
-        drop [expr {$x - 0.255}] $bottom mc_source
-    } else {
-        gate $x $mc_y top mc_gate
-        drop [expr {$x - 0.255}] $bottom mc
-    }
-    drop [expr {$x + 0.255}] $bottom mc_source
+device_row $mc_row $mc_y top xf {
+    xf*  {mc_dummy_gate mc_source mc_source}
+    xmc* {mc_gate mc mc_source}
 }
 
 # MC drain rail up to its gate rail in metal4
