@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before design work and a third time after the
 first cut. Each finding below is the failing case as the reviewers worked it
 through, with the fix taken in the circuit and the bench or row that shows
-it. Figures of the first two reviews are schematic, from the sign-off run
-named in the README. Figures of the third name their own run.
+it. Figures of the first two reviews are schematic, from the clean-clone CI
+run of 2026-12-24 at commit b17e0c3. Figures of the third name their own run.
 
 First review
 ------------
