@@ -26,7 +26,7 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 ## Results
 
-From `signoff run` of `signoff/paddock.toml`, `signoff/replica.toml` and `signoff/ota.toml` on 2026-12-25 at commit 11aed59 (`build/signoff/*/spec/table.md`, copied with a script, with the status cut to met or missed and a column for the netlist). The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror). signoff's own table calls these rows "met on the schematic", because not every block is extracted. The last two rows run on one drawn block alone. The fT figure is in GHz. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator, whose two failing rows, mismatch and the model's agreement, stand in `signoff/pending` with every other open item (the model, its fault, the datasheet, the nominal 18 mS, a crossing and the OTA's block bench).
+From the clean-clone `.ci/run` of 2026-12-25 at commit 1067fe8, which runs `signoff run` on `signoff/replica.toml`, `signoff/ota.toml` and `signoff/paddock.toml` (`build/signoff/*/spec/table.md`, copied with a script, with the status cut to met or missed and a column for the netlist). The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror). signoff's own table calls these rows "met on the schematic", because not every block is extracted. The last two rows run on one drawn block alone. The fT figure is in GHz. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator, whose two failing rows, mismatch and the model's agreement, stand in `signoff/pending` with every other open item (the model, its fault, the datasheet, the nominal 18 mS, a crossing and the OTA's block bench).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -52,8 +52,8 @@ From `signoff run` of `signoff/paddock.toml`, `signoff/replica.toml` and `signof
 | RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.96172 |  | ff_hot | 0.96172 | 0.96637 | met | replica and OTA extracted, the rest schematic |
 | gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87778 |  | tt | 0.87778 | 0.87778 | met | replica and OTA extracted, the rest schematic |
 | gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1578 |  | tt | 1.1578 | 1.1578 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.033392 |  | ss_hot | 0.033392 | 0.033392 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.030571 |  | ss_hot | 0.030571 | 0.030571 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.033388 |  | ss_hot | 0.033388 | 0.033388 | met | replica and OTA extracted, the rest schematic |
+| gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.030575 |  | ss_hot | 0.030575 | 0.030575 | met | replica and OTA extracted, the rest schematic |
 | fT of the RF cell at output 0 biased by the generator (extracted from \|H21\| at -20 dB/decade) | at least 10 | 18.942 |  | tt | 18.942 | 18.942 | met | replica and OTA extracted, the rest schematic |
 | gm x Rref of each loaded RF cell at every corner, +/-6 % of typical, with the drawn replica extracted | at least 0.94, at most 1.06 | 1.0168 |  | ff_cold | 0.98468 | 1.0168 | met | replica extracted alone (replica configuration) |
 | servo loop phase margin by loop break, with the drawn OTA extracted | at least 55 | 81.168 | deg | ff_cold | 81.168 | 82.944 | met | OTA extracted alone (ota configuration) |
