@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
 GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare
 
 all: setup signoff
 
@@ -70,6 +70,13 @@ clean:
 # datasheet plots in doc/img (schematic)
 plots:
 	$(PYTHON) flow/plots.py
+
+# the loaded RF cell on a plain constant-gm reference at the sign-off
+# corners, for the datasheet (schematic)
+compare:
+	mkdir -p build doc/records
+	tclsh flow/blocksim.tcl benches/blocks/cgm_compare.sp $(CORNERS) > build/compare.log
+	$(PYTHON) flow/compare_csv.py build/compare.log doc/records/compare.csv $(CORNERS)
 
 # gm x Rref over 300 samples for each design variant, with the group
 # breakdown, in build/study/VARIANT/report.txt. Not part of CI. mc6 is kept

@@ -116,3 +116,7 @@ The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against t
 ## Crossings
 
 `make crossings` (2026-12-24, schematic) ran the whole generator at six crossings of process, supply, temperature and passives. At ss with bcs passives at 125 C and 1.08 V (ss_res_bcs) Rref is low and the RF cell runs at 1.93 mA, 95 % of its 12.0 mS peak. The output current then changes 4.9 % over the supply against the specification's 2 %, and bmcore's stop output holds its ratio only to 0.80 V. gm x Rref there is 0.963, inside the corner band. Not fixed; listed as open, since this crossing is outside the sign-off corners and the cure (more headroom for the mirror at 1.08 V, or a lower cell current) touches every row. The string top there is 0.835 V, past the 0.83 V the stop output can follow. The run was repeated on 2026-12-25 after the ceiling lift change (`make crossings`, schematic) and gave the same figures: gm x Rref 0.964 to 1.017 over the crossings, 4.94 % at ss_res_bcs and at most 1.77 % elsewhere.
+
+## Constant-gm reference for the datasheet comparison
+
+In the first sizing of the plain beta multiplier (PMOS mirror of 16u/1u, four fingers), the wide NMOS xn2 kept only 52 mV of Vds - Vdsat at ss_hot, because the PMOS diode's Vsg of 0.60 V and the 0.19 V across the resistor left it 0.29 V of Vds at 1.08 V. Doubling the PMOS width to 32u/1u in eight fingers (outputs 128u/1u) lowers Vsg to 0.51 V, and xn2 now keeps 0.136 V at ss_hot (`tclsh flow/blocksim.tcl benches/blocks/cgm_compare.sp ss_hot` with a device printout, 2026-12-25, schematic).
