@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
 GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots records ft-corners datasheet
 
 all: setup signoff
 
@@ -70,6 +70,21 @@ clean:
 # datasheet plots in doc/img (schematic)
 plots:
 	$(PYTHON) flow/plots.py
+
+# figures of a finished sign-off run into doc/records: make records RUN=/path/to/clone
+records:
+	test -n "$(RUN)" || (echo "make records RUN=/path/to/a/clone/that/ran/signoff" >&2; exit 1)
+	$(PYTHON) flow/records.py values $(RUN)
+
+# fT of the loaded RF cell at the five corners into doc/records (schematic)
+ft-corners:
+	mkdir -p build
+	tclsh flow/blocksim.tcl benches/blocks/ft_loaded.sp $(CORNERS) | tee build/ft_corners.log
+	$(PYTHON) flow/records.py ft build/ft_corners.log
+
+# doc/datasheet.md from doc/records and the plots in doc/img
+datasheet:
+	$(PYTHON) flow/datasheet.py
 
 # gm x Rref over 300 samples for each design variant, with the group
 # breakdown, in build/study/VARIANT/report.txt. Not part of CI. mc6 is kept

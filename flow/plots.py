@@ -49,6 +49,14 @@ def temperature():
             sys.exit(f"plots: garbled temperature sweep at {corner}")
         upper.plot(data[:, 0], data[:, 1], marker="o", label=labels[corner])
         lower.plot(data[:, 0], data[:, 2], marker="o", label=labels[corner])
+    # the five sign-off corners lie on these sweeps
+    points = {"tt": ("tt", 27), "ss_cold": ("ss_cold", -40), "ss_hot": ("ss_cold", 125),
+              "ff_cold": ("ff_cold", -40), "ff_hot": ("ff_cold", 125)}
+    for name, (sweep, temp) in points.items():
+        data = np.loadtxt(BUILD / "plot_temp" / sweep / "temp.txt", skiprows=1)
+        row = data[data[:, 0] == temp][0]
+        upper.plot(row[0], row[1], marker="*", markersize=12, color="black", linestyle="none")
+        upper.annotate(name, (row[0], row[1]), textcoords="offset points", xytext=(4, 4), fontsize=7)
     upper.axhspan(0.94, 1.06, color="green", alpha=0.08)
     upper.set_ylabel("gm x Rref")
     upper.set_title("Loaded RF cell against temperature (schematic)")
@@ -61,7 +69,27 @@ def temperature():
     figure.savefig(IMAGES / "temperature.png")
 
 
+def supply():
+    run("benches/blocks/plot_supply.sp", CORNERS)
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        data = np.loadtxt(BUILD / "plot_supply" / corner / "supply.txt")
+        if data.ndim != 2 or data.shape[1] != 8:
+            sys.exit(f"plots: garbled supply sweep at {corner}")
+        change = 100 * (data[:, 1] - data[0, 1]) / data[0, 1]
+        axes.plot(data[:, 0], change, label=f"{corner}, {data[0, 1]:.1f} uA at 1.08 V")
+    axes.axhspan(-2, 2, color="green", alpha=0.08)
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("iout0 change from 1.08 V (%)")
+    axes.set_title("Output current against supply (schematic)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "supply.png")
+
+
 if __name__ == "__main__":
     IMAGES.mkdir(parents=True, exist_ok=True)
     startup()
     temperature()
+    supply()

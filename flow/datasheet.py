@@ -1,0 +1,576 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md from doc/records, the sign-off limits and the cells."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+TRIM_TEMPERATURES = [-40, 27, 125]
+
+PORTS = {
+    "vdd": ("supply", "1.08 to 1.32 V"),
+    "vss": ("supply", "ground"),
+    "vcas": ("input", "cascode gate bias of the RF cells, 1.0 V, drives gates only"),
+    "trim0": ("input", "trim code bit 0 (LSB), static CMOS level"),
+    "trim1": ("input", "trim code bit 1, static CMOS level"),
+    "trim2": ("input", "trim code bit 2 (MSB), static CMOS level"),
+    "iout0": ("output", "sourced bias current into the bias_tap of RF cell 0"),
+    "iout1": ("output", "sourced bias current into the bias_tap of RF cell 1"),
+    "iout2": ("output", "sourced bias current into the bias_tap of RF cell 2"),
+    "iout3": ("output", "sourced bias current into the bias_tap of RF cell 3"),
+}
+
+# Layout area per device area, for the blocks that are not drawn. MOS and
+# resistors take the ratio of the drawn replica and OTA, but cap_cmim packs
+# nearly solid, so it gets its own small overhead.
+CAP_OVERHEAD = 1.15
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# records
+
+def read_record(path, columns):
+    """Comment lines, then a CSV table with exactly these columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    comments, body = [], []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            if body:
+                raise DatasheetError(f"{path}: comment line inside the table")
+            comments.append(line.lstrip("# ").strip())
+        elif line.strip():
+            body.append(line)
+    if not comments:
+        raise DatasheetError(f"{path}: no comment lines naming the generator")
+    if not body or body[0].split(",") != columns:
+        raise DatasheetError(f"{path}: header is not {','.join(columns)}")
+    rows = []
+    for number, fields in enumerate(csv.reader(body[1:]), start=2):
+        if len(fields) != len(columns):
+            raise DatasheetError(f"{path}: table line {number} has {len(fields)} fields, not {len(columns)}")
+        rows.append(dict(zip(columns, fields)))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return comments, rows
+
+
+def number(path, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: '{text}' is not finite")
+    return value
+
+
+def run_of(path, comments):
+    for line in comments:
+        if line.startswith("run:"):
+            return line[4:].strip()
+    raise DatasheetError(f"{path}: no '# run:' line")
+
+
+def numeric_table(path, columns, text_columns):
+    comments, rows = read_record(path, columns)
+    for row in rows:
+        for column in columns:
+            if column not in text_columns:
+                row[column] = number(path, row[column])
+    return comments, rows
+
+
+# limits
+
+def load_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def load_limits(config):
+    """Rows and corners of a configuration and the file it includes."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    project = load_toml(path)
+    locked = load_toml(ROOT / project["include"]) if "include" in project else {}
+    specs = {}
+    for spec in locked.get("spec", []) + project.get("spec", []):
+        specs[spec["name"]] = spec
+    corners = locked.get("corner", []) + project.get("corner", [])
+    return specs, corners
+
+
+def margin(spec, value):
+    """Distance to the nearer limit in the row's unit, negative when missed."""
+    distances = []
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    if not distances:
+        raise DatasheetError(f"row {spec['name']} has no limit")
+    return min(distances)
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    return f"at most {spec['max']:g}{unit}"
+
+
+def pending_rows():
+    rows = {}
+    path = ROOT / "signoff" / "pending"
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            if line.strip():
+                key, _, reason = line.partition(" ")
+                rows[key] = reason.strip()
+    return rows
+
+
+# figures
+
+SOURCES = {
+    "paddock": "schematic, replica and OTA extracted",
+    "replica": "extracted",
+    "ota": "extracted",
+}
+
+
+def load_values(records):
+    """Every row of the three configurations, grouped by row and corner."""
+    figures = []
+    for config in ("paddock", "replica", "ota"):
+        path = records / f"values_{config}.csv"
+        comments, rows = read_record(path, ["row", "where", "value", "unit", "netlist"])
+        specs, _ = load_limits(config)
+        run = run_of(path, comments)
+        grouped = {}
+        for row in rows:
+            if row["row"] not in specs:
+                raise DatasheetError(f"{path}: row {row['row']} is not in signoff/{config}.toml")
+            value = number(path, row["value"])
+            grouped.setdefault((row["row"], row["where"]), []).append(value)
+        for (name, where), values in grouped.items():
+            spec = specs[name]
+            source = "model" if name.startswith("model") else SOURCES[config]
+            figures.append({
+                "config": config, "name": name, "where": where, "values": values,
+                "spec": spec, "margin": min(margin(spec, value) for value in values),
+                "source": source, "run": f"signoff run signoff/{config}.toml, {run.split('at commit ')[-1]}",
+            })
+    return figures
+
+
+def fmt(value):
+    return f"{value:.4g}"
+
+
+def row_table(figures):
+    lines = ["| Row | Corner | Limit | Value | Margin | Figure | Run |",
+             "|---|---|---|---|---|---|---|"]
+    for figure in figures:
+        spec = figure["spec"]
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        value = " to ".join(fmt(value) for value in figure["values"])
+        status = "" if figure["margin"] >= 0 else " (missed)"
+        lines.append(f"| {figure['name']} | {figure['where']} | {limit_text(spec)} | {value}{unit} "
+                     f"| {figure['margin']:+.3g}{unit}{status} | {figure['source']} | {figure['run']} |")
+    return "\n".join(lines)
+
+
+def readme_table(records):
+    """The README's results table: one line a row, worst corner first."""
+    figures = load_values(records)
+    pending = pending_rows()
+    lines = ["| Row | Limit | Worst | Where | Least | Greatest | Status | Figure |",
+             "|---|---|---|---|---|---|---|---|"]
+    order = []
+    for figure in figures:
+        key = (figure["config"], figure["name"])
+        if key not in order:
+            order.append(key)
+    for config, name in order:
+        group = [figure for figure in figures if (figure["config"], figure["name"]) == (config, name)]
+        spec = group[0]["spec"]
+        worst = min(group, key=lambda figure: figure["margin"])
+        values = [value for figure in group for value in figure["values"]]
+        worst_value = min(worst["values"], key=lambda value: margin(spec, value))
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        if worst["margin"] >= 0:
+            status = "met (stretch)" if spec.get("stretch") else "met"
+        elif spec.get("stretch"):
+            status = "missed (stretch)"
+        else:
+            status = "missed, pending" if f"{config}:spec:{name}" in pending else "missed"
+        lines.append(f"| {spec['about']} | {limit_text(spec)} | {fmt(worst_value)}{unit} | {worst['where']} "
+                     f"| {fmt(min(values))} | {fmt(max(values))} | {status} | {worst['source']} |")
+    specs, _ = load_limits("paddock")
+    for name, spec in specs.items():
+        if all(figure["name"] != name for figure in figures):
+            status = "not built, pending" if f"paddock:spec:{name}" in pending else "not run"
+            lines.append(f"| {spec['about']} | {limit_text(spec)} |  |  |  |  | {status} |  |")
+    return "\n".join(lines)
+
+
+# block areas
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def si_value(text, params):
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        return eval(text[1:-1], {"__builtins__": {}}, dict(params))
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise DatasheetError(f"cells: cannot read the value '{text}'")
+    return float(match.group(1)) * SI.get(match.group(2), 1.0)
+
+
+def parse_cells():
+    """Each subcircuit's devices and instances from cells/*.spice."""
+    subcircuits = {}
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        current = None
+        for line in path.read_text().splitlines():
+            words = re.split(r"\s[$;]", line)[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                params = {}
+                for word in words[2:]:
+                    if "=" in word:
+                        key, value = word.split("=", 1)
+                        params[key] = si_value(value, {})
+                current = {"params": params, "devices": [], "instances": []}
+                subcircuits[words[1]] = current
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0].lower().startswith("x"):
+                model = next(word for word in reversed(words) if "=" not in word)
+                sizes = {key: value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+                current["instances"].append((model, sizes))
+    return subcircuits
+
+
+def device_area(subcircuits, name):
+    """Gate, resistor and MIM area (um2) of a subcircuit, flattened."""
+    mos = cap = 0.0
+    cell = subcircuits[name]
+    for model, sizes in cell["instances"]:
+        size = {key: si_value(value, cell["params"]) for key, value in sizes.items()}
+        if model.startswith("sg13_lv_") or model == "rppd":
+            mos += size["w"] * size["l"] * 1e12
+        elif model == "cap_cmim":
+            cap += size["w"] * size["l"] * 1e12
+        elif model in subcircuits:
+            inner_mos, inner_cap = device_area(subcircuits, model)
+            mos += inner_mos
+            cap += inner_cap
+    return mos, cap
+
+
+def areas(records):
+    path = records / "areas.csv"
+    comments, rows = numeric_table(path, ["block", "area_um2"], {"block"})
+    drawn = {row["block"]: row["area_um2"] for row in rows}
+    for block in ("replica", "ota"):
+        if block not in drawn:
+            raise DatasheetError(f"{path}: no row for {block}")
+    run = run_of(path, comments)
+    subcircuits = parse_cells()
+    ratios = {}
+    for block, area in drawn.items():
+        mos, cap = device_area(subcircuits, block)
+        ratios[block] = (area - CAP_OVERHEAD * cap) / mos
+    low, high = min(ratios.values()), max(ratios.values())
+    lines = ["| Block | Instances | Area each | Figure |", "|---|---|---|---|"]
+    for block, area in drawn.items():
+        lines.append(f"| {block} | 1 | {area:.0f} um2 | drawn ({run}) |")
+    total_low = total_high = sum(drawn.values())
+    for block, count in (("bmcore", 1), ("mirror", 1), ("bias_tap", 4)):
+        mos, cap = device_area(subcircuits, block)
+        estimate_low = CAP_OVERHEAD * cap + low * mos
+        estimate_high = CAP_OVERHEAD * cap + high * mos
+        total_low += count * estimate_low
+        total_high += count * estimate_high
+        lines.append(f"| {block} | {count} | {estimate_low:.0f} to {estimate_high:.0f} um2 | estimate, not drawn |")
+    lines.append(f"| total with four bias_tap | | {total_low:.0f} to {total_high:.0f} um2 | estimate |")
+    return "\n".join(lines), ratios
+
+
+# model trim and the constant-gm reference
+
+def load_trim(records):
+    path = records / "model_trim.csv"
+    comments, rows = numeric_table(path, ["corner", "code", "temp_c", "vdd", "gm_rref", "iout_ua"], {"corner"})
+    for row in rows:
+        if row["corner"] not in CORNERS:
+            raise DatasheetError(f"{path}: unknown corner {row['corner']}")
+        if row["code"] not in range(8):
+            raise DatasheetError(f"{path}: trim code {row['code']:g} is not 0 to 7")
+    return comments, rows
+
+
+def trim_table(rows, corners):
+    lines = ["| Corner | Code 000 | Code 011 | Code 111 | Mean step |", "|---|---|---|---|---|"]
+    for corner in corners:
+        condition = [row for row in rows if row["corner"] == corner["name"]
+                     and row["temp_c"] == corner["temp"] and abs(row["vdd"] - corner["vdd"]) < 1e-6]
+        codes = {int(row["code"]): row["gm_rref"] for row in condition}
+        if set(codes) != set(range(8)):
+            raise DatasheetError(f"model_trim.csv: {corner['name']} lacks codes at {corner['temp']} C, {corner['vdd']} V")
+        step = (codes[7] - codes[0]) / 7
+        lines.append(f"| {corner['name']} | {codes[0]:.3f} | {codes[3]:.3f} | {codes[7]:.3f} | {100 * step:.2f} % |")
+    return "\n".join(lines)
+
+
+def trim_plot(rows, image):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for temperature in TRIM_TEMPERATURES:
+        points = sorted((row["code"], row["gm_rref"]) for row in rows
+                        if row["corner"] == "tt" and row["temp_c"] == temperature and abs(row["vdd"] - 1.2) < 1e-6)
+        if not points:
+            raise DatasheetError(f"model_trim.csv: no tt rows at {temperature} C and 1.2 V")
+        codes, values = zip(*points)
+        axes.plot(codes, values, marker="o", label=f"{temperature} C")
+    axes.set_xticks(range(8))
+    axes.set_xticklabels([f"{code:03b}" for code in range(8)])
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("gm x Rref")
+    axes.set_title("gm x Rref against trim code, tt, 1.20 V (model)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(image)
+    plt.close(figure)
+
+
+def compare_table(records, figures):
+    path = records / "compare.csv"
+    comments, rows = numeric_table(path, ["corner", "gm_ms", "gm_rref", "id_ma", "iout_ua"], {"corner"})
+    reference = {row["corner"]: row for row in rows}
+    ours = {figure["where"]: figure["values"][0] for figure in figures
+            if figure["config"] == "paddock" and figure["name"] == "gm_corners"}
+    lines = ["| Corner | Constant-gm reference, gm | Constant-gm reference, gm x Rref | paddock-bias, gm x Rref |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        if corner not in reference:
+            raise DatasheetError(f"{path}: no row for {corner}")
+        if corner not in ours:
+            raise DatasheetError(f"values_paddock.csv: no gm_corners row at {corner}")
+        lines.append(f"| {corner} | {reference[corner]['gm_ms']:.2f} mS | {reference[corner]['gm_rref']:.3f} "
+                     f"| {ours[corner]:.4f} |")
+    spreads = []
+    for values in ([reference[corner]["gm_rref"] for corner in CORNERS], [ours[corner] for corner in CORNERS]):
+        spreads.append(100 * (max(values) - min(values)) / values[0])
+    return "\n".join(lines), spreads, comments
+
+
+# document
+
+def section_of_readme():
+    text = (ROOT / "README.md").read_text()
+    blocks = text.split("\n\n")
+    summary = blocks[1].strip()
+    diagram = re.search(r"```\n(.*?)```", text, re.S)
+    if not diagram:
+        raise DatasheetError("README.md: no block diagram")
+    return summary, diagram.group(1)
+
+
+def ports():
+    text = (ROOT / "cells" / "paddock_bias.spice").read_text()
+    match = re.search(r"^\.subckt\s+paddock_bias\s+(.*)$", text, re.M)
+    if not match:
+        raise DatasheetError("cells/paddock_bias.spice: no paddock_bias subcircuit")
+    pins = match.group(1).split()
+    unknown = [pin for pin in pins if pin not in PORTS]
+    if unknown:
+        raise DatasheetError(f"cells/paddock_bias.spice: no description for {', '.join(unknown)}")
+    lines = ["| Pin | Direction | Description |", "|---|---|---|"]
+    for pin in pins:
+        direction, description = PORTS[pin]
+        lines.append(f"| {pin} | {direction} | {description} |")
+    return "\n".join(lines)
+
+
+def corner_table(corners):
+    lines = ["| Corner | Process | Supply | Temperature | Resistors, capacitors |", "|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} V | {corner['temp']} C "
+                     f"| {corner.get('res', 'typ')} |")
+    return "\n".join(lines)
+
+
+def ft_table(records):
+    path = records / "ft_corners.csv"
+    comments, rows = numeric_table(path, ["corner", "id_ma", "ft_ghz"], {"corner"})
+    found = {row["corner"]: row for row in rows}
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no row for {', '.join(missing)}")
+    lines = ["| Corner | RF cell current | fT |", "|---|---|---|"]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {found[corner]['id_ma']:.3f} mA | {found[corner]['ft_ghz']:.1f} GHz |")
+    return "\n".join(lines), comments
+
+
+def unmet(figures, pending):
+    specs, _ = load_limits("paddock")
+    lines = ["| Item | Best figure | Reason |", "|---|---|---|"]
+    missed = {}
+    for figure in figures:
+        if figure["margin"] < 0 and not figure["spec"].get("stretch"):
+            missed.setdefault(figure["name"], []).append(figure)
+    for name, group in missed.items():
+        values = " to ".join(fmt(value) for figure in group for value in figure["values"])
+        reason = pending.get(f"paddock:spec:{name}", "not on the pending list")
+        lines.append(f"| {name} ({limit_text(specs[name])}) | {values} | {reason} |")
+    for name in specs:
+        if all(figure["name"] != name for figure in figures):
+            reason = pending.get(f"paddock:spec:{name}", "not run")
+            lines.append(f"| {name} ({limit_text(specs[name])}) | none | {reason} |")
+    if "nominal_gm" in pending:
+        lines.append(f"| nominal gm of 18 mS | see the reason | {pending['nominal_gm']} |")
+    return "\n".join(lines)
+
+
+def build(records, images):
+    figures = load_values(records)
+    pending = pending_rows()
+    _, corners = load_limits("paddock")
+    corners = [corner for corner in corners if corner["name"] in CORNERS]
+    summary, diagram = section_of_readme()
+    area_text, ratios = areas(records)
+    ft_text, ft_comments = ft_table(records)
+    compare_text, spreads, compare_comments = compare_table(records, figures)
+    trim_comments, trim_rows = load_trim(records)
+    trim_text = trim_table(trim_rows, corners)
+    for image in ("startup", "temperature", "supply", "replica_layout", "ota_layout"):
+        if not (images / f"{image}.png").is_file():
+            raise DatasheetError(f"{images / image}.png: missing, run make plots")
+    typical_current = next(figure["values"][0] for figure in figures
+                           if figure["name"] == "startup_alive" and figure["where"] == "tt")
+    paddock_run = next(figure["run"] for figure in figures if figure["config"] == "paddock")
+
+    text = f"""<!-- generated by flow/datasheet.py from doc/records; run `make datasheet` (python3 flow/datasheet.py) -->
+
+# paddock-bias datasheet
+
+{summary}
+
+```
+{diagram}```
+
+Every output sources {typical_current:.1f} uA at typical ({paddock_run}, startup_alive at tt, schematic with the replica and OTA extracted). The IP has no logic. The trim pins are static levels that select the injection bank, so it needs no logic testbench and no OpenROAD flow.
+
+## Ports
+
+{ports()}
+
+## Operating conditions
+
+The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125 C. Every row is judged at the five sign-off corners below.
+
+{corner_table(corners)}
+
+## Figures per corner
+
+The margin is the distance to the nearer limit in the row's unit, positive when the row is met. The Figure column says what netlist made the figure. "schematic, replica and OTA extracted" means the whole generator with the drawn replica and OTA extracted and bmcore, the mirror and the bias taps as schematics. "extracted" rows run the named drawn block alone in the generator. A range in the value column is the mean minus and plus 3 sigma of the mismatch run.
+
+{row_table(figures)}
+
+## fT of the loaded RF cell
+
+fT of the RF cell at output 0, biased by the generator through its bias_tap with the other outputs loaded, from the -20 dB/decade line of |H21| ({'; '.join(ft_comments[1:])}).
+
+{ft_text}
+
+## Area
+
+The replica and the OTA are drawn. For the other blocks we estimate the area from their gate and rppd area, scaled by the drawn blocks' ratio of layout area to that device area, plus {CAP_OVERHEAD:.2f} times their cap_cmim area. The ratio is {ratios['replica']:.1f} for the replica, whose device area is mostly its rppd string, and {ratios['ota']:.1f} for the OTA, whose small devices sit among guards and wiring, so each estimate is given as the range between the two. Each bias_tap is placed beside its RF cell, and its 32 pF MIM capacitor is most of the total.
+
+{area_text}
+
+## Against a plain constant-gm reference
+
+The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd ({'; '.join(compare_comments)}), beside our own gm_corners figures. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: {spreads[0]:.1f} % for the constant-gm reference and {spreads[1]:.1f} % for paddock-bias.
+
+{compare_text}
+
+## Trim
+
+The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the model's figure at each corner's own supply and temperature ({'; '.join(trim_comments)}).
+
+{trim_text}
+
+![gm x Rref against trim code](img/trim.png)
+
+## Unmet figures
+
+{unmet(figures, pending)}
+
+## Curves
+
+The curves are from `make plots` (schematic).
+
+![Start-up from a 10 us supply ramp](img/startup.png)
+
+![gm x Rref and output current against temperature](img/temperature.png)
+
+![Output current against supply](img/supply.png)
+
+## Layout
+
+![Replica layout](img/replica_layout.png)
+
+![OTA layout](img/ota_layout.png)
+"""
+    trim_plot(trim_rows, images / "trim.png")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes doc/datasheet.md from doc/records.")
+    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records")
+    parser.add_argument("--images", type=Path, default=ROOT / "doc" / "img")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--readme-table", action="store_true", help="print the README's results table and stop")
+    arguments = parser.parse_args()
+    try:
+        if arguments.readme_table:
+            print(readme_table(arguments.records))
+            return 0
+        text = build(arguments.records, arguments.images)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    arguments.output.write_text(text)
+    print(f"datasheet: wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
