@@ -124,8 +124,17 @@ def margin(spec, value):
     return min(distances)
 
 
+# rows whose limits carry no unit
+UNITS = {"ft_typical": "GHz", "phase_margin": "deg"}
+
+
+def unit_of(spec):
+    unit = spec.get("unit") or UNITS.get(spec["name"], "")
+    return f" {unit}" if unit else ""
+
+
 def limit_text(spec):
-    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    unit = unit_of(spec)
     if "min" in spec and "max" in spec:
         return f"{spec['min']:g} to {spec['max']:g}{unit}"
     if "min" in spec:
@@ -178,8 +187,15 @@ def load_values(records):
     return figures
 
 
+def required(figures, name, where):
+    for figure in figures:
+        if figure["config"] == "paddock" and figure["name"] == name and figure["where"] == where:
+            return figure
+    raise DatasheetError(f"values_paddock.csv: no {name} row at {where}")
+
+
 def fmt(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
 
 
 def row_table(figures):
@@ -187,7 +203,7 @@ def row_table(figures):
              "|---|---|---|---|---|---|---|"]
     for figure in figures:
         spec = figure["spec"]
-        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        unit = unit_of(spec)
         value = " to ".join(fmt(value) for value in figure["values"])
         status = "" if figure["margin"] >= 0 else " (missed)"
         lines.append(f"| {figure['name']} | {figure['where']} | {limit_text(spec)} | {value}{unit} "
@@ -212,7 +228,7 @@ def readme_table(records):
         worst = min(group, key=lambda figure: figure["margin"])
         values = [value for figure in group for value in figure["values"]]
         worst_value = min(worst["values"], key=lambda value: margin(spec, value))
-        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        unit = unit_of(spec)
         if worst["margin"] >= 0:
             status = "met (stretch)" if spec.get("stretch") else "met"
         elif spec.get("stretch"):
@@ -329,16 +345,24 @@ def load_trim(records):
     return comments, rows
 
 
-def trim_table(rows, corners):
-    lines = ["| Corner | Code 000 | Code 011 | Code 111 | Mean step |", "|---|---|---|---|---|"]
-    for corner in corners:
-        condition = [row for row in rows if row["corner"] == corner["name"]
-                     and row["temp_c"] == corner["temp"] and abs(row["vdd"] - corner["vdd"]) < 1e-6]
-        codes = {int(row["code"]): row["gm_rref"] for row in condition}
-        if set(codes) != set(range(8)):
-            raise DatasheetError(f"model_trim.csv: {corner['name']} lacks codes at {corner['temp']} C, {corner['vdd']} V")
-        step = (codes[7] - codes[0]) / 7
-        lines.append(f"| {corner['name']} | {codes[0]:.3f} | {codes[3]:.3f} | {codes[7]:.3f} | {100 * step:.2f} % |")
+def trim_table(rows):
+    """Least and greatest gm x Rref of three codes over each corner's conditions."""
+    lines = ["| Corner | Conditions | Code 000 | Code 011 | Code 111 |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        own = [row for row in rows if row["corner"] == corner]
+        if not own:
+            raise DatasheetError(f"model_trim.csv: no rows at {corner}")
+        cells = []
+        for code in (0, 3, 7):
+            values = [row["gm_rref"] for row in own if row["code"] == code]
+            if not values:
+                raise DatasheetError(f"model_trim.csv: no code {code:03b} at {corner}")
+            cells.append(f"{min(values):.3f} to {max(values):.3f}")
+        temperatures = sorted({row["temp_c"] for row in own})
+        supplies = sorted({row["vdd"] for row in own})
+        conditions = (f"{temperatures[0]:g} to {temperatures[-1]:g} C, "
+                      f"{supplies[0]:.2f} to {supplies[-1]:.2f} V")
+        lines.append(f"| {corner} | {conditions} | {' | '.join(cells)} |")
     return "\n".join(lines)
 
 
@@ -385,10 +409,17 @@ def compare_table(records, figures):
     spreads = []
     for values in ([reference[corner]["gm_rref"] for corner in CORNERS], [ours[corner] for corner in CORNERS]):
         spreads.append(100 * (max(values) - min(values)) / values[0])
-    return "\n".join(lines), spreads, comments
+    run = next(figure["run"] for figure in figures if figure["config"] == "paddock")
+    return "\n".join(lines), spreads, comments, run
 
 
 # document
+
+def plots_record(records):
+    path = records / "plots.csv"
+    comments, _ = read_record(path, ["image", "deck", "corners"])
+    return run_of(path, comments)
+
 
 def section_of_readme():
     text = (ROOT / "README.md").read_text()
@@ -434,7 +465,7 @@ def ft_table(records):
     lines = ["| Corner | RF cell current | fT |", "|---|---|---|"]
     for corner in CORNERS:
         lines.append(f"| {corner} | {found[corner]['id_ma']:.3f} mA | {found[corner]['ft_ghz']:.1f} GHz |")
-    return "\n".join(lines), comments
+    return "\n".join(lines), run_of(path, comments)
 
 
 def unmet(figures, pending):
@@ -464,15 +495,16 @@ def build(records, images):
     corners = [corner for corner in corners if corner["name"] in CORNERS]
     summary, diagram = section_of_readme()
     area_text, ratios = areas(records)
-    ft_text, ft_comments = ft_table(records)
-    compare_text, spreads, compare_comments = compare_table(records, figures)
+    ft_text, ft_run = ft_table(records)
+    ft_extracted = required(figures, "ft_typical", "tt")
+    compare_text, spreads, compare_comments, compare_run = compare_table(records, figures)
     trim_comments, trim_rows = load_trim(records)
-    trim_text = trim_table(trim_rows, corners)
+    trim_text = trim_table(trim_rows)
+    plots_run = plots_record(records)
     for image in ("startup", "temperature", "supply", "replica_layout", "ota_layout"):
         if not (images / f"{image}.png").is_file():
             raise DatasheetError(f"{images / image}.png: missing, run make plots")
-    typical_current = next(figure["values"][0] for figure in figures
-                           if figure["name"] == "startup_alive" and figure["where"] == "tt")
+    typical_current = required(figures, "startup_alive", "tt")["values"][0]
     paddock_run = next(figure["run"] for figure in figures if figure["config"] == "paddock")
 
     text = f"""<!-- generated by flow/datasheet.py from doc/records; run `make datasheet` (python3 flow/datasheet.py) -->
@@ -504,7 +536,7 @@ The margin is the distance to the nearer limit in the row's unit, positive when 
 
 ## fT of the loaded RF cell
 
-fT of the RF cell at output 0, biased by the generator through its bias_tap with the other outputs loaded, from the -20 dB/decade line of |H21| ({'; '.join(ft_comments[1:])}).
+The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is from the block deck ft_loaded ({ft_run}, schematic). At tt the ft_typical row gives {ft_extracted['values'][0]:.1f} GHz with the replica and OTA extracted ({ft_extracted['run']}).
 
 {ft_text}
 
@@ -516,13 +548,13 @@ The replica and the OTA are drawn. For the other blocks we estimate the area fro
 
 ## Against a plain constant-gm reference
 
-The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd ({'; '.join(compare_comments)}), beside our own gm_corners figures. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: {spreads[0]:.1f} % for the constant-gm reference and {spreads[1]:.1f} % for paddock-bias.
+The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd ({'; '.join(compare_comments)}), beside our own gm_corners figures ({compare_run}, schematic with the replica and OTA extracted). The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: {spreads[0]:.1f} % for the constant-gm reference and {spreads[1]:.1f} % for paddock-bias.
 
 {compare_text}
 
 ## Trim
 
-The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the model's figure at each corner's own supply and temperature ({'; '.join(trim_comments)}).
+The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the least and greatest figure of the model over the supplies and temperatures it was run at, for the lowest, the default and the highest code ({'; '.join(trim_comments)}).
 
 {trim_text}
 
@@ -534,7 +566,7 @@ The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 
 
 ## Curves
 
-The curves are from `make plots` (schematic).
+The curves are from the block decks plot_startup, plot_temp and plot_supply ({plots_run}, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 

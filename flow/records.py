@@ -87,9 +87,11 @@ def ft(log):
     for line in log.read_text().splitlines():
         if "FAILED" in line:
             sys.exit(f"records: {log}: {line}")
-        match = re.match(r"^ft_loaded (\w+): ft_ghz=([-0-9.eE+]+)\s+id_ma=([-0-9.eE+]+)\s*$", line)
+        match = re.match(r"^ft_loaded (\w+):(.*)$", line)
         if match:
-            found[match.group(1)] = (match.group(3), match.group(2))
+            pairs = dict(re.findall(r"(\w+)=([-0-9.eE+]+)", match.group(2)))
+            if {"id_ma", "ft_ghz"} <= set(pairs):
+                found[match.group(1)] = (pairs["id_ma"], pairs["ft_ghz"])
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         sys.exit(f"records: {log} has no fT at {', '.join(missing)}")
