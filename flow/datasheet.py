@@ -345,6 +345,11 @@ def load_trim(records):
     return comments, rows
 
 
+def span(values, pattern):
+    low, high = pattern.format(values[0]), pattern.format(values[-1])
+    return low if low == high else f"{low} to {high}"
+
+
 def trim_table(rows):
     """Least and greatest gm x Rref of three codes over each corner's conditions."""
     lines = ["| Corner | Conditions | Code 000 | Code 011 | Code 111 |", "|---|---|---|---|---|"]
@@ -360,8 +365,7 @@ def trim_table(rows):
             cells.append(f"{min(values):.3f} to {max(values):.3f}")
         temperatures = sorted({row["temp_c"] for row in own})
         supplies = sorted({row["vdd"] for row in own})
-        conditions = (f"{temperatures[0]:g} to {temperatures[-1]:g} C, "
-                      f"{supplies[0]:.2f} to {supplies[-1]:.2f} V")
+        conditions = f"{span(temperatures, '{:g}')} C, {span(supplies, '{:.2f}')} V"
         lines.append(f"| {corner} | {conditions} | {' | '.join(cells)} |")
     return "\n".join(lines)
 

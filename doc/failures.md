@@ -116,3 +116,7 @@ The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against t
 ## Crossings
 
 `make crossings` (2026-12-24, schematic) ran the whole generator at six crossings of process, supply, temperature and passives. At ss with bcs passives at 125 C and 1.08 V (ss_res_bcs) Rref is low and the RF cell runs at 1.93 mA, 95 % of its 12.0 mS peak. The output current then changes 4.9 % over the supply against the specification's 2 %, and bmcore's stop output holds its ratio only to 0.80 V. gm x Rref there is 0.963, inside the corner band. Not fixed; listed as open, since this crossing is outside the sign-off corners and the cure (more headroom for the mirror at 1.08 V, or a lower cell current) touches every row. The string top there is 0.835 V, past the 0.83 V the stop output can follow. The run was repeated on 2026-12-25 after the ceiling lift change (`make crossings`, schematic) and gave the same figures: gm x Rref 0.964 to 1.017 over the crossings, 4.94 % at ss_res_bcs and at most 1.77 % elsewhere.
+
+## fT at every corner
+
+The sign-off ft bench did not find its operating point at ss_cold. In `signoff sim signoff/paddock.toml ft --corner ss_cold` (2026-12-25, replica and OTA extracted) Newton's method, gmin stepping and source stepping failed, and ngspice's transient operating point was still running after 2.7 minutes, where the tt run took 11 s. The run was stopped. The bench names its generator xbias, so the hints in `benches/nodesets.spice`, which are written for xdut, never reach it. The block deck `ft_loaded` is the same bench with those hints on xbias, and it finds the operating point directly at all five corners (`make ft-corners`, 2026-12-25, schematic). At tt it gives 18.946 GHz against 18.942 GHz from the sign-off run with the replica and OTA extracted. The ft_typical row runs at tt alone and is not affected.
