@@ -120,3 +120,7 @@ The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against t
 ## Constant-gm reference for the datasheet comparison
 
 In the first sizing of the plain beta multiplier (PMOS mirror of 16u/1u, four fingers), the wide NMOS xn2 kept only 52 mV of Vds - Vdsat at ss_hot, because the PMOS diode's Vsg of 0.60 V and the 0.19 V across the resistor left it 0.29 V of Vds at 1.08 V. Doubling the PMOS width to 32u/1u in eight fingers (outputs 128u/1u) lowers Vsg to 0.51 V, and xn2 now keeps 0.136 V at ss_hot (`tclsh flow/blocksim.tcl benches/blocks/cgm_compare.sp ss_hot` with a device printout, 2026-12-25, schematic).
+
+## fT at every corner
+
+The sign-off ft bench did not find its operating point at ss_cold. In `signoff sim signoff/paddock.toml ft --corner ss_cold` (2026-12-25, replica and OTA extracted) Newton's method, gmin stepping and source stepping failed, and ngspice's transient operating point was still running after 2.7 minutes, where the tt run took 11 s. The run was stopped. The bench names its generator xbias, so the hints in `benches/nodesets.spice`, which are written for xdut, never reach it. The block deck `ft_loaded` is the same bench with those hints on xbias, and it finds the operating point directly at all five corners (`make ft-corners`, 2026-12-25, schematic). At tt it gives 18.946 GHz against 18.942 GHz from the sign-off run with the replica and OTA extracted. The ft_typical row runs at tt alone and is not affected.
