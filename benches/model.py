@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""model: fit the Verilog-A model to block runs at this corner and hold it to the transistors."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import model_fit  # noqa: E402
+
+TEMPS = [-40, 27, 125]
+SUPPLIES = [1.08, 1.2, 1.32]
+CODES = [0, 3, 7]
+DEFAULT_CODE = 3
+KEYS = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
+
+
+def fail(message):
+    sys.exit(f"model: {message}")
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        fail(f"{missing} is not set; run this through signoff")
+
+
+def fixture(netlist):
+    """The bench fixture without the leaf cells that the netlist brings."""
+    supplied = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    lines = []
+    for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines():
+        match = re.match(r"\.include\s+\$ROOT/cells/(\S+)\.spice", line)
+        if match and match.group(1) in supplied:
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def run(name, points="", extra="", suffix="", settled=False):
+    """Run a deck from benches/model; settled also fails an operating point
+    that ngspice found only by its transient fallback."""
+    folder, header, netlist = environment()
+    body = (ROOT / "benches" / "model" / f"{name}.cir").read_text()
+    title, body = body.split("\n", 1)
+    body = body.replace("@TEMPS@", " ".join(str(t) for t in TEMPS)).replace("@POINTS@", points)
+    deck = "\n".join([title, f".include {header}", f".include {netlist}", extra, body])
+    stem = name + suffix
+    (folder / f"{stem}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / f"{stem}.log").write_text(text)
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|no such vector|timestep too small", text, re.I | re.M):
+        fail(f"{stem} run failed, see {folder / (stem + '.log')}")
+    if settled and re.search(r"source stepping failed", text, re.I):
+        fail(f"{stem}: an operating point needed the transient fallback, see {folder / (stem + '.log')}")
+    return text
+
+
+def rows(text, tag, width):
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == ["row", tag]:
+            try:
+                values = [float(x) for x in fields[2:]]
+            except ValueError:
+                fail(f"unparsed {tag} line: {line}")
+            if len(values) != width:
+                fail(f"{tag} line has {len(values)} fields, not {width}: {line}")
+            found.append(values)
+    return found
+
+
+def sweep(folder, name):
+    path = folder / name
+    if not path.exists():
+        fail(f"{name} was not written")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2:
+        fail(f"{name} is garbled")
+    return data
+
+
+def worst_pct(model, transistor):
+    """Largest difference of the model from the transistors, in percent."""
+    model, transistor = np.asarray(model, dtype=float), np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or model.size == 0:
+        fail("model and transistor figures do not pair up")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.all(transistor > 0)):
+        fail("a model or transistor figure is not a positive number")
+    return float(np.max(np.abs(model / transistor - 1)) * 100)
+
+
+def bits(code):
+    return [(code >> n) & 1 for n in range(3)]
+
+
+def set_point(temp, vdd, code=None):
+    lines = [f"option temp={temp}", f"alter vsup dc={vdd}"]
+    if code is not None:
+        for n, bit in enumerate(bits(code)):
+            lines.append(f"alter vt{n} dc={vdd if bit else 0}")
+    return lines
+
+
+def replica_laws(folder, vinj):
+    lines = []
+    for temp in TEMPS:
+        lines += [f"option temp={temp}", f"alter vinj dc={vinj[temp]:.4f}", "dc vvc 0.3 0.9 0.005",
+                  "let pair = -i(vd2) - i(vinj)", "let diode = -i(vvc)",
+                  f"wrdata replica_{temp}.txt pair diode", "destroy all"]
+    run("replica", "\n".join(lines))
+    volts, pair, diode = [], [], []
+    for temp in TEMPS:
+        data = sweep(folder, f"replica_{temp}.txt")
+        if data.shape[1] != 3:
+            fail(f"replica_{temp}.txt is garbled")
+        volts.append(data[:, 0])
+        pair.append(data[:, 1])
+        diode.append(data[:, 2])
+    params = {}
+    for prefix, currents in (("pair", pair), ("diode", diode)):
+        law = model_fit.fit_law(prefix, TEMPS, volts, currents, 40e-6, 480e-6)
+        params.update({f"{prefix}_{key}": value for key, value in law.items()})
+    return params
+
+
+def core_points(netlist, vc, codes):
+    lines = []
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            for code in codes:
+                lines += set_point(temp, vdd, code)
+                lines += [f"alter vvc dc={vc[(temp, vdd)]:.6f}", "op",
+                          "let ib = i(vstop)", "let isbot = i(vsbot)", "let kib = i(vinj)",
+                          "let dv = v(xrep.g2) - v(g1)", "let vinj = v(inj)", "let error = v(d1) - v(d2)",
+                          "let rref = 0.2/abs(i(vrtop))/180",
+                          f'echo "row core {temp} {vdd} {code} $&ib $&isbot $&kib $&dv $&rref $&vinj $&error"',
+                          "destroy all"]
+    text = run("core", "\n".join(lines), extra=fixture(netlist))
+    keys = ("temp", "vdd", "code", "ib", "isbot", "kib", "dv", "rref", "vinj", "error")
+    core = [dict(zip(keys, r)) for r in rows(text, "core", len(keys))]
+    if len(core) != len(TEMPS) * len(SUPPLIES) * len(codes):
+        fail("core run is missing points")
+    return core
+
+
+def balance(folder, netlist):
+    """vc where the replica's loads balance, with IB and k IB from the core.
+
+    A bench source holds vc and four secant steps find d1 = d2 at the
+    default code, so the pair's drains sit where the servo holds them.
+    """
+    # first guess from a rough pair law, IB and the gate step, with the
+    # design's k of 30: the secant wanders off where M2 cannot take k IB
+    rough = {(p["temp"], p["vdd"]): p for p in core_points(netlist, {key: 0.65 for key in KEYS}, [DEFAULT_CODE])}
+    law = model_fit.law_of(replica_laws(folder, {temp: 0.40 for temp in TEMPS}), "pair")
+    low = {key: model_fit.chord_vc(law, key[0], p["dv"], 30 * p["ib"]) for key, p in rough.items()}
+    high = {key: value + 0.005 for key, value in low.items()}
+    error_low = {(p["temp"], p["vdd"]): p["error"] for p in core_points(netlist, low, [DEFAULT_CODE])}
+    for _ in range(4):
+        error_high = {(p["temp"], p["vdd"]): p["error"] for p in core_points(netlist, high, [DEFAULT_CODE])}
+        step = {}
+        for key in low:
+            if abs(error_high[key]) < 2e-6 or high[key] == low[key]:
+                step[key] = high[key]
+                continue
+            slope = (error_high[key] - error_low[key]) / (high[key] - low[key])
+            if slope == 0:
+                fail(f"core: the loads do not move with vc at {key}")
+            step[key] = high[key] - min(max(error_high[key] / slope, -0.02), 0.02)
+        low, error_low, high = high, error_high, step
+    core = core_points(netlist, high, CODES)
+    worst = max(abs(p["error"]) for p in core if p["code"] == DEFAULT_CODE)
+    return high, core, worst
+
+
+def main():
+    folder, _, netlist = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # core and replica: IB, k IB, the gate step and the balanced vc, then
+    # the pair's law with M2's drain where the balanced servo holds it
+    vc, core, worst = balance(folder, netlist)
+    print(f"balance_error_mv = {1e3 * worst:.4g}")
+    vinj = {p["temp"]: p["vinj"] for p in core if p["vdd"] == model_fit.VNOM and p["code"] == DEFAULT_CODE}
+    params = replica_laws(folder, vinj)
+    params.update(model_fit.fit_core(core))
+    servo = max(abs(model_fit.servo_vc(params, temp, vdd, DEFAULT_CODE)[0] - vc[(temp, vdd)])
+                for temp in TEMPS for vdd in SUPPLIES)
+    print(f"servo_vc_error_mv = {1e3 * servo:.4g}")
+    for prefix in ("pair", "diode"):
+        print(f"{prefix}_law_error_pct = {params.pop(prefix + '_worst_pct'):.4g}")
+
+    # mirror at the PC current and vc that the fitted servo gives
+    lines, targets = [], {}
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            vc, _ = model_fit.servo_vc(params, temp, vdd, DEFAULT_CODE)
+            targets[(temp, vdd)] = model_fit.pc_current(params, temp, vdd, DEFAULT_CODE)
+            lines += set_point(temp, vdd)
+            lines += [f"alter {source} dc={vc:.4f}" for source in ("vpc", "vo0", "vo1", "vo2", "vo3")]
+            lines += [f"dc vgate {vdd - 0.9:.3f} {vdd - 0.25:.3f} 0.002",
+                      "let ipc = i(vpc)", "let io0 = i(vo0)", "let io1 = i(vo1)", "let io2 = i(vo2)", "let io3 = i(vo3)",
+                      f"wrdata mirror_{temp}_{vdd}.txt ipc io0 io1 io2 io3", "destroy all"]
+    run("mirror", "\n".join(lines))
+    sweeps = {}
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            data = sweep(folder, f"mirror_{temp}_{vdd}.txt")
+            if data.shape[1] != 6:
+                fail(f"mirror_{temp}_{vdd}.txt is garbled")
+            sweeps[(temp, vdd)] = data[:, 1:6]
+    params.update(model_fit.fit_mirror(sweeps, targets))
+
+    # bias_tap diode and RF cell
+    run("cell", extra=fixture(netlist))
+    tap_v, tap_i, cell_i = [], [], []
+    for temp in TEMPS:
+        data = sweep(folder, f"cell_{temp}.txt")
+        tap_i.append(data[:, 0])
+        tap_v.append(data[:, 1])
+        cell_i.append(data[:, 2])
+    law = model_fit.fit_law("tap", TEMPS, tap_v, tap_i, 30e-6, 300e-6)
+    print(f"tap_law_error_pct = {law.pop('worst_pct'):.4g}")
+    params.update({f"tap_{key}": value for key, value in law.items()})
+    law = model_fit.fit_law("cell", TEMPS, tap_v, cell_i, 0.6e-3, 2.6e-3)
+    print(f"cell_law_error_pct = {law.pop('worst_pct'):.4g}")
+    params.update({f"cell_{key}": value for key, value in law.items()})
+
+    card = ".model fitted paddock_bias " + " ".join(f"{key}={value:.10g}" for key, value in sorted(params.items()))
+    (folder / "model_params.spice").write_text(f"* model parameters at {corner}, fitted by benches/model.py\n{card}\n")
+
+    # the compiled model at every point
+    lines = []
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            lines += set_point(temp, vdd, DEFAULT_CODE)
+            lines += ["op", "let io0 = i(vo0)", "let io1 = i(vo1)", "let io2 = i(vo2)", "let io3 = i(vo3)",
+                      "let g0 = v(gmr0)", "let g1 = v(gmr1)", "let g2 = v(gmr2)", "let g3 = v(gmr3)",
+                      f'echo "row model {temp} {vdd} $&g0 $&g1 $&g2 $&g3 $&io0 $&io1 $&io2 $&io3"', "destroy all"]
+    text = run("model", "\n".join(lines), extra=card)
+    model = rows(text, "model", 10)
+
+    # the whole generator on transistors at the same points, a deck for each
+    # supply so that the operating-point hints follow vdd
+    nodesets = (ROOT / "benches" / "nodesets.spice").read_text()
+    text = ""
+    for vdd in SUPPLIES:
+        lines = []
+        for temp in TEMPS:
+            lines += [f"option temp={temp}", "op", "let rref = 0.2/abs(v.xdut.vrtop#branch)/180"]
+            lines += [f"let i{n} = v.xdut.xl{n}.vin#branch" for n in range(4)]
+            lines += [f'echo "row generator_op {temp} {vdd} $&rref $&i0 $&i1 $&i2 $&i3"', "ac lin 1 100k 100k"]
+            lines += [f"let g{n} = abs(v.xdut.xl{n}.vd#branch)" for n in range(4)]
+            lines += [f'echo "row generator_ac {temp} {vdd} $&g0 $&g1 $&g2 $&g3"', "destroy all"]
+        extra = f".param vdd={vdd}\n" + fixture(netlist) + "\n" + nodesets
+        text += run("generator", "\n".join(lines), extra=extra, suffix=f"_{vdd}", settled=True)
+    generator_op = sorted(rows(text, "generator_op", 7))
+    generator_ac = sorted(rows(text, "generator_ac", 6))
+    model = sorted(model)
+    if not (len(model) == len(generator_op) == len(generator_ac) == len(TEMPS) * len(SUPPLIES)):
+        fail("model or generator run is missing points")
+
+    # compare on the RF cell's gm, each with its own Rref
+    report = ["temp vdd output gm_model_ms gm_transistor_ms error_pct"]
+    model_gm, transistor_gm = [], []
+    for m, ac in zip(model, generator_ac):
+        temp, vdd = m[0], m[1]
+        if (temp, vdd) != (ac[0], ac[1]):
+            fail(f"model and generator points differ: {temp} C {vdd} V against {ac[0]} C {ac[1]} V")
+        rref_model = model_fit.predict(params, temp, vdd, DEFAULT_CODE)[2]
+        for n in range(4):
+            model_gm.append(m[2 + n] / rref_model)
+            transistor_gm.append(ac[2 + n])
+            report.append(f"{temp:g} {vdd:g} {n} {model_gm[-1] * 1e3:.4f} {transistor_gm[-1] * 1e3:.4f} "
+                          f"{100 * (model_gm[-1] / transistor_gm[-1] - 1):+.3f}")
+    worst = worst_pct(model_gm, transistor_gm)
+    (folder / "compare.txt").write_text("\n".join(report) + "\n")
+
+    # the model's own figures at the corner's temperature and supply
+    corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    here = [m for m in model if m[0] == corner_temp and abs(m[1] - corner_vdd) < 1e-9]
+    if len(here) != 1:
+        fail(f"the corner's own point ({corner_temp} C, {corner_vdd} V) is not among the model's points")
+    for n in range(4):
+        print(f"gm_rref_model = {here[0][2 + n]:.6g}")
+        print(f"iout_model_ua = {here[0][6 + n] * 1e6:.6g}")
+    iout_model = [m[6 + n] for m in model for n in range(4)]
+    iout_transistor = [op[3 + n] for op in generator_op for n in range(4)]
+    print(f"iout_error_pct = {worst_pct(iout_model, iout_transistor):.4g}")
+    print(f"gm_error_pct = {worst:.4g}")
+
+
+if __name__ == "__main__":
+    main()
