@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
 GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records ft-corners datasheet
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records datasheet model model-trim
 
 all: setup signoff
 
@@ -15,10 +15,23 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the README's test command
-test: setup unit layout rules signoff
+test: setup unit model layout rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the Verilog-A model, compiled from source
+model: build/model/paddock_bias.osdi
+
+build/model/paddock_bias.osdi: model/paddock_bias.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# every trim code over temperature and supply at the five corners, from
+# the model with the parameters that the model bench fits (not part of CI)
+model-trim: model
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	$(PYTHON) flow/model_trim.py
 
 # drawn blocks: build/layout/CELL.mag and .gds from layout/CELL.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -42,7 +55,7 @@ layout-plots: layout
 # signoff exits non-zero on SIGNOFF FAIL or ERROR; every configuration is
 # run before the status is returned
 SIGNOFF_CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
-signoff: layout
+signoff: layout model
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; signoff run $$config || status=1; \
@@ -82,12 +95,6 @@ compare:
 records:
 	test -n "$(RUN)" || (echo "make records RUN=/path/to/a/clone/that/ran/signoff" >&2; exit 1)
 	$(PYTHON) flow/records.py values $(RUN)
-
-# fT of the loaded RF cell at the five corners into doc/records (schematic)
-ft-corners:
-	mkdir -p build
-	tclsh flow/blocksim.tcl benches/blocks/ft_loaded.sp $(CORNERS) | tee build/ft_corners.log
-	$(PYTHON) flow/records.py ft build/ft_corners.log
 
 # doc/datasheet.md from doc/records and the plots in doc/img
 datasheet:
