@@ -123,4 +123,14 @@ In the first sizing of the plain beta multiplier (PMOS mirror of 16u/1u, four fi
 
 ## fT at every corner
 
-The sign-off ft bench did not find its operating point at ss_cold. In `signoff sim signoff/paddock.toml ft --corner ss_cold` (2026-12-25, replica and OTA extracted) Newton's method, gmin stepping and source stepping failed, and ngspice's transient operating point was still running after 2.7 minutes, where the tt run took 11 s. The run was stopped. The bench names its generator xbias, so the hints in `benches/nodesets.spice`, which are written for xdut, never reach it. The block deck `ft_loaded` is the same bench with those hints on xbias, and it finds the operating point directly at all five corners (`make ft-corners`, 2026-12-25, schematic). At tt it gives 18.946 GHz against 18.942 GHz from the sign-off run with the replica and OTA extracted. The ft_typical row runs at tt alone and is not affected.
+The sign-off ft bench did not find its operating point at ss_cold. In `signoff sim signoff/paddock.toml ft --corner ss_cold` (2026-12-25, replica and OTA extracted) Newton's method, gmin stepping and source stepping failed, and ngspice's transient operating point was still running after 2.7 minutes, where the tt run took 11 s. The bench named its generator xbias at the top level, so the hints in `benches/nodesets.spice`, which are written for xdut.xbias, never reached it. The bench now places the generator and its loads in a subcircuit instantiated as xdut, and `signoff sim signoff/paddock.toml ft` then finds the operating point directly at all five corners (17.54 to 20.45 GHz, 2026-12-25, replica and OTA extracted). The ft_corners row holds it at every corner.
+
+## Verilog-A model
+
+The first model bench read the replica pair's law from a sweep with both gates at vc and the loads carrying each half's current. That put each cascode at the half's own current, so the pair's drains sat up to 110 mV below where the balanced servo holds them (both cascodes carry I1 there). At -40 C the swept law gave 4.9 % more current difference at the servo's own gate voltages, the model's vc came out 7.7 mV low and its output current 7 % low. The sweep now holds d1 and d2 at the top of the loads, so the loads carry nothing, and holds M2's drain at inj's voltage from the core run at balance.
+
+A plain EKV law with a square exponent and a mobility term fitted the pair's and the RF cell's gm only within 7 to 9 % over -40 to 125 C. A free exponent shared over temperature, with the specific current, threshold and slope factor fitted at each temperature and taken as quadratics in temperature, fits every law within 1.0 to 1.9 % (model bench, 2026-12-25).
+
+Finding vc and inj's voltage by turns (fit, core run at the fitted vc, sweep at the new inj voltage) still moved vc by 7 mV in the third round. The core run now finds the balance itself: a bench source holds vc, and secant steps on d1 - d2 find the point where the loads balance with the real IB and k IB, to within 3 uV of d1 - d2. Started from fixed points at 0.60 and 0.65 V the secant wandered off at ss_cold, where M2 cannot take k IB at 0.65 V and the injection output saturates, so it now starts from the vc that a rough law gives with the design's k and its steps are held to 20 mV.
+
+The transistor side first ran all three supplies in one deck. The operating-point hints are written with the corner's vdd, so at ss_cold and 1.2 V the operating point needed ngspice's transient fallback, which left the RF gate 5.7 mV below its tap and the cell's gm 4 % low, and the comparison read 4.28 %. Each supply now has its own deck with vdd set to it, and the bench fails if any operating point needs the fallback. The worst difference is then 0.80 to 1.02 % over the five corners (`signoff sim signoff/paddock.toml model`, 2026-12-25, replica and OTA extracted).
