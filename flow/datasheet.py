@@ -125,7 +125,7 @@ def margin(spec, value):
 
 
 # rows whose limits carry no unit
-UNITS = {"ft_typical": "GHz", "phase_margin": "deg"}
+UNITS = {"ft_typical": "GHz", "ft_corners": "GHz", "phase_margin": "deg"}
 
 
 def unit_of(spec):
@@ -459,17 +459,19 @@ def corner_table(corners):
     return "\n".join(lines)
 
 
-def ft_table(records):
-    path = records / "ft_corners.csv"
-    comments, rows = numeric_table(path, ["corner", "id_ma", "ft_ghz"], {"corner"})
-    found = {row["corner"]: row for row in rows}
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise DatasheetError(f"{path}: no row for {', '.join(missing)}")
-    lines = ["| Corner | RF cell current | fT |", "|---|---|---|"]
+def ft_table(figures):
+    lines = ["| Corner | fT |", "|---|---|"]
     for corner in CORNERS:
-        lines.append(f"| {corner} | {found[corner]['id_ma']:.3f} mA | {found[corner]['ft_ghz']:.1f} GHz |")
-    return "\n".join(lines), run_of(path, comments)
+        lines.append(f"| {corner} | {required(figures, 'ft_corners', corner)['values'][0]:.1f} GHz |")
+    return "\n".join(lines)
+
+
+def model_table(figures):
+    lines = ["| Corner | Worst gm difference, model against transistors |", "|---|---|"]
+    for corner in CORNERS:
+        error = required(figures, "model_gm", corner)["values"][0]
+        lines.append(f"| {corner} | {error:.2f} % |")
+    return "\n".join(lines)
 
 
 def unmet(figures, pending):
@@ -499,8 +501,9 @@ def build(records, images):
     corners = [corner for corner in corners if corner["name"] in CORNERS]
     summary, diagram = section_of_readme()
     area_text, ratios = areas(records)
-    ft_text, ft_run = ft_table(records)
-    ft_extracted = required(figures, "ft_typical", "tt")
+    ft_text = ft_table(figures)
+    ft_run = required(figures, "ft_corners", "tt")["run"]
+    model_run = required(figures, "model_gm", "tt")["run"]
     compare_text, spreads, compare_comments, compare_run = compare_table(records, figures)
     trim_comments, trim_rows = load_trim(records)
     trim_text = trim_table(trim_rows)
@@ -540,9 +543,15 @@ The margin is the distance to the nearer limit in the row's unit, positive when 
 
 ## fT of the loaded RF cell
 
-The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is from the block deck ft_loaded ({ft_run}, schematic). At tt the ft_typical row gives {ft_extracted['values'][0]:.1f} GHz with the replica and OTA extracted ({ft_extracted['run']}).
+The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row ({ft_run}, schematic with the replica and OTA extracted).
 
 {ft_text}
+
+## Model
+
+The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V ({model_run}).
+
+{model_table(figures)}
 
 ## Area
 

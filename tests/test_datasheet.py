@@ -71,7 +71,7 @@ def test_made_up_records_give_a_datasheet(records):
     assert (records.parent / "img" / "trim.png").stat().st_size > 0
 
 
-@pytest.mark.parametrize("name", ["values_paddock.csv", "values_ota.csv", "areas.csv", "ft_corners.csv",
+@pytest.mark.parametrize("name", ["values_paddock.csv", "values_ota.csv", "areas.csv",
                                   "model_trim.csv", "compare.csv", "plots.csv"])
 def test_missing_record_fails_naming_the_file(records, name):
     (records / name).unlink()

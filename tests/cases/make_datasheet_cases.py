@@ -25,7 +25,9 @@ write("values_paddock.csv", "row,where,value,unit,netlist", [
     ("iout_supply", "ss_hot", 1.5, "%", "schematic"),
     ("startup_alive", "tt", 120.0, "uA", "schematic"),
     ("ft_typical", "tt", 18.9, "", "schematic"),
-    ("model_gm", "tt", 1.0, "%", "schematic"),
+    *[("ft_corners", corner, 18.0 + index, "", "schematic") for index, corner in enumerate(CORNERS)],
+    ("model_typical", "tt", 1.004, "", "schematic"),
+    *[("model_gm", corner, 1.0, "%", "schematic") for corner in CORNERS],
 ])
 write("values_replica.csv", "row,where,value,unit,netlist",
       [("gm_corners", corner, 1.0, "", "layout") for corner in CORNERS])
@@ -33,7 +35,6 @@ write("values_ota.csv", "row,where,value,unit,netlist",
       [("phase_margin", corner, 80.0, "", "layout") for corner in CORNERS])
 write("plots.csv", "image,deck,corners", [("startup.png", "plot_startup", "tt")])
 write("areas.csv", "block,area_um2", [("replica", 900.0), ("ota", 6000.0)])
-write("ft_corners.csv", "corner,id_ma,ft_ghz", [(corner, 1.25, 19.0) for corner in CORNERS])
 write("compare.csv", "corner,gm_ms,gm_rref,id_ma,iout_ua",
       [(corner, 11.0 + index, 1.0 + 0.05 * index, 1.25, 104.0) for index, corner in enumerate(CORNERS)])
 

@@ -100,16 +100,18 @@ The three guards in the OTA act only outside normal operation. A one-finger copy
 
 ## Using it
 
-Two commands do all the set-up and the work on a fresh machine with the tools and the kit installed (ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
+Two commands do all the set-up and the work on a fresh machine with the tools and the kit installed (ngspice 45, OpenVAF, Magic, KLayout, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages and runs the sign-off, `signoff run signoff/paddock.toml` |
-| `make test` | the same set-up, the unit tests (pytest), then the whole sign-off; this is what CI runs |
+| `make` | installs the Python packages, compiles the model, draws the layouts and runs the sign-off of every configuration |
+| `make test` | the same set-up, the unit tests (pytest), the model, the layouts and our rule measurement, then the whole sign-off; this is what CI runs |
 
 `signoff` is a tool the project needs and does not contain. It runs the benches of `signoff/paddock.toml` at every corner, with the fixed-seed mismatch run and the planted faults, and judges them against the limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which `make test` prints first.
 
 While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, and `make crossings` at the crossings. `make mismatch-study` runs 300 samples of gm x Rref for each design variant, with the breakdown by device group (outside CI, on the schematic).
+
+`make model` compiles the Verilog-A model (`model/paddock_bias.va`) with OpenVAF into `build/model/`. The model bench of the sign-off fits it at each corner and holds it to the transistors. `make model-trim` runs that bench at the five corners and then the fitted model over every trim code, -40 to 125 C and 1.08 to 1.32 V, into `doc/records/model_trim.csv` (outside CI). `make compare` runs the plain constant-gm reference beside the servo. `make records RUN=clone` copies a finished sign-off run's figures into `doc/records/`, and `make datasheet` writes `doc/datasheet.md` from them.
 
 `make layout` draws the replica and the OTA into `build/layout/` with Magic, `make rules` measures two kit rules on them with our own KLayout script, and `make layout-plots` redraws their images in `doc/img/`.
 
@@ -122,10 +124,13 @@ The Python packages are numpy, scipy, pytest, scikit-rf, matplotlib and klayout 
 | `cells/` | one hand-written SPICE subcircuit a block |
 | `benches/` | ngspice decks of the sign-off, named after their figure prefixes; `fixture.spice` loads every output with a bias_tap, an RF cell and its cascode |
 | `benches/blocks/` | block benches, run with `flow/blocksim.tcl` |
+| `benches/model.py`, `benches/model/` | the model bench: block runs through the sign-off's netlists, the fit, the compiled model and the whole generator at the same points |
 | `measure/ft.py` | fT from a two-port Touchstone file by the -20 dB/decade line of H21 |
+| `measure/model_fit.py` | the model's equations in numpy and the fits of its parameters to block runs |
+| `model/` | the Verilog-A model for OpenVAF |
 | `measure/rules.py` | our own measurement of LU.b and of the space beside wide metal on a drawn block's GDS |
 | `layout/` | one Magic Tcl script a drawn block, placing the kit's device generators |
-| `flow/` | make targets' scripts: block benches, mismatch runs, the rppd extraction marker, layout images, plots |
+| `flow/` | make targets' scripts: block benches, mismatch runs, the rppd extraction marker, layout images, plots, records, the model's trim sweep and the datasheet |
 | `tests/` | pytest cases and their inputs (`tests/cases/`), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`paddock.toml` for the generator, `replica.toml` and `ota.toml` for the drawn blocks), the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | datasheet (generated), its records (`doc/records/`), design review and design failures |
