@@ -116,6 +116,7 @@ def replica_laws(folder, vinj):
         lines += [f"option temp={temp}", f"alter vinj dc={vinj[temp]:.4f}", "dc vvc 0.3 0.9 0.005",
                   "let pair = -i(vd2) - i(vinj)", "let diode = -i(vvc)",
                   f"wrdata replica_{temp}.txt pair diode", "destroy all"]
+        (folder / f"replica_{temp}.txt").unlink(missing_ok=True)
     run("replica", "\n".join(lines))
     volts, pair, diode = [], [], []
     for temp in TEMPS:
