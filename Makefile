@@ -29,8 +29,10 @@ build/model/paddock_bias.osdi: model/paddock_bias.va
 
 # every trim code over temperature and supply at the five corners, from
 # the model with the parameters that the model bench fits (not part of CI)
+# signoff sim also judges model_typical away from tt and exits 1 there, so
+# its status is not used; flow/model_trim.py checks each corner's bench log.
 model-trim: model
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 	$(PYTHON) flow/model_trim.py
 
 # drawn blocks: build/layout/CELL.mag and .gds from layout/CELL.tcl

@@ -47,6 +47,9 @@ def main():
     (WORK / ".spiceinit").write_text(f"osdi '{OSDI}'\n")
     table = []
     for corner in CORNERS:
+        log = RUNS / corner / "command.log"
+        if not log.exists() or not re.search(r"^gm_error_pct = \S+$", log.read_text(), re.M):
+            fail(f"the model bench did not finish at {corner}, see {log}")
         params = RUNS / corner / "model_params.spice"
         if not params.exists():
             fail(f"{params} is missing; run signoff sim signoff/paddock.toml model --corner {corner}")

@@ -26,45 +26,53 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 ## Results
 
-From the clean-clone `.ci/run` of 2026-12-25 at commit 1067fe8, which runs `signoff run` on `signoff/replica.toml`, `signoff/ota.toml` and `signoff/paddock.toml` (`build/signoff/*/spec/table.md`, copied with a script, with the status cut to met or missed and a column for the netlist). The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror). signoff's own table calls these rows "met on the schematic", because not every block is extracted. The last two rows run on one drawn block alone. The fT figure is in GHz. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator, whose two failing rows, mismatch and the model's agreement, stand in `signoff/pending` with every other open item (the model, its fault, the datasheet, the nominal 18 mS, a crossing and the OTA's block bench).
+The table is taken from the datasheet (`doc/datasheet.md`, `python3 flow/datasheet.py --readme-table`), whose records come from the clean-clone `.ci/run` of 2026-12-25 at commit a5e33ce. That run calls `signoff run` on `signoff/replica.toml`, `signoff/ota.toml` and `signoff/paddock.toml`. The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror), which signoff's own table calls "met on the schematic" because not every block is extracted. The model rows compare the fitted Verilog-A model with those same netlists. The last two rows run on one drawn block alone. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator, whose one failing row, mismatch, stands in `signoff/pending` with every other open item (the nominal 18 mS, a crossing, the OTA's block bench and the later constant-fT output).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| gm x Rref of each loaded RF cell at typical, untrimmed (transistors) | at least 0.985, at most 1.015 | 0.99999 |  | tt | 0.99999 | 0.99999 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical (extracted core) | at least 0.94, at most 1.06 | 1.0168 |  | ff_cold | 0.98467 | 1.0168 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref within +/-4 % over all corners (stretch) | at least 0.96, at most 1.04 | 1.0168 |  | ff_cold | 0.98467 | 1.0168 | met (stretch) | replica and OTA extracted, the rest schematic |
-| gm x Rref of output 0, mean +/- 3 sigma of 30 fixed-seed mismatch samples at typical (transistors) | at least 0.85, at most 1.15 | 0.80922 |  | tt, 3sigma of 30 samples | 0.80922 | 1.1854 | missed, pending | replica and OTA extracted, the rest schematic |
-| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 | 1.883 | % | ss_hot | 1.0015 | 1.883 | met | replica and OTA extracted, the rest schematic |
-| supply rejection (dV/V)/(dI/I) to the RF cell drain current at 1 MHz (extracted core) | at least 26 | 36.227 | dB | ss_hot | 36.227 | 40.043 | met | replica and OTA extracted, the rest schematic |
-| supply current excluding outputs at typical, 1.2 V, 27 C (transistors) | at most 1.2 | 0.89774 | mA | tt | 0.89774 | 0.89774 | met | replica and OTA extracted, the rest schematic |
-| time from the start of a 10 us supply ramp to 95 % of final output current, slowest output (transistors) | at most 20 | 11.333 | us | ss_hot | 6.1421 | 11.333 | met | replica and OTA extracted, the rest schematic |
-| least output current at the end of the start-up run: no zero-current state (transistors) | at least 50 | 104.31 | uA | ss_cold | 104.31 | 156.48 | met | replica and OTA extracted, the rest schematic |
-| servo loop phase margin by loop break (transistors) | at least 55 | 81.141 | deg | ff_cold | 81.141 | 82.916 | met | replica and OTA extracted, the rest schematic |
-| Verilog-A model against transistors on the RF cell gm, worst point over supply and temperature at each corner | at most 3 |  | % |  |  |  | not built, pending | model not built |
-| sign of the low-frequency loop gain by loop break, +1 for negative feedback | at least 0.5 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
-| final output current after release from a gate line at vss, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
-| final output current after release from a gate line at vdd, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
-| final output current after release from vc near Vt, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
-| final output current after release of the core from its zero state, supply settled, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
-| final output current with vcas 10 us late, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
-| final output current with vcas 10 us early, against the normal ramp | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met | replica and OTA extracted, the rest schematic |
-| supply less the top of the replica's gate string: a larger gate step must leave the stop output its headroom | at least 0.3 | 0.31229 |  | ss_hot | 0.31229 | 0.31229 | met | replica and OTA extracted, the rest schematic |
-| RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.96172 |  | ff_hot | 0.96172 | 0.96637 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87778 |  | tt | 0.87778 | 0.87778 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1578 |  | tt | 1.1578 | 1.1578 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.033388 |  | ss_hot | 0.033388 | 0.033388 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.030575 |  | ss_hot | 0.030575 | 0.030575 | met | replica and OTA extracted, the rest schematic |
-| fT of the RF cell at output 0 biased by the generator (extracted from \|H21\| at -20 dB/decade) | at least 10 | 18.942 |  | tt | 18.942 | 18.942 | met | replica and OTA extracted, the rest schematic |
-| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical, with the drawn replica extracted | at least 0.94, at most 1.06 | 1.0168 |  | ff_cold | 0.98468 | 1.0168 | met | replica extracted alone (replica configuration) |
-| servo loop phase margin by loop break, with the drawn OTA extracted | at least 55 | 81.168 | deg | ff_cold | 81.168 | 82.944 | met | OTA extracted alone (ota configuration) |
+| Row | Limit | Worst | Where | Least | Greatest | Status | Figure |
+|---|---|---|---|---|---|---|---|
+| gm x Rref of each loaded RF cell at typical, untrimmed (transistors) | 0.985 to 1.015 | 0.99999 | tt | 0.99999 | 0.99999 | met | schematic, replica and OTA extracted |
+| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical (extracted core) | 0.94 to 1.06 | 1.0168 | ff_cold | 0.98467 | 1.0168 | met | schematic, replica and OTA extracted |
+| gm x Rref within +/-4 % over all corners (stretch) | 0.96 to 1.04 | 1.0168 | ff_cold | 0.98467 | 1.0168 | met (stretch) | schematic, replica and OTA extracted |
+| gm x Rref of output 0, mean +/- 3 sigma of 30 fixed-seed mismatch samples at typical (transistors) | 0.85 to 1.15 | 0.80922 | tt, 3sigma of 30 samples | 0.80922 | 1.1854 | missed, pending | schematic, replica and OTA extracted |
+| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 % | 1.883 % | ss_hot | 1.0015 | 1.883 | met | schematic, replica and OTA extracted |
+| supply rejection (dV/V)/(dI/I) to the RF cell drain current at 1 MHz (extracted core) | at least 26 dB | 36.227 dB | ss_hot | 36.227 | 40.043 | met | schematic, replica and OTA extracted |
+| supply current excluding outputs at typical, 1.2 V, 27 C (transistors) | at most 1.2 mA | 0.89774 mA | tt | 0.89774 | 0.89774 | met | schematic, replica and OTA extracted |
+| time from the start of a 10 us supply ramp to 95 % of final output current, slowest output (transistors) | at most 20 us | 11.333 us | ss_hot | 6.1421 | 11.333 | met | schematic, replica and OTA extracted |
+| least output current at the end of the start-up run: no zero-current state (transistors) | at least 50 uA | 104.31 uA | ss_cold | 104.31 | 156.48 | met | schematic, replica and OTA extracted |
+| servo loop phase margin by loop break (transistors) | at least 55 deg | 81.141 deg | ff_cold | 81.141 | 82.916 | met | schematic, replica and OTA extracted |
+| Verilog-A model against transistors on the RF cell gm, worst point over supply and temperature at each corner | at most 3 % | 1.024 % | ss_cold | 0.7958 | 1.024 | met | model |
+| sign of the low-frequency loop gain by loop break, +1 for negative feedback | at least 0.5 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| final output current after release from a gate line at vss, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| final output current after release from a gate line at vdd, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| final output current after release from vc near Vt, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| final output current after release of the core from its zero state, supply settled, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| final output current with vcas 10 us late, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| final output current with vcas 10 us early, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| supply less the top of the replica's gate string: a larger gate step must leave the stop output its headroom | at least 0.3 | 0.31229 | ss_hot | 0.31229 | 0.31229 | met | schematic, replica and OTA extracted |
+| RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.96172 | ff_hot | 0.96172 | 0.96637 | met | schematic, replica and OTA extracted |
+| gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87778 | tt | 0.87778 | 0.87778 | met | schematic, replica and OTA extracted |
+| gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1578 | tt | 1.1578 | 1.1578 | met | schematic, replica and OTA extracted |
+| gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.033388 | ss_hot | 0.033388 | 0.033388 | met | schematic, replica and OTA extracted |
+| gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.030575 | ss_hot | 0.030575 | 0.030575 | met | schematic, replica and OTA extracted |
+| fT of the RF cell at output 0 biased by the generator (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 18.942 GHz | tt | 18.942 | 18.942 | met | schematic, replica and OTA extracted |
+| fT of the RF cell at output 0 biased by the generator, at every corner (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 17.54 GHz | ss_cold | 17.54 | 20.454 | met | schematic, replica and OTA extracted |
+| gm x Rref of every output from the Verilog-A model at typical, 1.2 V, 27 C, untrimmed | 0.985 to 1.015 | 1.005 | tt | 1.005 | 1.005 | met | model |
+| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical, with the drawn replica extracted | 0.94 to 1.06 | 1.0168 | ff_cold | 0.98468 | 1.0168 | met | extracted |
+| servo loop phase margin by loop break, with the drawn OTA extracted | at least 55 deg | 81.168 deg | ff_cold | 81.168 | 82.944 | met | extracted |
+
+The datasheet gives every row at every corner with its margin, fT at the five corners, the area, the model's agreement and trim range, and the comparison with a plain constant-gm reference.
 
 ## Plots
 
-Made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) on 2026-12-25 with the weak ceiling lift (commits a3cb072 and f210c96), schematic: start-up at the five corners, gm x Rref and iout0 against temperature at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives). The short step near the start of each rise is the PC ceiling catching the current after the servo start-up guard lets go. It stays below the final current and is gone within 0.1 us.
+The trim plot is from the model (`make model-trim` and `make datasheet`, 2026-12-25, parameters fitted at commit a5e33ce). The others are made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) at commit fbe5b8f on 2026-12-25, schematic: start-up at the five corners, gm x Rref and iout0 against temperature at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives) with the five sign-off corners marked, and iout0 against supply at each corner's process and temperature. The short step near the start of each rise is the PC ceiling catching the current after the servo start-up guard lets go. It stays below the final current and is gone within 0.1 us.
 
 ![Start-up from a 10 us supply ramp](doc/img/startup.png)
 
 ![gm x Rref and output current against temperature](doc/img/temperature.png)
+
+![Output current against supply](doc/img/supply.png)
+
+![gm x Rref against trim code](doc/img/trim.png)
 
 ## Layout
 
