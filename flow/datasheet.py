@@ -371,9 +371,7 @@ def trim_table(rows):
 
 
 def trim_plot(rows, image):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from plots import finish, plt
 
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     for temperature in TRIM_TEMPERATURES:
@@ -385,14 +383,7 @@ def trim_plot(rows, image):
         axes.plot(codes, values, marker="o", label=f"{temperature} C")
     axes.set_xticks(range(8))
     axes.set_xticklabels([f"{code:03b}" for code in range(8)])
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("gm x Rref")
-    axes.set_title("gm x Rref against trim code, tt, 1.20 V (model)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(image)
-    plt.close(figure)
+    finish(figure, axes, image, "gm x Rref against trim code, tt, 1.20 V (model)", "trim code", "gm x Rref")
 
 
 def compare_table(records, figures):

@@ -25,19 +25,24 @@ def run(deck, corners):
         sys.exit(f"plots: {deck} failed:\n{result.stdout}{result.stderr}")
 
 
+def finish(figure, axes, path, title, xlabel, ylabel, legend_size=8):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def startup():
     run("benches/blocks/plot_startup.sp", CORNERS)
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     for corner in CORNERS:
         data = np.loadtxt(BUILD / "plot_startup" / corner / "startup.txt")
         axes.plot(data[:, 0] * 1e6, data[:, 3], label=corner)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("iout0 (uA)")
-    axes.set_title("Start-up from a 10 us supply ramp (schematic)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "startup.png")
+    finish(figure, axes, IMAGES / "startup.png", "Start-up from a 10 us supply ramp (schematic)", "time (us)", "iout0 (uA)")
 
 
 def temperature():
@@ -82,13 +87,8 @@ def supply():
         change = 100 * (data[:, 1] - data[0, 1]) / data[0, 1]
         axes.plot(data[:, 0], change, label=f"{corner}, {data[0, 1]:.1f} uA at 1.08 V")
     axes.axhspan(-2, 2, color="green", alpha=0.08)
-    axes.set_xlabel("supply (V)")
-    axes.set_ylabel("iout0 change from 1.08 V (%)")
-    axes.set_title("Output current against supply (schematic)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "supply.png")
+    finish(figure, axes, IMAGES / "supply.png", "Output current against supply (schematic)", "supply (V)",
+           "iout0 change from 1.08 V (%)", legend_size=7)
 
 
 def record():
