@@ -204,10 +204,9 @@ def main():
     lines, targets = [], {}
     for temp in TEMPS:
         for vdd in SUPPLIES:
-            vc, _ = model_fit.servo_vc(params, temp, vdd, DEFAULT_CODE)
-            targets[(temp, vdd)] = model_fit.pc_current(params, temp, vdd, DEFAULT_CODE)
+            servo, targets[(temp, vdd)] = model_fit.pc_current(params, temp, vdd, DEFAULT_CODE)
             lines += set_point(temp, vdd)
-            lines += [f"alter {source} dc={vc:.4f}" for source in ("vpc", "vo0", "vo1", "vo2", "vo3")]
+            lines += [f"alter {source} dc={servo:.4f}" for source in ("vpc", "vo0", "vo1", "vo2", "vo3")]
             lines += [f"dc vgate {vdd - 0.9:.3f} {vdd - 0.25:.3f} 0.002",
                       "let ipc = i(vpc)", "let io0 = i(vo0)", "let io1 = i(vo1)", "let io2 = i(vo2)", "let io3 = i(vo3)",
                       f"wrdata mirror_{temp}_{vdd}.txt ipc io0 io1 io2 io3", "destroy all"]
@@ -277,7 +276,7 @@ def main():
         temp, vdd = m[0], m[1]
         if (temp, vdd) != (ac[0], ac[1]):
             fail(f"model and generator points differ: {temp} C {vdd} V against {ac[0]} C {ac[1]} V")
-        rref_model = model_fit.predict(params, temp, vdd, DEFAULT_CODE)[2]
+        rref_model = model_fit.rref_at(params, temp)
         for n in range(4):
             model_gm.append(m[2 + n] / rref_model)
             transistor_gm.append(ac[2 + n])

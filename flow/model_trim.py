@@ -25,19 +25,17 @@ def fail(message):
 
 
 def deck(card):
-    lines = ["model_trim: every code over temperature and supply", card,
-             "vsup vdd 0 dc 1.2", "vt0 trim0 0 dc 0", "vt1 trim1 0 dc 0", "vt2 trim2 0 dc 0"]
-    lines += [f"vo{n} o{n} 0 dc 0.6" for n in range(4)]
-    lines += ["nbias vdd 0 trim0 trim1 trim2 o0 o1 o2 o3 gmr0 gmr1 gmr2 gmr3 fitted", ".control", "set num_threads=1"]
+    """The model bench's own model deck, with every code, temperature and supply."""
+    title, body = (ROOT / "benches" / "model" / "model.cir").read_text().split("\n", 1)
+    points = []
     for vdd in SUPPLIES:
-        lines.append(f"alter vsup dc={vdd}")
+        points.append(f"alter vsup dc={vdd}")
         for code in range(8):
-            lines += [f"alter vt{n} dc={vdd if (code >> n) & 1 else 0}" for n in range(3)]
+            points += [f"alter vt{n} dc={vdd if (code >> n) & 1 else 0}" for n in range(3)]
             for temp in TEMPS:
-                lines += [f"option temp={temp}", "op", "let io = i(vo0)", "let gm = v(gmr0)",
-                          f'echo "row {code} {temp} {vdd} $&gm $&io"', "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+                points += [f"option temp={temp}", "op", "let io = i(vo0)", "let gm = v(gmr0)",
+                           f'echo "row {code} {temp} {vdd} $&gm $&io"', "destroy all"]
+    return "\n".join([title, ".param vdd=1.2", card, body.replace("@POINTS@", "\n".join(points))])
 
 
 def main():

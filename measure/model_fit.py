@@ -141,8 +141,7 @@ def fit_poly_temp(name, temps, values):
     _check(name, temps, values)
     if len(set(temps.tolist())) < 3:
         raise FitError(f"{name}: needs three temperatures")
-    dt = temps - TNOM
-    c2, c1, c0 = np.polyfit(dt, values, 2)
+    c0, c1, c2 = _quadratic(temps, values)
     if c0 <= 0:
         raise FitError(f"{name}: fitted value at {TNOM} C is not positive")
     return c0, c1 / c0, c2 / c0
@@ -259,22 +258,11 @@ def law_of(params, prefix):
 
 
 def pc_current(params, temp_c, vdd, code):
+    """vc of the servo and PC's current there: MC's current and the string's imbalance."""
     vc, ib = servo_vc(params, temp_c, vdd, code)
-    return drain_current(law_of(params, "diode"), vc, temp_c) + params["string_imbalance"] * ib
+    return vc, drain_current(law_of(params, "diode"), vc, temp_c) + params["string_imbalance"] * ib
 
 
-def predict(params, temp_c, vdd, code=3):
-    """The model's output currents and gm x Rref, as the Verilog-A computes them."""
-    from scipy.optimize import brentq
-
-    dt, ds = temp_c - TNOM, vdd - VNOM
-    half = 0.5 * pc_current(params, temp_c, vdd, code) * (1 + params["mirror_supply"] * ds) * (1 + params["mirror_tc1"] * dt)
-    rref = params["rref"] * (1 + params["rref_tc1"] * dt + params["rref_tc2"] * dt**2)
-    tap, cell = law_of(params, "tap"), law_of(params, "cell")
-    iout, gm_rref = [], []
-    for n in range(4):
-        current = params[f"mirror{n}"] * half
-        gate = brentq(lambda v: np.log(drain_current(tap, v, temp_c) / current), -0.5, 1.5, xtol=1e-9)
-        iout.append(current)
-        gm_rref.append(float(drain_gm(cell, gate, temp_c) * rref))
-    return iout, gm_rref, rref
+def rref_at(params, temp_c):
+    dt = temp_c - TNOM
+    return params["rref"] * (1 + params["rref_tc1"] * dt + params["rref_tc2"] * dt**2)
