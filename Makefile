@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
 GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records datasheet model model-trim
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records datasheet model model-trim headroom
 
 all: setup signoff
 
@@ -75,6 +75,11 @@ blocks:
 crossings:
 	mkdir -p build
 	for deck in benches/blocks/*.sp $(GENERATOR); do tclsh flow/blocksim.tcl $$deck $(CROSSINGS); done | tee build/crossings.log
+
+# Vds - Vdsat of every transistor at the corners and crossings, schematic,
+# into doc/records/headroom.csv (not part of CI); fails on a finding
+headroom:
+	tclsh flow/headroom.tcl
 
 lock:
 	signoff lock
