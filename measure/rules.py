@@ -13,6 +13,7 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 NSD_BLOCK = (7, 21)
 NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
 METALS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -22,6 +23,7 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 
+GDS_HEADER = b"\x00\x06\x00\x02"
 LU_B_UM = 20.0
 DISC_POINTS = 256    # the disc is inscribed, so a distance reads at most 0.01 % high
 RESOLUTION_UM = 0.001
@@ -70,6 +72,12 @@ def read_layout(path):
         raise RuleError(f"{path}: no such file")
     if os.path.getsize(path) == 0:
         raise RuleError(f"{path}: empty file")
+
+    # KLayout reads CIF or OASIS whatever the file is called, and their
+    # layers then carry no GDS numbers, so every rule would find nothing.
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise RuleError(f"{path}: not a GDS stream")
     layout = db.Layout()
     try:
         layout.read(path)
@@ -81,6 +89,9 @@ def read_layout(path):
     top = tops[0]
     if top.bbox().empty():
         raise RuleError(f"{path}: the top cell {top.name} is empty")
+    for name, pair in (("Activ", ACTIV), ("Metal1", METALS["Metal1"])):
+        if region(layout, top, pair).is_empty():
+            raise RuleError(f"{path}: no {name} ({pair[0]}/{pair[1]}) in {top.name}, so its layers are not the kit's")
     return layout, top
 
 
@@ -133,7 +144,7 @@ def latchup(layout, top):
     dbu = layout.dbu
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
-    pwell = db.Region(top.bbox()) - region(layout, top, NWELL)
+    pwell = db.Region(top.bbox()) - region(layout, top, NWELL) - region(layout, top, PWELL_BLOCK)
     nplus = (activ - psd - region(layout, top, NSD_BLOCK)) & pwell
     ptap = (activ & psd) & pwell
     distance = farthest(nplus, ptap, dbu)
@@ -170,16 +181,13 @@ def wide_space(layout, top, rule):
     name = f"{rule.layer} wide {rule.wider_um:g}"
     if wide.is_empty():
         return Result(name, None, rule.space_um, False, what)
-    # Space pairs of the whole metal, kept where one edge lies on a wide shape.
-    # A separation check against the wide region alone misses two wide plates
-    # facing each other, because each plate's own edge shields the other.
-    pairs = metal.space_check(
-        round(rule.search_um / dbu), False, db.Region.Euclidian, None,
-        round(rule.run_um / dbu) + 1, None)
-    boundary = wide.edges()
-    beside = [pair for pair in pairs.each()
-              if not (db.Edges([pair.first]) & boundary).is_empty()
-              or not (db.Edges([pair.second]) & boundary).is_empty()]
+    # Edges of the wide parts against every metal edge, so the run is taken
+    # on the wide part alone. A short wide pad on a long edge has only the
+    # pad's length of run, and two wide plates facing each other still meet.
+    wide_edges = wide.edges() & metal.edges()
+    beside = list(wide_edges.separation_check(
+        metal.edges(), round(rule.search_um / dbu), False, db.Edges.Euclidian, None,
+        round(rule.run_um / dbu) + 1, None).each())
     if not beside:
         return Result(name, math.inf, rule.space_um, False, what)
     least = min(pair_distance(pair) for pair in beside)

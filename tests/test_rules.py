@@ -105,9 +105,32 @@ def test_truncated_gds(tmp_path):
 
 
 def test_empty_layout(tmp_path):
-    path = rule_cases.write(tmp_path / "empty.gds", [])
+    path = rule_cases.write(tmp_path / "empty.gds", [], base=False)
     with pytest.raises(RuleError):
         measure(str(path))
+
+
+def test_layers_moved(tmp_path):
+    shapes = [((101, 0), box) for _, box in rule_cases.WIDE["m2_close"][0]]
+    path = rule_cases.write(tmp_path / "moved.gds", shapes, base=False)
+    with pytest.raises(RuleError, match="no Activ"):
+        measure(str(path))
+    assert command(str(path)).returncode == 2
+
+
+def test_no_metal1(tmp_path):
+    shapes, _ = rule_cases.LATCHUP["inside_limit"]
+    path = rule_cases.write(tmp_path / "nometal.gds", shapes, base=False)
+    with pytest.raises(RuleError, match="no Metal1"):
+        measure(str(path))
+
+
+def test_cif_named_gds(tmp_path):
+    shapes, _ = rule_cases.LATCHUP["inside_limit"]
+    path = rule_cases.write(tmp_path / "block.gds", shapes, format="CIF")
+    with pytest.raises(RuleError, match="not a GDS"):
+        measure(str(path))
+    assert command(str(path)).returncode == 2
 
 
 def test_no_arguments():

@@ -6,20 +6,29 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
+PWELL_BLOCK = (46, 21)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
 
 
-def write(path, shapes, cell="case"):
+# A drawn block always has Activ and Metal1. This corner piece gives every
+# case both, inside an nwell far from the rest, so it changes no answer.
+BASE = [(NWELL, (-300, -300, -290, -290)), (ACTIV, (-296, -296, -295, -295)),
+        (METAL1, (-296, -296, -295.8, -295.8))]
+
+
+def write(path, shapes, cell="case", base=True, format="GDS2"):
     """shapes: (layer, (x1, y1, x2, y2) in um) in drawing order."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
-    for layer, (x1, y1, x2, y2) in shapes:
+    for layer, (x1, y1, x2, y2) in (BASE if base else []) + shapes:
         index = layout.layer(*layer)
         top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
-    layout.write(str(path))
+    options = db.SaveLayoutOptions()
+    options.format = format
+    layout.write(str(path), options)
     return path
 
 
@@ -49,6 +58,12 @@ LATCHUP = {
     "no_tie": (nplus(0, 0, 2, 1) + [(METAL1, (0, 0, 2, 1))], float("inf")),
     # within the limit: 19.5 um
     "inside_limit": (ptap(-1, 0, 0, 1) + nplus(2, 0, 19.5, 1), 19.5),
+    # N+ under PWell:block is not in the p-well, so only the near area counts
+    "pwell_block_nplus": (ptap(-1, 0, 0, 1) + nplus(2, 0, 3, 1)
+                          + [(PWELL_BLOCK, (30, -5, 60, 5))] + nplus(40, 0, 41, 1), 3.0),
+    # a pSD tap under PWell:block ties nothing, so the far tie sets the distance
+    "pwell_block_tie": (ptap(-31, 0, -30, 1) + [(PWELL_BLOCK, (-2, -5, 0.5, 5))]
+                        + ptap(-1, 0, 0, 1) + nplus(2, 0, 3, 1), 33.0),
 }
 
 
@@ -71,6 +86,13 @@ WIDE = {
     "m1_worst_last": ([(METAL1, (10, 0, 15, 0.4)), (METAL1, (10, 0.65, 15, 0.75)),
                        (METAL1, (0, 0, 5, 0.4)), (METAL1, (0, 0.6, 5, 0.7))],
                       {"Metal1 wide 0.3": 0.2}),
+    # a 0.8 um pad on the end of a thin line, with a neighbour 0.21 um off
+    # the whole line: the run beside the wide part is only 0.8 um
+    "m1_short_pad": ([(METAL1, (0, 0, 10, 0.2)), (METAL1, (0, 0, 0.8, 0.8)), (METAL1, (0, -0.41, 10, -0.21))],
+                     {"Metal1 wide 0.3": float("inf")}),
+    # the same with a 1.5 um pad, whose run counts
+    "m1_long_pad": ([(METAL1, (0, 0, 10, 0.2)), (METAL1, (0, 0, 1.5, 0.8)), (METAL1, (0, -0.41, 10, -0.21))],
+                    {"Metal1 wide 0.3": 0.21}),
     # TopMetal2: 6 um lines 4 um apart over 60 um, then 5.5 um apart
     "tm2_close": ([(TOPMETAL2, (0, 0, 60, 6)), (TOPMETAL2, (0, 10, 60, 16))], {"TopMetal2 wide 5": 4.0}),
     "tm2_clear": ([(TOPMETAL2, (0, 0, 60, 6)), (TOPMETAL2, (0, 11.5, 60, 17.5))], {"TopMetal2 wide 5": 5.5}),
