@@ -1,4 +1,4 @@
-ota block bench: gain, phase margin, offset, swing, supply tracking, current and step
+ota block bench: gain, phase margin, offset, swing, supply tracking, current, steps and the PC ceiling
 .param vcm=0.15 step=0.05
 
 * Holds out at vdd - target through inn with a 1e9 s time constant, so the
@@ -42,8 +42,18 @@ vinj2 inj2 0 0.40
 vinp2 drive2 vdd2 dc {-vcm} pwl(0 {-vcm} 1u {-vcm} 1.01u {-step-vcm})
 rinp2 drive2 inp2 1k
 xhold2 vdd2 inn2 out2 hold target=0.25
-xota2 vdd2 0 inp2 inn2 out2 ib2 vcasb sense ota
+vib2 ib2 ibota2 0
+xota2 vdd2 0 inp2 inn2 out2 ibota2 vcasb sense ota
 cload2 out2 vdd2 2p
+
+* The generator's own mirror on this output, its PC and outputs into fixed
+* levels near vc, so the clamped level reads as PC's current against IB.
+xmir2 vdd2 0 out2 pcd2 od20 od21 od22 od23 mirror
+vpcd2 pcd2 0 0.65
+vod20 od20 0 0.65
+vod21 od21 0 0.65
+vod22 od22 0 0.65
+vod23 od23 0 0.65
 
 * supply tracking, both inputs referred to vdd
 vdd3 vdd3 0 dc {vdd} ac 1
@@ -60,7 +70,7 @@ cload3 out3 vdd3 2p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd1) v(inp1) v(inn1) v(out1) v(out2) v(vdd3) v(out3) i(viq1)
+save v(vdd1) v(inp1) v(inn1) v(out1) v(out2) v(vdd3) v(out3) i(viq1) i(vib2) i(vpcd2)
 
 op
 let offset_mv = 1000*(v(inp1)-v(inn1))
@@ -87,13 +97,35 @@ let tracking = db((v(out3)-v(vdd3))/v(vdd3))
 meas ac tracking_1mhz find tracking at=1e6
 echo "out_vdd_db = $&tracking_1mhz"
 
-* The step windows are vdd - 0.65 to vdd - 0.25 in both directions.
 tran 5n 21u
 meas tran supply_a avg i(viq1) from=0.2u to=0.9u
 let iq_ua = 1e6*supply_a
 echo "iq_ua = $&iq_ua"
 meas tran rise_start find v(out1) at=0.9u
 meas tran fall_start find v(out2) at=0.9u
+
+* steps inside the generator's range of the gate line, vdd - 0.45 up to
+* vdd - 0.25 and vdd - 0.25 down to vdd - 0.50
+let rise_range_level = rise_start+0.2
+let fall_range_level = fall_start-0.25
+meas tran rise_range_end when v(out1)=rise_range_level rise=1
+meas tran fall_range_end when v(out2)=fall_range_level fall=1
+let rise_range_us = 1e6*(rise_range_end-1u)
+let fall_range_us = 1e6*(fall_range_end-1u)
+let slew_range_v_us = min(0.2/rise_range_us, 0.25/fall_range_us)
+echo "rise_range_us = $&rise_range_us"
+echo "fall_range_us = $&fall_range_us"
+echo "slew_range_v_us = $&slew_range_v_us"
+
+* PC ceiling: where the falling output is held, against IB from the core.
+* The designed ceiling is near 52 IB.
+meas tran ceiling_pc avg i(vpcd2) from=19u to=20u
+meas tran ceiling_ib avg i(vib2) from=19u to=20u
+let ceiling_ratio = abs(ceiling_pc/ceiling_ib)
+echo "ceiling_ib = $&ceiling_ratio"
+
+* The old window, vdd - 0.65 to vdd - 0.25 in both directions. Its falling
+* step runs past the PC ceiling and is kept as a listed miss.
 let rise_level = rise_start+0.4
 let fall_level = fall_start-0.4
 meas tran rise_end when v(out1)=rise_level rise=1
@@ -105,6 +137,9 @@ echo "slew_us = $&slew_us"
 meas tran top_level find v(out1) at=20u
 meas tran bottom_level find v(out2) at=20u
 echo "out_min = $&bottom_level"
+meas tran supply_level find v(vdd1) at=20u
+let ceiling_depth = supply_level-bottom_level
+echo "ceiling_below_vdd_v = $&ceiling_depth"
 echo "out_max = $&top_level"
 .endc
 .end
