@@ -110,7 +110,7 @@ def set_point(temp, vdd, code=None):
     return lines
 
 
-def replica_laws(folder, vinj):
+def replica_laws(folder, vinj, chords=()):
     lines = []
     for temp in TEMPS:
         lines += [f"option temp={temp}", f"alter vinj dc={vinj[temp]:.4f}", "dc vvc 0.3 0.9 0.005",
@@ -128,46 +128,49 @@ def replica_laws(folder, vinj):
         diode.append(data[:, 2])
     params = {}
     for prefix, currents in (("pair", pair), ("diode", diode)):
-        law = model_fit.fit_law(prefix, TEMPS, volts, currents, 40e-6, 480e-6)
+        law = model_fit.fit_law(prefix, TEMPS, volts, currents, 40e-6, 800e-6,
+                                chords if prefix == "pair" else ())
         params.update({f"{prefix}_{key}": value for key, value in law.items()})
     return params
 
 
-def core_points(netlist, vc, codes):
+def core_points(netlist, vc):
+    """Core and string at each (temp, vdd, code) of vc, with vc held there."""
     lines = []
-    for temp in TEMPS:
-        for vdd in SUPPLIES:
-            for code in codes:
-                lines += set_point(temp, vdd, code)
-                lines += [f"alter vvc dc={vc[(temp, vdd)]:.6f}", "op",
-                          "let ib = i(vstop)", "let isbot = i(vsbot)", "let kib = i(vinj)",
-                          "let dv = v(xrep.g2) - v(g1)", "let vinj = v(inj)", "let error = v(d1) - v(d2)",
-                          "let rref = 0.2/abs(i(vrtop))/180",
-                          f'echo "row core {temp} {vdd} {code} $&ib $&isbot $&kib $&dv $&rref $&vinj $&error"',
-                          "destroy all"]
+    for (temp, vdd, code), held in sorted(vc.items()):
+        lines += set_point(temp, vdd, code)
+        lines += [f"alter vvc dc={held:.6f}", "op",
+                  "let ib = i(vstop)", "let isbot = i(vsbot)", "let kib = i(vinj)",
+                  "let dv = v(xrep.g2) - v(g1)", "let vinj = v(inj)", "let error = v(d1) - v(d2)",
+                  "let rref = 0.2/abs(i(vrtop))/180",
+                  f'echo "row core {temp} {vdd} {code} $&ib $&isbot $&kib $&dv $&rref $&vinj $&error"',
+                  "destroy all"]
     text = run("core", "\n".join(lines), extra=fixture(netlist))
     keys = ("temp", "vdd", "code", "ib", "isbot", "kib", "dv", "rref", "vinj", "error")
     core = [dict(zip(keys, r)) for r in rows(text, "core", len(keys))]
-    if len(core) != len(TEMPS) * len(SUPPLIES) * len(codes):
+    if len(core) != len(vc):
         fail("core run is missing points")
-    return core
+    return {(p["temp"], p["vdd"], int(p["code"])): p for p in core}
 
 
 def balance(folder, netlist):
     """vc where the replica's loads balance, with IB and k IB from the core.
 
-    A bench source holds vc and four secant steps find d1 = d2 at the
-    default code, so the pair's drains sit where the servo holds them.
+    A bench source holds vc and four secant steps find d1 = d2 at every
+    compared code, so the pair's drains sit where the servo holds them.
     """
     # first guess from a rough pair law, IB and the gate step, with the
-    # design's k of 30: the secant wanders off where M2 cannot take k IB
-    rough = {(p["temp"], p["vdd"]): p for p in core_points(netlist, {key: 0.65 for key in KEYS}, [DEFAULT_CODE])}
+    # design's k of 30 (0.88 + 0.04 code): the secant wanders off where M2
+    # cannot take k IB
+    points = [(temp, vdd, code) for temp, vdd in KEYS for code in CODES]
+    rough = core_points(netlist, {key: 0.65 for key in points})
     law = model_fit.law_of(replica_laws(folder, {temp: 0.40 for temp in TEMPS}), "pair")
-    low = {key: model_fit.chord_vc(law, key[0], p["dv"], 30 * p["ib"]) for key, p in rough.items()}
+    low = {key: model_fit.chord_vc(law, key[0], p["dv"], 30 * (0.88 + 0.04 * key[2]) * p["ib"])
+           for key, p in rough.items()}
     high = {key: value + 0.005 for key, value in low.items()}
-    error_low = {(p["temp"], p["vdd"]): p["error"] for p in core_points(netlist, low, [DEFAULT_CODE])}
+    error_low = {key: p["error"] for key, p in core_points(netlist, low).items()}
     for _ in range(4):
-        error_high = {(p["temp"], p["vdd"]): p["error"] for p in core_points(netlist, high, [DEFAULT_CODE])}
+        error_high = {key: p["error"] for key, p in core_points(netlist, high).items()}
         step = {}
         for key in low:
             if abs(error_high[key]) < 2e-6 or high[key] == low[key]:
@@ -178,9 +181,9 @@ def balance(folder, netlist):
                 fail(f"core: the loads do not move with vc at {key}")
             step[key] = high[key] - min(max(error_high[key] / slope, -0.02), 0.02)
         low, error_low, high = high, error_high, step
-    core = core_points(netlist, high, CODES)
-    worst = max(abs(p["error"]) for p in core if p["code"] == DEFAULT_CODE)
-    return high, core, worst
+    core = core_points(netlist, high)
+    worst = max(abs(p["error"]) for p in core.values())
+    return high, list(core.values()), worst
 
 
 def main():
@@ -192,32 +195,36 @@ def main():
     vc, core, worst = balance(folder, netlist)
     print(f"balance_error_mv = {1e3 * worst:.4g}")
     vinj = {p["temp"]: p["vinj"] for p in core if p["vdd"] == model_fit.VNOM and p["code"] == DEFAULT_CODE}
-    params = replica_laws(folder, vinj)
+    chords = [(p["temp"], vc[(p["temp"], p["vdd"], int(p["code"]))], p["dv"], p["kib"]) for p in core]
+    params = replica_laws(folder, vinj, chords)
     params.update(model_fit.fit_core(core))
-    servo = max(abs(model_fit.servo_vc(params, temp, vdd, DEFAULT_CODE)[0] - vc[(temp, vdd)])
-                for temp in TEMPS for vdd in SUPPLIES)
+    servo = max(abs(model_fit.servo_vc(params, temp, vdd, code)[0] - vc[(temp, vdd, code)])
+                for temp, vdd, code in vc)
     print(f"servo_vc_error_mv = {1e3 * servo:.4g}")
     for prefix in ("pair", "diode"):
         print(f"{prefix}_law_error_pct = {params.pop(prefix + '_worst_pct'):.4g}")
 
-    # mirror at the PC current and vc that the fitted servo gives
+    # mirror at the PC current and vc that the fitted servo gives, at every
+    # compared code
     lines, targets = [], {}
     for temp in TEMPS:
         for vdd in SUPPLIES:
-            servo, targets[(temp, vdd)] = model_fit.pc_current(params, temp, vdd, DEFAULT_CODE)
-            lines += set_point(temp, vdd)
-            lines += [f"alter {source} dc={servo:.4f}" for source in ("vpc", "vo0", "vo1", "vo2", "vo3")]
-            lines += [f"dc vgate {vdd - 0.9:.3f} {vdd - 0.25:.3f} 0.002",
-                      "let ipc = i(vpc)", "let io0 = i(vo0)", "let io1 = i(vo1)", "let io2 = i(vo2)", "let io3 = i(vo3)",
-                      f"wrdata mirror_{temp}_{vdd}.txt ipc io0 io1 io2 io3", "destroy all"]
+            for code in CODES:
+                servo, targets[(temp, vdd, code)] = model_fit.pc_current(params, temp, vdd, code)
+                lines += set_point(temp, vdd)
+                lines += [f"alter {source} dc={servo:.4f}" for source in ("vpc", "vo0", "vo1", "vo2", "vo3")]
+                lines += [f"dc vgate {vdd - 0.9:.3f} {vdd - 0.25:.3f} 0.002",
+                          "let ipc = i(vpc)", "let io0 = i(vo0)", "let io1 = i(vo1)", "let io2 = i(vo2)",
+                          "let io3 = i(vo3)", f"wrdata mirror_{temp}_{vdd}_{code}.txt ipc io0 io1 io2 io3",
+                          "destroy all"]
     run("mirror", "\n".join(lines))
     sweeps = {}
-    for temp in TEMPS:
-        for vdd in SUPPLIES:
-            data = sweep(folder, f"mirror_{temp}_{vdd}.txt")
-            if data.shape[1] != 6:
-                fail(f"mirror_{temp}_{vdd}.txt is garbled")
-            sweeps[(temp, vdd)] = data[:, 1:6]
+    for key in targets:
+        name = "mirror_{}_{}_{}.txt".format(*key)
+        data = sweep(folder, name)
+        if data.shape[1] != 6:
+            fail(f"{name} is garbled")
+        sweeps[key] = data[:, 1:6]
     params.update(model_fit.fit_mirror(sweeps, targets))
 
     # bias_tap diode and RF cell
@@ -238,16 +245,18 @@ def main():
     card = ".model fitted paddock_bias " + " ".join(f"{key}={value:.10g}" for key, value in sorted(params.items()))
     (folder / "model_params.spice").write_text(f"* model parameters at {corner}, fitted by benches/model.py\n{card}\n")
 
-    # the compiled model at every point
+    # the compiled model at every point and compared code
     lines = []
     for temp in TEMPS:
         for vdd in SUPPLIES:
-            lines += set_point(temp, vdd, DEFAULT_CODE)
-            lines += ["op", "let io0 = i(vo0)", "let io1 = i(vo1)", "let io2 = i(vo2)", "let io3 = i(vo3)",
-                      "let g0 = v(gmr0)", "let g1 = v(gmr1)", "let g2 = v(gmr2)", "let g3 = v(gmr3)",
-                      f'echo "row model {temp} {vdd} $&g0 $&g1 $&g2 $&g3 $&io0 $&io1 $&io2 $&io3"', "destroy all"]
+            for code in CODES:
+                lines += set_point(temp, vdd, code)
+                lines += ["op", "let io0 = i(vo0)", "let io1 = i(vo1)", "let io2 = i(vo2)", "let io3 = i(vo3)",
+                          "let g0 = v(gmr0)", "let g1 = v(gmr1)", "let g2 = v(gmr2)", "let g3 = v(gmr3)",
+                          f'echo "row model {temp} {vdd} {code} $&g0 $&g1 $&g2 $&g3 $&io0 $&io1 $&io2 $&io3"',
+                          "destroy all"]
     text = run("model", "\n".join(lines), extra=card)
-    model = rows(text, "model", 10)
+    model = rows(text, "model", 11)
 
     # the whole generator on transistors at the same points, a deck for each
     # supply so that the operating-point hints follow vdd
@@ -256,47 +265,56 @@ def main():
     for vdd in SUPPLIES:
         lines = []
         for temp in TEMPS:
-            lines += [f"option temp={temp}", "op", "let rref = 0.2/abs(v.xdut.vrtop#branch)/180"]
-            lines += [f"let i{n} = v.xdut.xl{n}.vin#branch" for n in range(4)]
-            lines += [f'echo "row generator_op {temp} {vdd} $&rref $&i0 $&i1 $&i2 $&i3"', "ac lin 1 100k 100k"]
-            lines += [f"let g{n} = abs(v.xdut.xl{n}.vd#branch)" for n in range(4)]
-            lines += [f'echo "row generator_ac {temp} {vdd} $&g0 $&g1 $&g2 $&g3"', "destroy all"]
+            for code in CODES:
+                lines += [f"option temp={temp}"]
+                lines += [f"alter vt{n} dc={vdd if bit else 0}" for n, bit in enumerate(bits(code))]
+                lines += ["op", "let rref = 0.2/abs(v.xdut.vrtop#branch)/180"]
+                lines += [f"let i{n} = v.xdut.xl{n}.vin#branch" for n in range(4)]
+                lines += [f'echo "row generator_op {temp} {vdd} {code} $&rref $&i0 $&i1 $&i2 $&i3"',
+                          "ac lin 1 100k 100k"]
+                lines += [f"let g{n} = abs(v.xdut.xl{n}.vd#branch)" for n in range(4)]
+                lines += [f'echo "row generator_ac {temp} {vdd} {code} $&g0 $&g1 $&g2 $&g3"', "destroy all"]
         extra = f".param vdd={vdd}\n" + fixture(netlist) + "\n" + nodesets
         text += run("generator", "\n".join(lines), extra=extra, suffix=f"_{vdd}", settled=True)
-    generator_op = sorted(rows(text, "generator_op", 7))
-    generator_ac = sorted(rows(text, "generator_ac", 6))
+    generator_op = sorted(rows(text, "generator_op", 8))
+    generator_ac = sorted(rows(text, "generator_ac", 7))
     model = sorted(model)
-    if not (len(model) == len(generator_op) == len(generator_ac) == len(TEMPS) * len(SUPPLIES)):
+    if not (len(model) == len(generator_op) == len(generator_ac) == len(TEMPS) * len(SUPPLIES) * len(CODES)):
         fail("model or generator run is missing points")
 
-    # compare on the RF cell's gm, each with its own Rref
-    report = ["temp vdd output gm_model_ms gm_transistor_ms error_pct"]
-    model_gm, transistor_gm = [], []
-    for m, ac in zip(model, generator_ac):
-        temp, vdd = m[0], m[1]
-        if (temp, vdd) != (ac[0], ac[1]):
-            fail(f"model and generator points differ: {temp} C {vdd} V against {ac[0]} C {ac[1]} V")
+    # compare on the RF cell's gm, each with its own Rref, and on the
+    # output current
+    report = ["temp vdd code output gm_model_ms gm_transistor_ms gm_error_pct iout_model_ua iout_transistor_ua iout_error_pct"]
+    gm = {code: ([], []) for code in CODES}
+    iout = ([], [])
+    for m, op, ac in zip(model, generator_op, generator_ac):
+        temp, vdd, code = m[0], m[1], int(m[2])
+        if not (tuple(m[:3]) == tuple(op[:3]) == tuple(ac[:3])):
+            fail(f"model and generator points differ: {m[:3]} against {op[:3]} and {ac[:3]}")
         rref_model = model_fit.rref_at(params, temp)
         for n in range(4):
-            model_gm.append(m[2 + n] / rref_model)
-            transistor_gm.append(ac[2 + n])
-            report.append(f"{temp:g} {vdd:g} {n} {model_gm[-1] * 1e3:.4f} {transistor_gm[-1] * 1e3:.4f} "
-                          f"{100 * (model_gm[-1] / transistor_gm[-1] - 1):+.3f}")
-    worst = worst_pct(model_gm, transistor_gm)
+            gm[code][0].append(m[3 + n] / rref_model)
+            gm[code][1].append(ac[3 + n])
+            iout[0].append(m[7 + n])
+            iout[1].append(op[4 + n])
+            report.append(f"{temp:g} {vdd:g} {code} {n} {gm[code][0][-1] * 1e3:.4f} {gm[code][1][-1] * 1e3:.4f} "
+                          f"{100 * (gm[code][0][-1] / gm[code][1][-1] - 1):+.3f} {iout[0][-1] * 1e6:.3f} "
+                          f"{iout[1][-1] * 1e6:.3f} {100 * (iout[0][-1] / iout[1][-1] - 1):+.3f}")
     (folder / "compare.txt").write_text("\n".join(report) + "\n")
 
     # the model's own figures at the corner's temperature and supply
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    here = [m for m in model if m[0] == corner_temp and abs(m[1] - corner_vdd) < 1e-9]
+    here = [m for m in model
+            if m[0] == corner_temp and abs(m[1] - corner_vdd) < 1e-9 and m[2] == DEFAULT_CODE]
     if len(here) != 1:
         fail(f"the corner's own point ({corner_temp} C, {corner_vdd} V) is not among the model's points")
     for n in range(4):
-        print(f"gm_rref_model = {here[0][2 + n]:.6g}")
-        print(f"iout_model_ua = {here[0][6 + n] * 1e6:.6g}")
-    iout_model = [m[6 + n] for m in model for n in range(4)]
-    iout_transistor = [op[3 + n] for op in generator_op for n in range(4)]
-    print(f"iout_error_pct = {worst_pct(iout_model, iout_transistor):.4g}")
-    print(f"gm_error_pct = {worst:.4g}")
+        print(f"gm_rref_model = {here[0][3 + n]:.6g}")
+        print(f"iout_model_ua = {here[0][7 + n] * 1e6:.6g}")
+    trim = max(worst_pct(*gm[code]) for code in CODES)
+    print(f"iout_error_pct = {worst_pct(*iout):.4g}")
+    print(f"gm_trim_error_pct = {trim:.4g}")
+    print(f"gm_error_pct = {worst_pct(*gm[DEFAULT_CODE]):.4g}")
 
 
 if __name__ == "__main__":

@@ -76,7 +76,10 @@ def _quadratic(temps, values):
     return c0, c1, c2
 
 
-def fit_law(name, temps, volts, currents, low, high):
+CHORD_WEIGHT = 10.0
+
+
+def fit_law(name, temps, volts, currents, low, high, chords=()):
     """Fit one law to I(V) sweeps at three temperatures or more.
 
     Only points with low <= I <= high are fitted, so the law is judged where
@@ -84,6 +87,11 @@ def fit_law(name, temps, volts, currents, low, high):
     it, since the model's figure is a gm. Each temperature has its own
     specific current, threshold and slope factor; the exponent and the
     mobility term are shared, which keeps the temperature curves smooth.
+
+    chords: (temp, vc, step, current) of balanced servo points, where two
+    devices on the law with gates step apart around vc differ by current.
+    They are held to the law ten times harder than a sweep point, because
+    the servo's vc rests on that difference at every trim code.
     """
     if not (len(temps) == len(volts) == len(currents)) or len(set(temps)) < 3:
         raise FitError(f"{name}: needs sweeps at three temperatures or more")
@@ -100,6 +108,13 @@ def fit_law(name, temps, volts, currents, low, high):
         if keep.sum() < 5:
             raise FitError(f"{name}: fewer than 5 points between {low} and {high} A at {temp} C")
         rows.append((temp, v[keep], i[keep], slope[keep]))
+    index = {temp: j for j, (temp, _, _, _) in enumerate(rows)}
+    for temp, vc, step, current in chords:
+        _check(name, [temp, vc, step, current])
+        if temp not in index:
+            raise FitError(f"{name}: a chord at {temp} C has no sweep")
+        if step <= 0 or current <= 0:
+            raise FitError(f"{name}: a chord at {temp} C has no positive step and current")
 
     def residual(p):
         alpha, theta = p[-2], p[-1]
@@ -108,6 +123,11 @@ def fit_law(name, temps, volts, currents, low, high):
             law = (np.exp(p[3 * j]), p[3 * j + 1], p[3 * j + 2], alpha, theta)
             parts.append(np.log(_raw_current(*law, v, temp) / i))
             parts.append(_raw_gm(*law, v, temp) / slope - 1)
+        for temp, vc, step, current in chords:
+            j = index[temp]
+            law = (np.exp(p[3 * j]), p[3 * j + 1], p[3 * j + 2], alpha, theta)
+            chord = _raw_current(*law, vc + step / 2, temp) - _raw_current(*law, vc - step / 2, temp)
+            parts.append([CHORD_WEIGHT * np.log(max(chord, 1e-300) / current)])
         return np.concatenate(parts)
 
     start, lower, upper = [], [], []
@@ -197,8 +217,8 @@ def fit_core(points):
 def fit_mirror(sweeps, targets):
     """Output ratios against half of PC, at the PC current the servo asks.
 
-    sweeps: {(temp, vdd): array of rows ipc, io0, io1, io2, io3};
-    targets: {(temp, vdd): PC current}.
+    sweeps: {(temp, vdd, ...): array of rows ipc, io0, io1, io2, io3};
+    targets: the PC current at the same keys, which may also name a code.
     """
     if not sweeps:
         raise FitError("mirror: no data")

@@ -162,3 +162,33 @@ def test_bench_worst_in_both_orders():
         bench.worst_pct([1.0, 1.0], [1.0])
     with pytest.raises(SystemExit):
         bench.worst_pct([1.0, float("nan")], [1.0, 1.0])
+
+
+def test_chords_pull_the_law_to_the_servo():
+    # sweeps of one law, chords of a law 20 mV lower in threshold: the fit
+    # must move its chord toward the chords and away from the sweeps
+    volts, currents = sweeps(TRUE_LAW)
+    shifted = dict(TRUE_LAW, vt=TRUE_LAW["vt"] - 0.02)
+    chords = []
+    for temp in TEMPS:
+        for vc in (0.6, 0.65, 0.7):
+            step = 0.15
+            current = (model_fit.drain_current(shifted, vc + step / 2, temp)
+                       - model_fit.drain_current(shifted, vc - step / 2, temp))
+            chords.append((temp, vc, step, float(current)))
+    plain = model_fit.fit_law("pair", TEMPS, volts, currents, 40e-6, 480e-6)
+    pulled = model_fit.fit_law("pair", TEMPS, volts, currents, 40e-6, 480e-6, chords)
+    for temp, vc, step, current in chords:
+        target = model_fit.chord_vc(shifted, temp, step, current)
+        assert abs(model_fit.chord_vc(pulled, temp, step, current) - target) < 0.3 * abs(
+            model_fit.chord_vc(plain, temp, step, current) - target)
+
+
+def test_chords_must_match_a_sweep():
+    volts, currents = sweeps(TRUE_LAW)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_law("pair", TEMPS, volts, currents, 40e-6, 480e-6, [(85, 0.65, 0.15, 1e-4)])
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_law("pair", TEMPS, volts, currents, 40e-6, 480e-6, [(27, 0.65, 0.15, -1e-4)])
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_law("pair", TEMPS, volts, currents, 40e-6, 480e-6, [(27, np.nan, 0.15, 1e-4)])
