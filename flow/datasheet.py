@@ -155,11 +155,42 @@ def pending_rows():
 
 # figures
 
-SOURCES = {
-    "paddock": "schematic, replica and OTA extracted",
-    "replica": "extracted",
-    "ota": "extracted",
-}
+NAMES = {"ota": "OTA"}
+
+
+def netlist_header(path, comments):
+    """The run's '# netlist:' line as (extracted blocks, schematic blocks)."""
+    for line in comments:
+        if line.startswith("netlist:"):
+            parts = dict(part.strip().partition(":")[::2] for part in line[8:].split(";"))
+            if set(parts) != {"extracted", "schematic"}:
+                break
+            return tuple([] if parts[key].strip() == "none" else [name.strip() for name in parts[key].split(",")]
+                          for key in ("extracted", "schematic"))
+    raise DatasheetError(f"{path}: no '# netlist: extracted: ...; schematic: ...' line")
+
+
+def joined(blocks):
+    names = [NAMES.get(block, block) for block in blocks]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def source_label(path, header, netlist, from_model):
+    """What made a figure: the model, or the netlist that signoff names for
+    the row with the blocks that the run's header gives as extracted."""
+    if from_model:
+        return "model"
+    extracted, schematic = header
+    if netlist == "layout" or (netlist in ("schematic", "") and extracted and not schematic):
+        return f"extracted ({joined(extracted)} alone)" if extracted else "extracted"
+    if netlist in ("schematic", ""):
+        return f"schematic, {joined(extracted)} extracted" if extracted else "schematic"
+    raise DatasheetError(f"{path}: netlist '{netlist}' is neither schematic nor layout")
+
+
+def model_benches(config):
+    project = load_toml(ROOT / "signoff" / f"{config}.toml")
+    return {bench["name"] for bench in project.get("bench", []) if "model.py" in bench.get("command", "")}
 
 
 def load_values(records):
@@ -170,15 +201,19 @@ def load_values(records):
         comments, rows = read_record(path, ["row", "where", "value", "unit", "netlist"])
         specs, _ = load_limits(config)
         run = run_of(path, comments)
-        grouped = {}
+        header = netlist_header(path, comments)
+        models = model_benches(config)
+        grouped, netlists = {}, {}
         for row in rows:
             if row["row"] not in specs:
                 raise DatasheetError(f"{path}: row {row['row']} is not in signoff/{config}.toml")
             value = number(path, row["value"])
             grouped.setdefault((row["row"], row["where"]), []).append(value)
+            netlists[(row["row"], row["where"])] = row["netlist"]
         for (name, where), values in grouped.items():
             spec = specs[name]
-            source = "model" if name.startswith("model") else SOURCES[config]
+            from_model = spec["figure"].split(".")[0] in models
+            source = source_label(path, header, netlists[(name, where)], from_model)
             figures.append({
                 "config": config, "name": name, "where": where, "values": values,
                 "spec": spec, "margin": min(margin(spec, value) for value in values),
@@ -528,7 +563,7 @@ The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125
 
 ## Figures per corner
 
-The margin is the distance to the nearer limit in the row's unit, positive when the row is met. The Figure column says what netlist made the figure. "schematic, replica and OTA extracted" means the whole generator with the drawn replica and OTA extracted and bmcore, the mirror and the bias taps as schematics. "extracted" rows run the named drawn block alone in the generator. A range in the value column is the mean minus and plus 3 sigma of the mismatch run.
+The margin is the distance to the nearer limit in the row's unit, positive when the row is met. The Figure column says what netlist made the figure. "schematic, replica and OTA extracted" means the whole generator with the drawn replica and OTA extracted and bmcore, the mirror and the bias taps as schematics. "extracted (replica alone)" rows run that drawn block extracted in the generator, with the other blocks as schematics. Each label is taken from the run's record, which names the netlist of every row and the blocks that its configuration gives a layout. A range in the value column is the mean minus and plus 3 sigma of the mismatch run.
 
 {row_table(figures)}
 

@@ -103,3 +103,55 @@ def test_readme_table_has_one_line_a_row(records):
     table = datasheet.readme_table(records)
     assert "| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 % | 1.5 % | ss_hot |" in table
     assert "missed, pending" in table
+
+
+# figure labels
+
+def records_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("records", ROOT / "flow" / "records.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_label_follows_the_configuration(tmp_path):
+    records = records_module()
+    text = (ROOT / "signoff" / "paddock.toml").read_text()
+    assert '[[cell]]\nname = "ota"\nlayout = "build/layout/ota.gds"\n' in text
+    changed = tmp_path / "paddock.toml"
+    changed.write_text(text.replace('[[cell]]\nname = "ota"\nlayout = "build/layout/ota.gds"\n', ""))
+    labels = []
+    for path in (ROOT / "signoff" / "paddock.toml", changed):
+        header = f"netlist: {records.netlist_of(path)}"
+        labels.append(datasheet.source_label(path, datasheet.netlist_header(path, [header]), "schematic", False))
+    assert labels == ["schematic, replica and OTA extracted", "schematic, replica extracted"]
+
+
+def test_drawn_block_and_model_labels(tmp_path):
+    records = records_module()
+    path = ROOT / "signoff" / "replica.toml"
+    header = datasheet.netlist_header(path, [f"netlist: {records.netlist_of(path)}"])
+    assert datasheet.source_label(path, header, "layout", False) == "extracted (replica alone)"
+    assert datasheet.source_label(path, header, "layout", True) == "model"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_label(path, header, "spice", False)
+
+
+def test_record_header_sets_the_label(records):
+    path = records / "values_paddock.csv"
+    path.write_text(path.read_text().replace("# netlist: extracted: replica, ota;", "# netlist: extracted: none;"))
+    result, output = generate(records)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "| iout_supply | ss_hot | at most 2 % | 1.5 % | +0.5 % | schematic |" in text
+    assert "| schematic, replica and OTA extracted |" not in text
+
+
+def test_record_without_netlist_line_fails(records):
+    path = records / "values_paddock.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "netlist:" not in line) + "\n")
+    result, output = generate(records)
+    assert result.returncode != 0
+    assert "values_paddock.csv" in result.stderr
+    assert not output.exists()

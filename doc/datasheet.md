@@ -48,7 +48,7 @@ The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125
 
 ## Figures per corner
 
-The margin is the distance to the nearer limit in the row's unit, positive when the row is met. The Figure column says what netlist made the figure. "schematic, replica and OTA extracted" means the whole generator with the drawn replica and OTA extracted and bmcore, the mirror and the bias taps as schematics. "extracted" rows run the named drawn block alone in the generator. A range in the value column is the mean minus and plus 3 sigma of the mismatch run.
+The margin is the distance to the nearer limit in the row's unit, positive when the row is met. The Figure column says what netlist made the figure. "schematic, replica and OTA extracted" means the whole generator with the drawn replica and OTA extracted and bmcore, the mirror and the bias taps as schematics. "extracted (replica alone)" rows run that drawn block extracted in the generator, with the other blocks as schematics. Each label is taken from the run's record, which names the netlist of every row and the blocks that its configuration gives a layout. A range in the value column is the mean minus and plus 3 sigma of the mismatch run.
 
 | Row | Corner | Limit | Value | Margin | Figure | Run |
 |---|---|---|---|---|---|---|
@@ -147,16 +147,16 @@ The margin is the distance to the nearer limit in the row's unit, positive when 
 | ft_corners | ff_cold | at least 10 GHz | 20.3 GHz | +10.3 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
 | ft_corners | ff_hot | at least 10 GHz | 20.454 GHz | +10.5 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
 | model_typical | tt | 0.985 to 1.015 | 1.005 | +0.00998 | model | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners | tt | 0.94 to 1.06 | 1 | +0.06 | extracted | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ss_cold | 0.94 to 1.06 | 1.013 | +0.047 | extracted | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ss_hot | 0.94 to 1.06 | 0.98468 | +0.0447 | extracted | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ff_cold | 0.94 to 1.06 | 1.0168 | +0.0432 | extracted | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ff_hot | 0.94 to 1.06 | 0.98927 | +0.0493 | extracted | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| phase_margin | tt | at least 55 deg | 82.268 deg | +27.3 deg | extracted | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ss_cold | at least 55 deg | 82.944 deg | +27.9 deg | extracted | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ss_hot | at least 55 deg | 82.757 deg | +27.8 deg | extracted | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ff_cold | at least 55 deg | 81.168 deg | +26.2 deg | extracted | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ff_hot | at least 55 deg | 82.371 deg | +27.4 deg | extracted | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
+| gm_corners | tt | 0.94 to 1.06 | 1 | +0.06 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
+| gm_corners | ss_cold | 0.94 to 1.06 | 1.013 | +0.047 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
+| gm_corners | ss_hot | 0.94 to 1.06 | 0.98468 | +0.0447 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
+| gm_corners | ff_cold | 0.94 to 1.06 | 1.0168 | +0.0432 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
+| gm_corners | ff_hot | 0.94 to 1.06 | 0.98927 | +0.0493 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
+| phase_margin | tt | at least 55 deg | 82.268 deg | +27.3 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
+| phase_margin | ss_cold | at least 55 deg | 82.944 deg | +27.9 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
+| phase_margin | ss_hot | at least 55 deg | 82.757 deg | +27.8 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
+| phase_margin | ff_cold | at least 55 deg | 81.168 deg | +26.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
+| phase_margin | ff_hot | at least 55 deg | 82.371 deg | +27.4 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
 
 ## fT of the loaded RF cell
 
@@ -226,6 +226,7 @@ The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 
 | Item | Best figure | Reason |
 |---|---|---|
 | gm_mismatch (0.85 to 1.15) | 0.80922 to 1.1854 | 3 sigma of 30 fixed-seed samples at typical spans 0.809 to 1.185 with the replica and OTA extracted (limit 0.85 to 1.15, signoff run signoff/paddock.toml of 2026-12-25). Over 300 samples the design gives sigma 5.79 +/- 0.24 % (3 sigma band 0.824 to 1.170), and the devices other than the replica pair leave 4.0 % even with a perfect pair, against about 4.2 % needed (make mismatch-study, 2026-12-25, schematic). A larger gate step narrows the pair's term (5.05 +/- 0.21 % at two thirds more step) but loses string_headroom and iout_supply at ss_hot, and MC of 6 fingers gives no gain beyond its standard error. Eight recorded attempts in Design failures, Mismatch of gm x Rref; the best 30-sample band, 0.882 to 1.148, was with an earlier core |
+| model_trim (at most 3 %) | none | not run |
 | nominal gm of 18 mS | see the reason | the specification's nominal 18 mS is out of reach of the cascoded RF cell, which gives 10.95 mS at 1.25 mA at typical (gm bench in signoff run signoff/paddock.toml of 2026-12-25, replica and OTA extracted); its highest gm with the cascode gate at 1.0 V is 16.1 mS at tt, 14.5 at ss_cold, 12.0 at ss_hot, 19.4 at ff_cold and 15.7 at ff_hot (make blocks, rfcell_peak, schematic). The cell stays at 1.25 mA because at 1.5 mA the +12 % code at ss_hot would ask more than its 12.0 mS peak |
 
 ## Curves
