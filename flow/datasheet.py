@@ -423,21 +423,24 @@ def trim_plot(rows, image):
 
 def compare_table(records, figures):
     path = records / "compare.csv"
-    comments, rows = numeric_table(path, ["corner", "gm_ms", "gm_rref", "id_ma", "iout_ua"], {"corner"})
-    reference = {row["corner"]: row for row in rows}
+    comments, rows = numeric_table(path, ["corner", "core_um", "gm_ms", "gm_rref", "id_ma", "iout_ua"], {"corner"})
+    reference = {(row["corner"], row["core_um"]): row for row in rows}
+    lengths = sorted({row["core_um"] for row in rows}, reverse=True)
     ours = {figure["where"]: figure["values"][0] for figure in figures
             if figure["config"] == "paddock" and figure["name"] == "gm_corners"}
-    lines = ["| Corner | Constant-gm reference, gm | Constant-gm reference, gm x Rref | paddock-bias, gm x Rref |",
-             "|---|---|---|---|"]
+    head = ["Corner"] + [f"{length:g} um core, {what}" for length in lengths for what in ("gm", "gm x Rref")]
+    lines = ["| " + " | ".join(head + ["paddock-bias, gm x Rref"]) + " |", "|---" * (len(head) + 1) + "|"]
     for corner in CORNERS:
-        if corner not in reference:
-            raise DatasheetError(f"{path}: no row for {corner}")
+        if any((corner, length) not in reference for length in lengths):
+            raise DatasheetError(f"{path}: no row for {corner} at every core length")
         if corner not in ours:
             raise DatasheetError(f"values_paddock.csv: no gm_corners row at {corner}")
-        lines.append(f"| {corner} | {reference[corner]['gm_ms']:.2f} mS | {reference[corner]['gm_rref']:.3f} "
-                     f"| {ours[corner]:.4f} |")
+        cells = [f"{reference[(corner, length)]['gm_ms']:.2f} mS | {reference[(corner, length)]['gm_rref']:.3f}"
+                 for length in lengths]
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {ours[corner]:.4f} |")
     spreads = []
-    for values in ([reference[corner]["gm_rref"] for corner in CORNERS], [ours[corner] for corner in CORNERS]):
+    for values in [[reference[(corner, length)]["gm_rref"] for corner in CORNERS] for length in lengths] + [
+            [ours[corner] for corner in CORNERS]]:
         spreads.append(100 * (max(values) - min(values)) / values[0])
     run = next(figure["run"] for figure in figures if figure["config"] == "paddock")
     return "\n".join(lines), spreads, comments, run
@@ -587,7 +590,7 @@ The replica and the OTA are drawn. For the other blocks we estimate the area fro
 
 ## Against a plain constant-gm reference
 
-The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd ({'; '.join(compare_comments)}), beside our own gm_corners figures ({compare_run}, schematic with the replica and OTA extracted). The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: {spreads[0]:.1f} % for the constant-gm reference and {spreads[1]:.1f} % for paddock-bias.
+The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd ({'; '.join(compare_comments)}), beside our own gm_corners figures ({compare_run}, schematic with the replica and OTA extracted). Its core pair is drawn once at 1 um, where the devices are nearest the square law that the reference rests on, and once at the RF cell's own 0.13 um, each with Rset set for the same gm at typical. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: {spreads[0]:.1f} % for the 1 um core, {spreads[1]:.1f} % for the 0.13 um core and {spreads[2]:.1f} % for paddock-bias.
 
 {compare_text}
 

@@ -41,8 +41,9 @@ write("values_ota.csv", "row,where,value,unit,netlist",
       [("phase_margin", corner, 80.0, "", "layout") for corner in CORNERS])
 write("plots.csv", "image,deck,corners", [("startup.png", "plot_startup", "tt")])
 write("areas.csv", "block,area_um2", [("replica", 900.0), ("ota", 6000.0)])
-write("compare.csv", "corner,gm_ms,gm_rref,id_ma,iout_ua",
-      [(corner, 11.0 + index, 1.0 + 0.05 * index, 1.25, 104.0) for index, corner in enumerate(CORNERS)])
+write("compare.csv", "corner,core_um,gm_ms,gm_rref,id_ma,iout_ua",
+      [(corner, length, 11.0 + index, 1.0 + (0.05 if length == 1 else 0.02) * index, 1.25, 104.0)
+       for index, corner in enumerate(CORNERS) for length in (1, 0.13)])
 
 # 0.88 + 0.04 code about the default code 3, a little lower when hot
 trim = []
