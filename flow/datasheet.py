@@ -496,10 +496,11 @@ def ft_table(figures):
 
 
 def model_table(figures):
-    lines = ["| Corner | Worst gm difference, model against transistors |", "|---|---|"]
+    lines = ["| Corner | gm, code 011 | gm, codes 000, 011 and 111 | output current, codes 000, 011 and 111 |",
+             "|---|---|---|---|"]
     for corner in CORNERS:
-        error = required(figures, "model_gm", corner)["values"][0]
-        lines.append(f"| {corner} | {error:.2f} % |")
+        errors = [required(figures, name, corner)["values"][0] for name in ("model_gm", "model_trim", "model_iout")]
+        lines.append(f"| {corner} | " + " | ".join(f"{error:.2f} %" for error in errors) + " |")
     return "\n".join(lines)
 
 
@@ -578,7 +579,7 @@ The RF cell at output 0 is biased by the generator through its bias_tap, with th
 
 ## Model
 
-The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V ({model_run}).
+The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, at trim codes 000, 011 and 111 ({model_run}). The table gives the worst difference over those points at each corner, on the RF cell's gm and on the output current. The other codes were not compared with transistors, so the trim table below is the model's between those three codes.
 
 {model_table(figures)}
 

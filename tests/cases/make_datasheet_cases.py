@@ -34,6 +34,8 @@ write("values_paddock.csv", "row,where,value,unit,netlist", [
     *[("ft_corners", corner, 18.0 + index, "", "schematic") for index, corner in enumerate(CORNERS)],
     ("model_typical", "tt", 1.004, "", "schematic"),
     *[("model_gm", corner, 1.0, "%", "schematic") for corner in CORNERS],
+    *[("model_trim", corner, 1.5, "%", "schematic") for corner in CORNERS],
+    *[("model_iout", corner, 2.5, "%", "schematic") for corner in CORNERS],
 ])
 write("values_replica.csv", "row,where,value,unit,netlist",
       [("gm_corners", corner, 1.0, "", "layout") for corner in CORNERS])
