@@ -8,7 +8,7 @@
 .nodeset v(xdut.xbias.xcore.pg)={vdd-0.45} v(xdut.xbias.xcore.ng)=0.34
 .nodeset v(xdut.xbias.xcore.pc)={vdd-0.60} v(xdut.xbias.xcore.nc)=0.60
 .nodeset v(xdut.xbias.xcore.boost)=0.55 v(xdut.xbias.xcore.nd)=0.28
-.nodeset v(xdut.xbias.gate)={vdd-0.52} v(xdut.xbias.vc)=0.65
+.nodeset v(xdut.xbias.gate)={vdd-0.44} v(xdut.xbias.vc)=0.65
 .nodeset v(xdut.xbias.d1)={vdd-0.18} v(xdut.xbias.d2)={vdd-0.21}
 .nodeset v(xdut.xbias.inj)=0.38 v(xdut.xbias.g1)=0.58
 .nodeset v(xdut.xbias.sbot)=0.58 v(xdut.xbias.stop)=0.73 v(xdut.xbias.iota)=0.36

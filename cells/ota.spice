@@ -49,12 +49,13 @@ xsdlim sdsrc pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xsdsw  first sdetn sdsrc vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * PC current ceiling
-* A twelfth of PC against 17 bias units (about 4.3 IB) sets the ceiling
-* near 52 IB, twice PC at ss_cold and below the state where the replicas
-* saturate and the error reverses. Above it csen rises and pulls first down.
+* A twelfth of PC (4 of its 48 fingers of 10 um) against 17 bias units
+* (about 4.3 IB) sets the ceiling near 52 IB, twice PC at ss_cold and below
+* the state where the replicas saturate and the error reverses. Above it
+* csen rises and pulls first down.
 * The lift is long and weak, so the ceiling holds the gate line in a linear
 * loop. A strong lift made it fire in bursts during the supply ramp.
-xcsen csen out vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xcsen csen out vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
 xcref csen ib vss vss sg13_lv_nmos w=34u l=1u ng=17
 xclift first csen vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 

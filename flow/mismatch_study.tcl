@@ -90,10 +90,8 @@ proc centre_diode {copy fingers} {
         append added "xmc$letter mc mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1\n"
     }
     substitute $copy cells/replica.spice $last $added 1
-    set units [expr {$fingers / 2.0}]
-    set ng [expr {int(12 * $units)}]
-    substitute $copy cells/mirror.spice "w={2*pw} l={pl} ng=24" "w={$units*pw} l={pl} ng=$ng" 1
-    substitute $copy cells/mirror.spice "w={2*cw} l={cl} ng=24" "w={$units*cw} l={cl} ng=$ng" 1
+    set units [expr {$fingers % 2 ? $fingers / 2.0 : $fingers / 2}]
+    substitute $copy cells/mirror.spice "w={2*uw} l={ul} ng={2*ung}" "w={$units*uw} l={ul} ng={int($units*ung)}" 1
 }
 
 proc substitute {copy path from to count} {

@@ -177,7 +177,7 @@ set bottom [row $ceiling vdd {pbias mirror sdet sdetn out} {sdsrc first sdetn sd
     {xcasfeed 4 0.5 2 cascode pbias vdd}
     {xload1 4 0.5 4 mirror mirror vdd}
     {xload2 4 0.5 4 first mirror vdd}
-    {xcsen 5 0.5 2 csen out vdd}
+    {xcsen 10 0.5 4 csen out vdd}
 }]
 set pmos_bottom [expr {$bottom - 0.3}]
 
