@@ -39,5 +39,12 @@ echo "gm_rref = $&g0"
 echo "gm_rref = $&g1"
 echo "gm_rref = $&g2"
 echo "gm_rref = $&g3"
+
+* leakage across R1: each RF gate against its tap, from the operating point
+setplot op1
+foreach n 0 1 2 3
+  let offset = 1000*abs(v(xdut.xl{$n}.tap) - v(xdut.xl{$n}.rfgate))
+  echo "tap_offset_mv = $&offset"
+end
 .endc
 .end
