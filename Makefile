@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
 GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records datasheet model model-trim headroom
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records datasheet model model-trim headroom tap-area
 
 all: setup signoff
 
@@ -80,6 +80,12 @@ crossings:
 # into doc/records/headroom.csv (not part of CI); fails on a finding
 headroom:
 	tclsh flow/headroom.tcl
+
+# device footprint of one bias_tap from its netlist and the kit's Magic
+# generators, into the bias_tap row of doc/records/areas.csv (until the tap
+# is drawn)
+tap-area:
+	$(PYTHON) flow/tap_area.py --record doc/records/areas.csv
 
 lock:
 	signoff lock

@@ -311,6 +311,11 @@ def areas(records):
         if block not in drawn:
             raise DatasheetError(f"{path}: no row for {block}")
     run = run_of(path, comments)
+    # The bias_tap row, where there is one, is the sum of the kit's generator
+    # footprints for its netlist, not a drawn block.
+    footprint = drawn.pop("bias_tap", None)
+    if footprint is not None and not any(line.startswith("bias_tap:") for line in comments):
+        raise DatasheetError(f"{path}: a bias_tap row without its '# bias_tap:' line")
     subcircuits = parse_cells()
     ratios = {}
     for block, area in drawn.items():
@@ -322,6 +327,11 @@ def areas(records):
         lines.append(f"| {block} | 1 | {area:.0f} um2 | drawn ({run}) |")
     total_low = total_high = sum(drawn.values())
     for block, count in (("bmcore", 1), ("mirror", 1), ("bias_tap", 4)):
+        if block == "bias_tap" and footprint is not None:
+            total_low += count * footprint
+            total_high += count * footprint
+            lines.append(f"| {block} | {count} | {footprint:.0f} um2 | the kit's generator footprints from the netlist (flow/tap_area.py), not drawn |")
+            continue
         mos, cap = device_area(subcircuits, block)
         estimate_low = CAP_OVERHEAD * cap + low * mos
         estimate_high = CAP_OVERHEAD * cap + high * mos
@@ -546,7 +556,7 @@ The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref
 
 ## Area
 
-The replica and the OTA are drawn. For the other blocks we estimate the area from their gate and rppd area, scaled by the drawn blocks' ratio of layout area to that device area, plus {CAP_OVERHEAD:.2f} times their cap_cmim area. The ratio is {ratios['replica']:.1f} for the replica, whose device area is mostly its rppd string, and {ratios['ota']:.1f} for the OTA, whose small devices sit among guards and wiring, so each estimate is given as the range between the two. Each bias_tap is placed beside its RF cell, and its 32 pF MIM capacitor is most of the total.
+The replica and the OTA are drawn. For the other blocks we estimate the area from their gate and rppd area, scaled by the drawn blocks' ratio of layout area to that device area, plus {CAP_OVERHEAD:.2f} times their cap_cmim area. The ratio is {ratios['replica']:.1f} for the replica, whose device area is mostly its rppd string, and {ratios['ota']:.1f} for the OTA, whose small devices sit among guards and wiring, so each estimate is given as the range between the two. Each bias_tap is placed beside its RF cell. Its figure, where the records have one, is the sum of the footprints that the kit's Magic generators give for its netlist (R1 as one array of 20 strips, the MIM as one array of two units), with no wiring between them.
 
 {area_text}
 

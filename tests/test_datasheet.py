@@ -103,3 +103,22 @@ def test_readme_table_has_one_line_a_row(records):
     table = datasheet.readme_table(records)
     assert "| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 % | 1.5 % | ss_hot |" in table
     assert "missed, pending" in table
+
+
+# bias_tap area from its netlist
+
+def test_tap_footprint_row_replaces_the_tap_estimate(records):
+    path = records / "areas.csv"
+    lines = path.read_text().splitlines()
+    lines.insert(2, "# bias_tap: made up for the test, not drawn")
+    path.write_text("\n".join(lines + ["bias_tap,3000.0"]) + "\n")
+    text, _ = datasheet.areas(records)
+    assert "| bias_tap | 4 | 3000 um2 | the kit's generator footprints" in text
+    assert "drawn" in text.split("| bias_tap |")[0]
+
+
+def test_tap_row_without_its_note_fails(records):
+    path = records / "areas.csv"
+    path.write_text(path.read_text() + "bias_tap,3000.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="bias_tap"):
+        datasheet.areas(records)
