@@ -259,7 +259,9 @@ def main():
             lines += [f"option temp={temp}", "op", "let rref = 0.2/abs(v.xdut.vrtop#branch)/180"]
             lines += [f"let i{n} = v.xdut.xl{n}.vin#branch" for n in range(4)]
             lines += [f'echo "row generator_op {temp} {vdd} $&rref $&i0 $&i1 $&i2 $&i3"', "ac lin 1 100k 100k"]
-            lines += [f"let g{n} = abs(v.xdut.xl{n}.vd#branch)" for n in range(4)]
+            # The tap's filter takes part of the source's swing at 100 kHz, so
+            # gm is taken against the RF gate's own AC voltage.
+            lines += [f"let g{n} = abs(v.xdut.xl{n}.vd#branch)/abs(v(xdut.xl{n}.rfgate))" for n in range(4)]
             lines += [f'echo "row generator_ac {temp} {vdd} $&g0 $&g1 $&g2 $&g3"', "destroy all"]
         extra = f".param vdd={vdd}\n" + fixture(netlist) + "\n" + nodesets
         text += run("generator", "\n".join(lines), extra=extra, suffix=f"_{vdd}", settled=True)

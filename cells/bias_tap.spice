@@ -7,7 +7,7 @@ xd iin iin vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * Filter: diode, R1, cap to vss, R2, RF gate. The cap sits between the
 * two resistors to keep it off the RF gate, so 2.4 GHz sees R2 only.
 * R1 is 20 straight rppd strips of 0.5 x 50 um in series (about 510 kOhm)
-* and the cap two 30 x 30 um cap_cmim units (2.75 pF), written as drawn.
+* and the cap two 30 x 30 um cap_cmim units (2.71 pF), written as drawn.
 * The pole R1 C sits near 1.4 us at typical, which trades the supply
 * rejection at 1 MHz against the RF cell's start-up at ss_hot.
 xr1s1 iin r1n1 vss rppd w=0.5u l=50u b=0

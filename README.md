@@ -20,8 +20,8 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 | bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code) |
 | replica | M1 and M2 (4 single fingers each) with cascodes on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.91 |
 | ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard |
-| mirror | PC and four cascoded outputs, PO = PC/2 |
-| bias_tap | diode of 1/12 of the RF cell, R1 50 kOhm, 32 pF cap_cmim to vss, R2 20 kOhm to the RF gate |
+| mirror | PC and four outputs without cascodes, PO = PC/2, every drain near vc |
+| bias_tap | diode of 1/12 of the RF cell, R1 of 20 rppd strips (510 kOhm), 2.71 pF cap_cmim to vss, R2 20 kOhm to the RF gate |
 | paddock_bias | top level |
 
 ## Results
@@ -81,7 +81,7 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 | Block | Area | Row on the extracted block | Matching |
 |---|---|---|---|
 | replica | 920 um2 | gm x Rref 0.985 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, cascodes above in the same order, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
-| ota | 6164 um2 | phase margin 81.2 to 82.9 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 12 x 18 um cap_cmim units with the nulling rppd beside it |
+| ota | 6652 um2 | phase margin 62.1 to 72.1 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 12 x 18 um cap_cmim units with the nulling rppd beside it |
 
 `make rules` measures the largest distance from N+ diffusion outside an nwell to a substrate tie (LU.b, 20 um at most) and the least space beside wide metal on every metal layer, on both blocks. The worst LU.b distance is 6.8 um on the replica and 7.3 um on the OTA, and every wide-metal space that is drawn keeps its rule (`make rules`, 2026-12-25).
 
@@ -102,6 +102,8 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 
 The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9 % at typical, from gm x Rref = 0.99999 and f = 0.91 in the run of 2026-12-25) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
 
+The specification lists a cascoded mirror, but the mirror has no cascodes. vdd less one tap Vgs leaves only 0.42 V at ss_hot and 1.08 V, too little for two PMOS, and the cascoded mirror sat 20 mV into triode there (Design review, Review of the drawn core, H3). Each PC and output unit is instead one wide device at 0.5 um (24 fingers of 10 um an output), and its drain sits near vc, because PC feeds MC and every output feeds a tap diode at MC's density. The ratio then holds without a cascode, and every mirror device keeps at least 0.18 V of Vds - Vdsat at the slow corners and crossings (`tclsh flow/headroom.tcl`, 2026-12-25, schematic).
+
 The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.95 mS (Rref = 91.3 Ohm) at typical in `signoff run signoff/paddock.toml` of 2026-12-25 with the replica and OTA extracted. At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
 
 The three guards in the OTA act only outside normal operation. A one-finger copy of M1 at its own gate holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC compared with about 4.3 IB limits PC near 52 IB, below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt.
@@ -119,7 +121,7 @@ Two commands do all the set-up and the work on a fresh machine with the tools an
 
 While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, and `make crossings` at the crossings. `make mismatch-study` runs 300 samples of gm x Rref for each design variant, with the breakdown by device group (outside CI, on the schematic).
 
-`make model` compiles the Verilog-A model (`model/paddock_bias.va`) with OpenVAF into `build/model/`. The model bench of the sign-off fits it at each corner and holds it to the transistors. `make model-trim` runs that bench at the five corners and then the fitted model over every trim code, -40 to 125 C and 1.08 to 1.32 V, into `doc/records/model_trim.csv` (outside CI). `make compare` runs the plain constant-gm reference beside the servo. `make records RUN=clone` copies a finished sign-off run's figures into `doc/records/`, and `make datasheet` writes `doc/datasheet.md` from them.
+`make model` compiles the Verilog-A model (`model/paddock_bias.va`) with OpenVAF into `build/model/`. The model bench of the sign-off fits it at each corner and holds it to the transistors. `make model-trim` runs that bench at the five corners and then the fitted model over every trim code, -40 to 125 C and 1.08 to 1.32 V, into `doc/records/model_trim.csv` (outside CI). `make compare` runs the plain constant-gm reference beside the servo. `make tap-area` sums the kit's Magic generator footprints for one bias_tap's netlist (3273 um2 today) into the bias_tap row of `doc/records/areas.csv`, which stands for the tap until it is drawn. `make records RUN=clone` copies a finished sign-off run's figures into `doc/records/`, and `make datasheet` writes `doc/datasheet.md` from them.
 
 `make layout` draws the replica and the OTA into `build/layout/` with Magic, `make rules` measures two kit rules on them with our own KLayout script, and `make layout-plots` redraws their images in `doc/img/`.
 

@@ -35,6 +35,30 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
 - The PC ceiling, added to the OTA after its block bench was written, clamps the output's low swing. The block bench held a fixed 10 uA bias at every corner, so at ff_hot the clamp sat near vdd - 0.45 V and the bench's falling slew step and its ff_hot gain failed. The bench's held output level was moved from vdd - 0.65 V to vdd - 0.45 V, nearer the generator's own gate line (vdd - 0.44 to vdd - 0.57 V). Each OTA of the bench now takes its bias from a bmcore of its own, as in the generator (`make blocks`, ota, 2026-12-24, schematic). The falling step still fails at every corner, because it runs past the ceiling (vdd - 0.54 V at ff, vdd - 0.63 V at ss). At ff_hot the ceiling's lift device already carries 0.11 uA at the operating point, so the OTA's gain there is 23 dB and the servo's loop gain 32 dB (loop bench, schematic, against 68 dB at tt). Every gm and loop row passes, so this is not fixed yet and stays listed.
 
+- The mirror's new PC (48 fingers of 10 um at 0.5 um) needed a new ceiling sense. xcsen is now 4 of those fingers (40u/0.5u), a twelfth of PC as before. With PC's drain held at 0.65 V and the OTA's inputs driven apart, the ceiling moves from 683, 501, 1067, 588 and 999 uA to 718, 534, 951, 632 and 1039 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot (`tclsh flow/blocksim.tcl benches/blocks/pc_ceiling.sp` at the five corners on the old and the new cells, 2026-12-25, schematic). The change is -11 to +7.5 %, because the old PC shared its Vds with a cascode. The ceiling stays at least 2.4 times PC's own current at every corner, and the six release decks return to the normal current at every corner (`signoff sim signoff/paddock.toml startup_gnd` and the five others, 2026-12-25, replica and OTA extracted). The wider sense device makes the OTA's PMOS row taller, and the drawn OTA grows from 6164 to 6652 um2 (`signoff run signoff/ota.toml`, 2026-12-25).
+
+## mirror
+
+- The cascoded mirror left its cascodes 20 mV into triode at ss_hot and its cascode bias device (xnb2) 15 mV into triode, because vdd less one tap Vgs leaves 0.42 V for two PMOS (`tclsh flow/headroom.tcl ss_hot`, 2026-12-25, schematic). The cascodes and their bias branch are gone. PC and the four outputs are single wide devices whose drains sit at vc (MC) and at each tap diode, which runs at MC's density, so the ratio holds without a cascode. Each device now keeps 0.256 V of Vds - Vdsat at ss_hot, 0.275 V at ss_cold, 0.184 V at ss_res_bcs and 0.341 V at ff_hot_lv (`tclsh flow/headroom.tcl ss_hot ss_res_bcs ff_hot_lv ss_cold`, 2026-12-25, schematic).
+- The first sizing, 240u/1u units (Vdsat 0.183 V at ss_hot), cut the phase margin from 81.6 to 56.8 deg at ff_cold (loop bench with `--schematic`, 2026-12-25). The wider PC has a higher gm/Id, so the crossover rises, and its 9 pF of gate load lowers the OTA's output pole. With the same width at l=0.75u the margin was 59.4 deg and at l=0.5u 62.7 deg, so the units stay at l=0.5u (Vdsat 0.165 V at ss_hot). The margin is 62.1 deg at ff_cold in the final run (`signoff sim signoff/paddock.toml loop`, 2026-12-25, replica and OTA extracted).
+- A unit of 12 fingers of 20 um needed 0.437 V of Vsg at 131 uA and ss_hot, against 0.403 V with 24 fingers of 10 um and 0.401 V with 48 of 5 um (a sweep of one unit at 0.42 V of Vds, 2026-12-25, schematic). Fingers stay at 10 um.
+- After the change the gate line sits 0.31 to 0.49 V below vdd, and the operating-point hint of vdd - 0.52 V sent the loop bench at ss_cold and ff_hot, and the generator's own op at ss_cold, to ngspice's transient fallback (`signoff run signoff/ota.toml`, 2026-12-25, extracted OTA). The hint is now vdd - 0.44 V in nodesets.spice and in the loop and rf2g4 benches, and neither run falls back.
+
+## bias_tap
+
+- The tap held 32 pF of cap_cmim (21,300 um2) behind 50 kOhm, and its pole of 1.6 us left the RF cell's t95 at 19.03 us at ss_hot with the new mirror, against the 18 us aim (`signoff sim signoff/paddock.toml startup --schematic`, 2026-12-25). R1 is now 20 straight rppd strips of 0.5 x 50 um in series and the cap two 30 x 30 um units, so R1 C is 1.38 us at typical, 1.71 us at ss_hot and 1.14 us at ff_hot. rhigh was not used, because its R C spreads three times over the corners against 1.5 times for rppd. The pole trades the supply rejection at 1 MHz against the start-up at ss_hot. With four 22 x 22 um units (2.92 pF) and 20 strips, the strip length was swept (`signoff sim signoff/paddock.toml psrr startup --schematic`, 2026-12-25):
+
+  | Strip length | R1 C at typical | psrr ss_hot | psrr ff_hot | RF t95 ss_hot | RF t95 ff_hot |
+  |---|---|---|---|---|---|
+  | 40 um | 1.19 us | 32.7 dB | 34.7 dB | 16.17 us | 9.03 us |
+  | 45 um | 1.34 us | 33.8 dB | 35.7 dB | 16.94 us | 9.48 us |
+  | 50 um | 1.49 us | 34.7 dB | 36.6 dB | 17.71 us | 9.97 us |
+  | 55 um | 1.64 us | 35.5 dB | 37.4 dB | 18.49 us | 10.47 us |
+
+  The two 30 um units (2.71 pF) with 50 um strips take less area for nearly the 45 um point's pole. They give 33.9 dB at ss_hot and 35.7 dB at ff_hot, and 17.20 us at ss_hot (`signoff sim signoff/paddock.toml psrr startup`, 2026-12-25, replica and OTA extracted). No bypass of R1 during start-up is needed.
+- With the smaller cap the gm bench reads gm x Rref 1.1 to 1.3 % low at every corner (0.9885 at tt against 1.0012, 0.9727 at ss_hot against 0.9860). The bench drives the RF gate through a source in series at 100 kHz, and the gate's own current into the tap, which now has its pole near 115 kHz, leaves about 1.25 % less than the source's 1 V across the gate. The same deck with the gate's own AC voltage as the denominator, or at 1 kHz, gives 1.0012 at tt (a copy of the gm bench run with `tclsh flow/blocksim.tcl` at tt, ss_hot and ff_hot, 2026-12-25, schematic). The trim bench, the rf2g4 bench's 100 kHz reference and the model bench's transistor side take gm the same way. Not fixed yet, so gm_typical holds with 0.35 % of margin instead of 1.5 %.
+- The tap's noise deck first took R1's noise as the difference between the filter node's noise and the diode node's. The diode's flicker noise, five times R1's thermal noise at 1 kHz, and the RF gate's leakage conductance left ratios of 0.88 to 0.99 against 4kT R1. The deck now sums R1's strips from ngspice's noise summary, which gives 1.0001 to 1.0005 (`tclsh flow/blocksim.tcl benches/blocks/tap_noise.sp` at the five corners, 2026-12-25, schematic).
+
 ## Servo states
 
 - With no guards, the operating point of the whole generator settled at zero current at ss_cold and ff_cold and at 1.2 mA an output at ff_hot, the two states the design review predicted. A gate-line sweep with the loop open had shown the latch boundary at ff_hot at a gate line of 0.395 V (vc 0.955 V). Fixed with the three guards in the OTA.
@@ -134,3 +158,5 @@ A plain EKV law with a square exponent and a mobility term fitted the pair's and
 Finding vc and inj's voltage by turns (fit, core run at the fitted vc, sweep at the new inj voltage) still moved vc by 7 mV in the third round. The core run now finds the balance itself: a bench source holds vc, and secant steps on d1 - d2 find the point where the loads balance with the real IB and k IB, to within 3 uV of d1 - d2. Started from fixed points at 0.60 and 0.65 V the secant wandered off at ss_cold, where M2 cannot take k IB at 0.65 V and the injection output saturates, so it now starts from the vc that a rough law gives with the design's k and its steps are held to 20 mV.
 
 The transistor side first ran all three supplies in one deck. The operating-point hints are written with the corner's vdd, so at ss_cold and 1.2 V the operating point needed ngspice's transient fallback, which left the RF gate 5.7 mV below its tap and the cell's gm 4 % low, and the comparison read 4.28 %. Each supply now has its own deck with vdd set to it, and the bench fails if any operating point needs the fallback. The worst difference is then 0.80 to 1.02 % over the five corners (`signoff sim signoff/paddock.toml model`, 2026-12-25, replica and OTA extracted).
+
+With the bias_tap's smaller cap the model bench's transistor side read each RF cell's gm 1.2 % low at 100 kHz, as the gm bench does (see bias_tap), and the worst difference rose to 1.73 to 2.27 % (`signoff sim signoff/paddock.toml model`, 2026-12-25, replica and OTA extracted). That side now divides the drain current by the RF gate's own AC voltage, which gives 0.82 to 1.12 % over the five corners in the same run.
