@@ -10,5 +10,5 @@
 .nodeset v(xdut.xbias.xcore.boost)=0.55 v(xdut.xbias.xcore.nd)=0.28
 .nodeset v(xdut.xbias.gate)={vdd-0.52} v(xdut.xbias.vc)=0.65
 .nodeset v(xdut.xbias.d1)={vdd-0.18} v(xdut.xbias.d2)={vdd-0.21}
-.nodeset v(xdut.xbias.inj)=0.38 v(xdut.xbias.g1)=0.58
+.nodeset v(xdut.xbias.inj)=0.35 v(xdut.xbias.g1)=0.58
 .nodeset v(xdut.xbias.sbot)=0.58 v(xdut.xbias.stop)=0.73 v(xdut.xbias.iota)=0.36

@@ -5,18 +5,18 @@
 * (g2 to g1) carry the gate step dV = IB * Rinner; the outer units only scale
 * the whole string, which is the Rref resistor (Rref = RS / (6 k)). The
 * benches' reference string repeats it unit for unit.
-xo2  stop g2  vss rppd w=2u l=5.64u
-xu21 g2  u21 vss rppd w=2u l=11.27u
-xu22 u21 u22 vss rppd w=2u l=11.27u
-xu23 u22 u23 vss rppd w=2u l=11.27u
-xu24 u23 u24 vss rppd w=2u l=11.27u
-xu25 u24 vc  vss rppd w=2u l=11.27u
-xu11 vc  u11 vss rppd w=2u l=11.27u
-xu12 u11 u12 vss rppd w=2u l=11.27u
-xu13 u12 u13 vss rppd w=2u l=11.27u
-xu14 u13 u14 vss rppd w=2u l=11.27u
-xu15 u14 g1  vss rppd w=2u l=11.27u
-xo1  g1  sbot vss rppd w=2u l=5.64u
+xo2  stop g2  vss rppd w=2u l=4.14u
+xu21 g2  u21 vss rppd w=2u l=11.57u
+xu22 u21 u22 vss rppd w=2u l=11.57u
+xu23 u22 u23 vss rppd w=2u l=11.57u
+xu24 u23 u24 vss rppd w=2u l=11.57u
+xu25 u24 vc  vss rppd w=2u l=11.57u
+xu11 vc  u11 vss rppd w=2u l=11.57u
+xu12 u11 u12 vss rppd w=2u l=11.57u
+xu13 u12 u13 vss rppd w=2u l=11.57u
+xu14 u13 u14 vss rppd w=2u l=11.57u
+xu15 u14 g1  vss rppd w=2u l=11.57u
+xo1  g1  sbot vss rppd w=2u l=4.14u
 
 * Loads, 2 kOhm. The drop of 0.2 to 0.3 V stays inside the OTA's input
 * range and keeps both cascodes saturated, and against 1 kOhm it halves
@@ -24,17 +24,15 @@ xo1  g1  sbot vss rppd w=2u l=5.64u
 xrl1 vdd d1 vss rppd w=2u l=15.3u
 xrl2 vdd d2 vss rppd w=2u l=15.3u
 
-* Cascodes on vcas, 4 single fingers each like the pair. k*IB enters at
-* inj, between M2 and its cascode, so both cascodes carry I1 at balance and
-* the pair shares one Vds.
+* Cascodes on vcas, 2 single fingers each. They carry I1, about half the
+* RF cascode's current a finger, so at 2 fingers they run near its density
+* and hold the pair at the RF cell's Vds. k*IB enters at inj, between M2 and
+* its cascode, so both cascodes carry I1 at balance and the pair shares one
+* Vds.
 xc1a d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc1b d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xc1c d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xc1d d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc2a d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc2b d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
-xc2c d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
-xc2d d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Pair, one sixth of the RF cell each, as single fingers so that the
 * kit draws mismatch per finger as it will per drawn device

@@ -2,8 +2,8 @@
 
 # gate string, unit sizes in um (a design variant may change them)
 set string_width 2
-set string_outer_length 5.64
-set string_inner_length 11.27
+set string_outer_length 4.14
+set string_inner_length 11.57
 set string_inner_units 10
 
 # loads, two adjacent strips
@@ -15,9 +15,10 @@ set pitch 1.2
 set rail_half 0.15
 set via_half 0.1
 
-# device columns, left to right: dummy, ABBAABBA, dummy
+# device columns, left to right: the pair as dummy, ABBAABBA, dummy, and
+# the cascodes and MC centred above it
 set pair_row    {dummy m1a m2a m2b m1b m1c m2c m2d m1d dummy}
-set cascode_row {dummy c1a c2a c2b c1b c1c c2c c2d c1d dummy}
+set cascode_row {{} {} dummy c1a c2a c2b c1b dummy {} {}}
 set mc_row      {{} {} dummy mca mcb mcc mcd dummy {} {}}
 
 # channel centres of the three rows
@@ -35,6 +36,7 @@ array set rail {
     inj              2.6
     d1               3.2
     d2               3.8
+    cascode_dummy    4.5
     vcas             6.42
     gate_dummy       7.02
     mc_source        7.62
@@ -163,9 +165,11 @@ device_row $pair_row $pair_y bottom xd {
     xm2* {g2 inj pair_source}
 }
 
-# cascode row: gates at the top, drains and sources down to the shared rails
+# cascode row: gates at the top, drains and sources down to the shared
+# rails. The dummies stand over M2 fingers, whose drains rise to inj, so
+# they tie off on a ground rail of their own just below the row.
 device_row $cascode_row $cascode_y top xe {
-    xe*  {gate_dummy pair_source pair_source}
+    xe*  {gate_dummy cascode_dummy cascode_dummy}
     xc1* {vcas d1 x1}
     xc2* {vcas d2 inj}
 }
@@ -197,7 +201,7 @@ foreach {layer inset} {psubdiff 0 psubdiffcont 0.15 metal1 0.05} {
 # ground rails start on the ring's left side, through a via stack
 set ring_x [expr {$ring_left - $ring_width / 2.0}]
 set last [expr {[column 9] + 0.6}]
-foreach name {pair_dummy_gate pair_source gate_dummy mc_source mc_dummy_gate} {
+foreach name {pair_dummy_gate pair_source cascode_dummy gate_dummy mc_source mc_dummy_gate} {
     hrail $name [expr {$ring_x - 0.25}] $last
     via via1 $ring_x $rail($name)
     rect metal2 [expr {$ring_x - 0.25}] [expr {$rail($name) - 0.15}] [expr {$ring_x + 0.25}] [expr {$rail($name) + 0.15}]
@@ -207,7 +211,7 @@ foreach name {pair_dummy_gate pair_source gate_dummy mc_source mc_dummy_gate} {
 # rails inside the ring
 hrail x1 -0.6 $last
 hrail inj -0.6 $last
-hrail vcas -0.6 $last
+hrail vcas [expr {[column 2] - 0.6}] [expr {[column 7] + 0.6}]
 hrail mc_gate [expr {[column 2] - 0.6}] [expr {$strap + 0.25}]
 hrail mc [expr {[column 2] - 0.6}] [expr {$strap + 0.25}]
 
@@ -217,7 +221,7 @@ resistor xrl1 [lindex $load_x 1] $head_y $load_length $load_width
 set half [expr {$head_width / 2.0}]
 rect metal2 [expr {[lindex $load_x 0] + $half}] [expr {$head_y - $head_half}] [expr {[lindex $load_x 1] - $half}] [expr {$head_y + $head_half}]
 foreach name {d2 d1} x $load_x {
-    hrail $name -0.6 [expr {$x + 0.15}]
+    hrail $name [expr {[column 2] - 0.6}] [expr {$x + 0.15}]
     rect metal3 [expr {$x - 0.15}] [expr {$rail($name) - 0.15}] [expr {$x + 0.15}] [expr {$load_top + 0.2}]
     via via2 $x $load_top
 }
