@@ -20,6 +20,22 @@ let ioua = v.xdut.xl0.vin#branch*1e6
 echo "id_ma = $&idma"
 echo "iout_ua = $&ioua"
 
+* pair and RF cell drains against vss; the replica cascodes must hold the
+* pair at the RF cell's Vds
+let vdsm1 = v(xdut.xbias.xrep.x1)
+let vdsm2 = v(xdut.xbias.inj)
+let vdsrf = v(xdut.xl0.rfx)
+let offm1 = abs(vdsm1 - vdsrf)*1e3
+let offm2 = abs(vdsm2 - vdsrf)*1e3
+let vdsmatch = offm1
+if offm2 > offm1
+  let vdsmatch = offm2
+end
+echo "vds_m1_v = $&vdsm1"
+echo "vds_m2_v = $&vdsm2"
+echo "vds_rf_v = $&vdsrf"
+echo "vds_match_mv = $&vdsmatch"
+
 * top of the replica's gate string, on bmcore's stop output
 let top = v(xdut.xbias.stop)
 let headroom = v(vdd) - top
