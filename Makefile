@@ -108,9 +108,10 @@ datasheet:
 	$(PYTHON) flow/datasheet.py
 
 # gm x Rref over 300 samples for each design variant, with the group
-# breakdown, in build/study/VARIANT/report.txt. Not part of CI. mc6 is kept
-# in because its supply current at tt (1.02 mA) stays under 1.1 mA.
-STUDY_VARIANTS := built dv133 dv167 mc6
+# breakdown, in build/study/VARIANT/report.txt. Not part of CI. The steps
+# stay near 1.25 and 1.33 times the built one, as the design review bounds
+# them (Review of the third revision, R10 and R11), each with MC of 4 and 6.
+STUDY_VARIANTS := built mc6 dv125 dv125_mc6 dv133 dv133_mc6
 STUDY_SAMPLES ?= 300
 mismatch-study:
 	for variant in $(STUDY_VARIANTS); do tclsh flow/mismatch_study.tcl $(STUDY_SAMPLES) $$variant || exit 1; done

@@ -27,19 +27,22 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 # Variants
 
 # name, then bank fingers per unit, inner and outer string unit lengths (um)
-# and MC fingers. k = 5 * fingers at the default code (6 fingers, k = 30 as
-# built). The inner units grow with the fingers, so IB stays and the gate
-# step grows by fingers / 6. The outer units are set by `centre`, which
-# brings gm x Rref at typical back to 1. MC's size leaves that figure as it
-# is, so an MC variant keeps the outer units of its step.
+# and MC fingers. k is the bank's finger count at the default code over 5
+# (6 fingers a unit, k = 30 as built). The inner units grow with k, so IB
+# stays and the gate step grows by k / 30. The outer units are set by
+# `centre`, which brings gm x Rref at typical back to 1. MC's size leaves
+# that figure as it is, so an MC variant keeps the outer units of its step.
+# A unit of 7.5 fingers gets a trim unit of 8, so dv125 has k = 37.6 and
+# trim steps of 8 and 7 fingers.
 set variants {
-    built     {6  11.27 5.64 4}
-    dv133     {8  15.03 8.81 4}
-    dv150     {9  16.91 10.68 4}
-    dv167     {10 18.78 12.75 4}
-    mc6       {6  11.27 5.64 6}
-    dv133_mc6 {8  15.03 8.81 6}
+    built     {6   11.57 4.14 4}
+    mc6       {6   11.57 4.14 6}
+    dv125     {7.5 14.50 6.41 4}
+    dv125_mc6 {7.5 14.50 6.41 6}
+    dv133     {8   15.43 7.23 4}
+    dv133_mc6 {8   15.43 7.23 6}
 }
+set budget_ma 1.12
 
 # The edits are identities for the built design, but they still check that
 # every pattern is found, so a variant never goes stale.
@@ -50,9 +53,30 @@ proc variant {copy name {outer {}}} {
     if {$outer eq ""} { set outer $drawn_outer }
     bank $copy $fingers $inner $outer
     centre_diode $copy $mc
+    cascodes $copy
+}
+
+# bank fingers of the fixed 22 units and of the trim units 1, 2 and 4
+proc bank_units {fingers} {
+    set units {}
+    foreach count {22 1 2 4} {
+        set total [expr {$count * $fingers}]
+        if {$count > 1 && $total != round($total)} {
+            puts stderr "bank: $fingers fingers a unit gives $total fingers in $count units"
+            exit 2
+        }
+        lappend units [expr {int(round($total))}]
+    }
+    return $units
+}
+
+proc bank_k {fingers} {
+    lassign [bank_units $fingers] fixed one two
+    return [expr {($fixed + $one + $two) / 5.0}]
 }
 
 proc bank {copy fingers inner outer} {
+    lassign [bank_units $fingers] n0 u1 u2 u4
     edit $copy cells/bmcore.spice {
         {(xsw0 .*w=)264u( .*ng=)132} {w0 n0}
         {(xp0 .*w=)1056u( .*ng=)132} {w1 n0}
@@ -67,17 +91,28 @@ proc bank {copy fingers inner outer} {
         {(xp4 .*w=)192u( .*ng=)24} {t6 u4}
         {(xpc4 .*w=)192u( .*ng=)24} {t6 u4}
     } [dict create \
-        w0 [expr {2 * 22 * $fingers}]u w1 [expr {8 * 22 * $fingers}]u n0 [expr {22 * $fingers}] \
-        t1 [expr {2 * $fingers}]u t2 [expr {8 * $fingers}]u u1 $fingers \
-        t3 [expr {4 * $fingers}]u t4 [expr {16 * $fingers}]u u2 [expr {2 * $fingers}] \
-        t5 [expr {8 * $fingers}]u t6 [expr {32 * $fingers}]u u4 [expr {4 * $fingers}]]
+        w0 [expr {2 * $n0}]u w1 [expr {8 * $n0}]u n0 $n0 \
+        t1 [expr {2 * $u1}]u t2 [expr {8 * $u1}]u u1 $u1 \
+        t3 [expr {2 * $u2}]u t4 [expr {8 * $u2}]u u2 $u2 \
+        t5 [expr {2 * $u4}]u t6 [expr {8 * $u4}]u u4 $u4]
     foreach path {cells/replica.spice benches/fixture.spice} {
-        substitute $copy $path {rppd w=2u l=11.27u} "rppd w=2u l=${inner}u" 10
-        substitute $copy $path {rppd w=2u l=5.64u} "rppd w=2u l=${outer}u" 2
+        substitute $copy $path {rppd w=2u l=11.57u} "rppd w=2u l=${inner}u" 10
+        substitute $copy $path {rppd w=2u l=4.14u} "rppd w=2u l=${outer}u" 2
     }
-    set k [expr {5 * $fingers}]
+    set k [bank_k $fingers]
     foreach path {benches/gm.sp benches/trim.sp} {
-        substitute $copy $path {/180} "/[expr {6 * $k}]" 1
+        substitute $copy $path {/180} "/[format %g [expr {6 * $k}]]" 1
+    }
+}
+
+# Replica cascodes, 2 fingers a side at every step. A larger step lowers I1
+# and so their density, which the nominal run's vds_match_mv shows.
+proc cascodes {copy} {
+    foreach {side source} {1 x1 2 inj} {
+        foreach letter {a b} {
+            set line "xc$side$letter d$side vcas $source vss sg13_lv_nmos w=2u l=0.13u ng=1\n"
+            substitute $copy cells/replica.spice $line $line 1
+        }
     }
 }
 
@@ -162,13 +197,18 @@ proc quiet {copy path group} {
     close $f
 }
 
+# The copy runs on the schematic, so it needs no layout, but the
+# configuration loads the compiled model
 proc prepare {copy} {
     global root
+    set model [file join $root build model paddock_bias.osdi]
+    if {![file exists $model]} { puts stderr "no $model: run make model first"; exit 2 }
     file delete -force $copy
-    file mkdir $copy
+    file mkdir [file join $copy build model]
     foreach item {cells benches signoff measure} {
         file copy [file join $root $item] [file join $copy $item]
     }
+    file copy $model [file join $copy build model]
 }
 
 # signoff's own exit status is not used: a missed row exits non-zero too
@@ -223,9 +263,11 @@ if {[lindex $argv 0] eq "centre"} {
         prepare $copy
         variant $copy $name $length
         run $copy build/gm gm --corner tt --samples 0
-        set value [lindex [figures [file join $copy build/gm/spec/gm/tt/run.log] gm_rref0] 0]
+        set log [file join $copy build/gm/spec/gm/tt/run.log]
+        set value [lindex [figures $log gm_rref0] 0]
         if {$value eq ""} { puts stderr "no gm_rref0 at l=$length"; exit 1 }
-        puts [format "outer %.2f um: gm x Rref %.5f" $length $value]
+        puts [format "outer %.2f um: gm x Rref %.5f, vds_match %s mV" $length $value \
+            [lindex [figures $log vds_match_mv] 0]]
         lappend points $length $value
     }
     for {set step 0} {$step < 6} {incr step} {
@@ -236,8 +278,11 @@ if {[lindex $argv 0] eq "centre"} {
         prepare $copy
         variant $copy $name $length
         run $copy build/gm gm --corner tt --samples 0
-        set value [lindex [figures [file join $copy build/gm/spec/gm/tt/run.log] gm_rref0] 0]
-        puts [format "outer %.2f um: gm x Rref %.5f" $length $value]
+        set log [file join $copy build/gm/spec/gm/tt/run.log]
+        set value [lindex [figures $log gm_rref0] 0]
+        if {$value eq ""} { puts stderr "no gm_rref0 at l=$length"; exit 1 }
+        puts [format "outer %.2f um: gm x Rref %.5f, vds_match %s mV" $length $value \
+            [lindex [figures $log vds_match_mv] 0]]
         lappend points $length $value
     }
     exit 0
@@ -269,14 +314,15 @@ variant $copy $name
 set output [run $copy build/check {*}$benches --samples 0]
 set spec [file join $copy build/check/spec]
 lassign [dict get $variants $name] fingers inner outer mc
-say "variant $name: bank $fingers fingers a unit (k = [expr {5 * $fingers}]), inner units ${inner} um, outer ${outer} um, MC $mc fingers (schematic, signoff sim --schematic)"
+say "variant $name: bank $fingers fingers a unit (k = [format %g [bank_k $fingers]]), inner units ${inner} um, outer ${outer} um, MC $mc fingers (schematic, signoff sim --schematic)"
 
 set iq [lindex [figures $spec/iq/tt/run.log iq_ma] 0]
-set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
-set headroom [lindex [figures $spec/gm/ss_hot/run.log string_headroom_v] 0]
 set worst {}
 set spread {}
+set match {}
 foreach corner $corners {
+    set value [lindex [figures $spec/gm/$corner/run.log vds_match_mv] 0]
+    lappend match "$corner [expr {$value eq "" ? "none" : [format %.1f $value]}]"
     set values [figures $spec/gm/$corner/run.log gm_rref]
     if {$values eq ""} { puts stderr "gm gave no figure at $corner"; exit 1 }
     foreach value $values {
@@ -288,7 +334,13 @@ foreach corner $corners {
 }
 say "  gm x Rref at tt [format %.5f [lindex [figures $spec/gm/tt/run.log gm_rref0] 0]], worst corner [format %.4f [lindex $worst 0]] at [lindex $worst 1]"
 say "  gm x Rref by corner: [join $spread {, }]"
-say "  iq at tt $iq mA, string top at ss_hot $top V (headroom $headroom V)"
+if {$iq eq ""} { puts stderr "iq gave no figure at tt"; exit 1 }
+say "  supply current at tt $iq mA, [expr {$iq <= $budget_ma ? "within" : "over"}] the budget of $budget_ma mA"
+say "  pair against RF cell Vds (vds_match_mv) by corner: [join $match {, }]"
+
+# the gm bench may no longer print the string top
+set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
+if {$top ne ""} { say "  string top at ss_hot $top V" }
 
 # a row that gave no value (a solver stop, say) is told apart from a miss
 set rows [open [file join $base rows.txt] w]
