@@ -18,7 +18,7 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 | Block | Contents |
 |---|---|
 | bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code) |
-| replica | M1 and M2 (4 single fingers each) with cascodes on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.91 |
+| replica | M1 and M2 (4 single fingers each) with cascodes of 2 fingers on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.933 |
 | ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard |
 | mirror | PC and four cascoded outputs, PO = PC/2 |
 | bias_tap | diode of 1/12 of the RF cell, R1 50 kOhm, 32 pF cap_cmim to vss, R2 20 kOhm to the RF gate |
@@ -80,7 +80,7 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 
 | Block | Area | Row on the extracted block | Matching |
 |---|---|---|---|
-| replica | 920 um2 | gm x Rref 0.985 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, cascodes above in the same order, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
+| replica | 920 um2 | gm x Rref 0.985 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, the cascodes above its centre as 4 single fingers in ABBA order with a dummy at each end, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
 | ota | 6164 um2 | phase margin 81.2 to 82.9 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 12 x 18 um cap_cmim units with the nulling rppd beside it |
 
 `make rules` measures the largest distance from N+ diffusion outside an nwell to a substrate tie (LU.b, 20 um at most) and the least space beside wide metal on every metal layer, on both blocks. The worst LU.b distance is 6.8 um on the replica and 7.3 um on the OTA, and every wide-metal space that is drawn keeps its rule (`make rules`, 2026-12-25).
@@ -100,7 +100,7 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 
 ## Operation
 
-The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -9 % at typical, from gm x Rref = 0.99999 and f = 0.91 in the run of 2026-12-25) is the chord error of the replica and its difference from the cascoded RF cell. f was set once from the typical run.
+The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. With 2 fingers each, the cascodes carry I1 near the RF cascode's current a finger, which holds the pair within 16 mV of the RF cell's Vds at every corner (row vds_match_mv). The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -7 % at typical, from gm x Rref = 0.99964 and f = 0.933 in `signoff sim signoff/paddock.toml gm` of 2026-12-25, replica and OTA extracted) is the chord error of the replica and its difference from the cascoded RF cell. f was set from the typical run by moving length between the outer and inner string units at the same total, so Rref stays.
 
 The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.95 mS (Rref = 91.3 Ohm) at typical in `signoff run signoff/paddock.toml` of 2026-12-25 with the replica and OTA extracted. At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
 

@@ -35,6 +35,23 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
 - The PC ceiling, added to the OTA after its block bench was written, clamps the output's low swing. The block bench held a fixed 10 uA bias at every corner, so at ff_hot the clamp sat near vdd - 0.45 V and the bench's falling slew step and its ff_hot gain failed. The bench's held output level was moved from vdd - 0.65 V to vdd - 0.45 V, nearer the generator's own gate line (vdd - 0.44 to vdd - 0.57 V). Each OTA of the bench now takes its bias from a bmcore of its own, as in the generator (`make blocks`, ota, 2026-12-24, schematic). The falling step still fails at every corner, because it runs past the ceiling (vdd - 0.54 V at ff, vdd - 0.63 V at ss). At ff_hot the ceiling's lift device already carries 0.11 uA at the operating point, so the OTA's gain there is 23 dB and the servo's loop gain 32 dB (loop bench, schematic, against 68 dB at tt). Every gm and loop row passes, so this is not fixed yet and stays listed.
 
+## replica
+
+- The cascodes of 4 fingers carried I1 at under half the RF cascode's current a finger, so the pair sat 37 to 72 mV above the RF cell's Vds (tt 50.6, ss_cold 36.9, ss_hot 68.1, ff_cold 39.0, ff_hot 72.3 mV, gm bench with the Vds lines, `signoff sim signoff/paddock.toml gm`, 2026-12-25, replica and OTA extracted). Fixed with cascodes of 2 fingers, which leave 0.4 to 15.6 mV (table below).
+- With the pair at the RF cell's Vds the replica's error shrank, and gm x Rref at typical rose from 0.99999 to 1.0283 (gm bench with `--schematic`, 2026-12-25), outside the typical band. Shortening the outer string units alone would have lowered Rref by 3 % and raised the RF cell's current to about 1.31 mA, nearer its gm peak at the top trim codes. We moved length from the outer units to the inner ones at the same total instead (inner 11.57 um, outer 4.14 um, so f = 0.933), which keeps Rref and the cell's current and makes dV 2.7 % larger. gm x Rref at typical is then 0.99964 (extracted).
+- The supply row got worse. The output current now changes 2.13 % over 1.08 to 1.32 V at ss_hot, against 1.88 % with 4-finger cascodes and the specification's 2 % (`signoff sim signoff/paddock.toml supply`, 2026-12-25, replica and OTA extracted; 1.32, 1.18, 2.13, 1.10 and 1.82 % at tt, ss_cold, ss_hot, ff_cold and ff_hot against 1.24, 1.02, 1.88, 1.00 and 1.58 % before, both on the schematic). The cascodes' DIBL still passes about 65 mV/V of the loads' rise to x1 and inj (15.7 mV over the sweep at ss_hot, 17.2 mV before), because it does not depend on the finger count. The pair now sits nearer its knee, so the same rise moves its chord more and the servo pulls vc down 2.6 mV instead of 2.3 mV. M2 carries about twice the RF cell's current a finger, so it has the least margin (68 mV at ss_hot, 123 mV before). Two scratch runs with ideal supplies show where the rest comes from (`flow/blocksim.tcl` at ss_hot, schematic, not kept). With the loads on a fixed 1.08 V rail the change is 0.49 %, and with bmcore on a fixed rail it is 1.78 %, so bmcore's own supply dependence adds about 0.35 %. Cascodes of 3 fingers (scratch, string not re-centred) give 1.89 % but put x1 at 0.386 V, about 50 mV above the RF cell. Not fixed. The row misses at ss_hot on this design.
+- At ss with bcs passives, 125 C and 1.08 V (ss_res_bcs) M2 is 40 mV into triode (Vds 0.278 V, Vdsat 0.318 V, against +45 mV before), because the RF cell itself keeps only 28 mV there and M2 runs at twice its density. M1 keeps 66 mV and the cascodes 275 mV (`tclsh flow/headroom.tcl ss_hot ss_cold ss_res_bcs`, 2026-12-25, schematic). At ss_hot and ss_cold every replica device keeps at least 67 mV.
+
+| Corner | M1 Vds | M2 Vds | RF cell Vds | vds_match_mv | gm x Rref |
+|---|---|---|---|---|---|
+| tt | 0.3525 V | 0.3525 V | 0.3529 V | 0.38 | 0.99964 |
+| ss_cold | 0.2825 V | 0.2825 V | 0.2917 V | 9.22 | 1.01405 |
+| ss_hot | 0.3478 V | 0.3475 V | 0.3323 V | 15.59 | 0.98761 |
+| ff_cold | 0.3555 V | 0.3556 V | 0.3697 V | 14.15 | 1.01602 |
+| ff_hot | 0.4281 V | 0.4281 V | 0.4161 V | 11.96 | 0.99138 |
+
+The table is from `signoff sim signoff/paddock.toml gm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (2026-12-25, replica and OTA extracted).
+
 ## Servo states
 
 - With no guards, the operating point of the whole generator settled at zero current at ss_cold and ff_cold and at 1.2 mA an output at ff_hot, the two states the design review predicted. A gate-line sweep with the loop open had shown the latch boundary at ff_hot at a gate line of 0.395 V (vc 0.955 V). Fixed with the three guards in the OTA.
@@ -111,7 +128,7 @@ The floor is the mc, tap, rf_cell and rest terms summed in power, so it is what 
 
 ## Output current over the supply
 
-The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against the 2 % limit. IB's own rise with the supply was blamed first, but holding IB flat with ideal sources in a scratch run changed ss_hot only from 2.42 to 2.32 %. Feeding the replica loads from a fixed supply instead of vdd took it to 0.61 %, so the main cause is the replica drains following vdd through the short cascodes on vcas. The 2 kOhm loads (attempt 3 of the mismatch) and the regulated core cascode together give 1.90 % at ss_hot, which meets the limit with little margin.
+The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against the 2 % limit. IB's own rise with the supply was blamed first, but holding IB flat with ideal sources in a scratch run changed ss_hot only from 2.42 to 2.32 %. Feeding the replica loads from a fixed supply instead of vdd took it to 0.61 %, so the main cause is the replica drains following vdd through the short cascodes on vcas. The 2 kOhm loads (attempt 3 of the mismatch) and the regulated core cascode together give 1.90 % at ss_hot, which meets the limit with little margin. The replica cascodes of 2 fingers, which put the pair at the RF cell's Vds, take it to 2.13 % (see replica above).
 
 ## Crossings
 
