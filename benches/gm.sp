@@ -20,8 +20,7 @@ let ioua = v.xdut.xl0.vin#branch*1e6
 echo "id_ma = $&idma"
 echo "iout_ua = $&ioua"
 
-* pair and RF cell drains against vss; the replica cascodes must hold the
-* pair at the RF cell's Vds
+* Vds of the pair and of the RF cell
 let vdsm1 = v(xdut.xbias.xrep.x1)
 let vdsm2 = v(xdut.xbias.inj)
 let vdsrf = v(xdut.xl0.rfx)

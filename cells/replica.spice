@@ -24,11 +24,10 @@ xo1  g1  sbot vss rppd w=2u l=4.14u
 xrl1 vdd d1 vss rppd w=2u l=15.3u
 xrl2 vdd d2 vss rppd w=2u l=15.3u
 
-* Cascodes on vcas, 2 single fingers each. They carry I1, about half the
-* RF cascode's current a finger, so at 2 fingers they run near its density
-* and hold the pair at the RF cell's Vds. k*IB enters at inj, between M2 and
-* its cascode, so both cascodes carry I1 at balance and the pair shares one
-* Vds.
+* Cascodes on vcas, 2 single fingers each. I1 is about two fingers' worth
+* of the RF cascode's current, so they run near its density and hold the
+* pair near the RF cell's Vds. k*IB enters at inj, between M2 and its
+* cascode, so both cascodes carry I1 at balance and the pair shares one Vds.
 xc1a d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc1b d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc2a d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1

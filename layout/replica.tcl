@@ -15,8 +15,8 @@ set pitch 1.2
 set rail_half 0.15
 set via_half 0.1
 
-# device columns, left to right: the pair as dummy, ABBAABBA, dummy, and
-# the cascodes and MC centred above it
+# device columns, left to right: the pair row is dummy, ABBAABBA, dummy,
+# and the cascode and MC rows are centred above it
 set pair_row    {dummy m1a m2a m2b m1b m1c m2c m2d m1d dummy}
 set cascode_row {{} {} dummy c1a c2a c2b c1b dummy {} {}}
 set mc_row      {{} {} dummy mca mcb mcc mcd dummy {} {}}
