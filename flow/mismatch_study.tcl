@@ -338,6 +338,14 @@ if {$iq eq ""} { puts stderr "iq gave no figure at tt"; exit 1 }
 say "  supply current at tt $iq mA, [expr {$iq <= $budget_ma ? "within" : "over"}] the budget of $budget_ma mA"
 say "  pair against RF cell Vds (vds_match_mv) by corner: [join $match {, }]"
 
+set supply {}
+foreach corner $corners {
+    set values [figures $spec/supply/$corner/run.log iout_change_pct]
+    set value [expr {$values eq "" ? "none" : [format %.2f [tcl::mathfunc::max {*}$values]]}]
+    lappend supply "$corner $value"
+}
+say "  output current change over the supply (iout_change_pct, worst output) by corner: [join $supply {, }]"
+
 # the gm bench may no longer print the string top
 set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
 if {$top ne ""} { say "  string top at ss_hot $top V" }
@@ -354,8 +362,9 @@ foreach line [split $output \n] {
 }
 close $rows
 set reference [file join $root build study built rows.txt]
-if {$name ne "built" && [file exists $reference]} {
-    set lost {}
+set compared [expr {$name ne "built" && [file exists $reference]}]
+set lost {}
+if {$compared} {
     foreach line [split [read [set f [open $reference]]][close $f] \n] {
         lassign $line row state
         if {$state ne "met" || ![dict exists $states $row]} continue
@@ -365,13 +374,12 @@ if {$name ne "built" && [file exists $reference]} {
         }
     }
     say "  rows met as built and lost here: [expr {$lost eq "" ? "none" : [join $lost {, }]}]"
-} else {
-    set missed {}
-    dict for {row state} $states {
-        if {$state ne "met"} { lappend missed "$row ($state)" }
-    }
-    say "  rows not met: [expr {$missed eq "" ? "none" : [join $missed {, }]}]"
 }
+set missed {}
+dict for {row state} $states {
+    if {$state ne "met" && $row ni $lost && "$row (no value)" ni $lost} { lappend missed "$row ($state)" }
+}
+say "  [expr {$compared ? "other rows not met" : "rows not met"}]: [expr {$missed eq "" ? "none" : [join $missed {, }]}]"
 
 # Mismatch by group
 
