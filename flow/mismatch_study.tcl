@@ -322,7 +322,8 @@ set spread {}
 set match {}
 foreach corner $corners {
     set value [lindex [figures $spec/gm/$corner/run.log vds_match_mv] 0]
-    lappend match "$corner [expr {$value eq "" ? "none" : [format %.1f $value]}]"
+    if {$value ne ""} { set value [format %.1f $value] } else { set value none }
+    lappend match "$corner $value"
     set values [figures $spec/gm/$corner/run.log gm_rref]
     if {$values eq ""} { puts stderr "gm gave no figure at $corner"; exit 1 }
     foreach value $values {
@@ -341,7 +342,8 @@ say "  pair against RF cell Vds (vds_match_mv) by corner: [join $match {, }]"
 set supply {}
 foreach corner $corners {
     set values [figures $spec/supply/$corner/run.log iout_change_pct]
-    set value [expr {$values eq "" ? "none" : [format %.2f [tcl::mathfunc::max {*}$values]]}]
+    set value none
+    if {$values ne ""} { set value [format %.2f [tcl::mathfunc::max {*}$values]] }
     lappend supply "$corner $value"
 }
 say "  output current change over the supply (iout_change_pct, worst output) by corner: [join $supply {, }]"
