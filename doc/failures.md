@@ -126,7 +126,7 @@ The breakdown below has only one group's devices drawing at a time. A device out
 
 The floor is the mc, tap, rf_cell and rest terms summed in power, so it is what a perfect pair would leave. It measures 3.9 to 4.1 %, a little under the design review's estimate of 4.6 % (item R4), and the groups summed in power (5.97 % as built) come close to the run with every device drawing (5.79 %), so the terms are nearly independent. Only the pair's term follows the gate step. A sigma near 4.2 % would need the pair's term near 1.3 %, far below the 3.60 % of dv133, which already costs the string headroom.
 
-With the replica cascodes of 2 fingers and the string re-centred (see replica above), the study's variants are the design as built and steps of 1.25 and 1.33 times it, each with MC of 4 and of 6 fingers. dv125 has bank units of 7.5 fingers (k = 37.6, inner units 14.50 um, outer 6.41 um) and dv133 units of 8 fingers (k = 40, inner 15.43 um, outer 7.23 um), with the outer units from `centre` (gm x Rref at typical 1.00005 and 1.00003). Their nominal rows on today's bmcore and mirror (`JOBS=2 tclsh flow/mismatch_study.tcl 0 VARIANT`, 2026-12-25, schematic) show that a larger step lowers I1, so the cascodes fall below the RF cascode's density and the pair rises above the RF cell's Vds when hot:
+With the replica cascodes of 2 fingers and the string re-centred (see replica above), the study's variants are the design as built and steps of 1.25 and 1.33 times it, each with MC of 4 and of 6 fingers. dv125 has bank units of 7.5 fingers (k = 37.6, inner units 14.50 um, outer 6.41 um) and dv133 units of 8 fingers (k = 40, inner 15.43 um, outer 7.23 um), with the outer units from `centre` (gm x Rref at typical 1.00005 and 1.00003). Their nominal rows on today's bmcore and mirror (`JOBS=2 tclsh flow/mismatch_study.tcl 0 VARIANT`, and `30 built` for the design as built, 2026-12-25, schematic) show that a larger step lowers I1, so the cascodes fall below the RF cascode's density and the pair rises above the RF cell's Vds when hot:
 
 | Variant | Supply current at tt | vds_match_mv, tt / ss_hot / ff_hot | Output current over the supply at ss_hot | String top at ss_hot | Rows met as built and lost |
 |---|---|---|---|---|---|
