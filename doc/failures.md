@@ -59,6 +59,23 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - With the smaller cap the gm bench reads gm x Rref 1.1 to 1.3 % low at every corner (0.9885 at tt against 1.0012, 0.9727 at ss_hot against 0.9860). The bench drives the RF gate through a source in series at 100 kHz, and the gate's own current into the tap, which now has its pole near 115 kHz, leaves about 1.25 % less than the source's 1 V across the gate. The same deck with the gate's own AC voltage as the denominator, or at 1 kHz, gives 1.0012 at tt (a copy of the gm bench run with `tclsh flow/blocksim.tcl` at tt, ss_hot and ff_hot, 2026-12-25, schematic). The trim bench, the rf2g4 bench's 100 kHz reference and the model bench's transistor side take gm the same way. Not fixed yet, so gm_typical holds with 0.35 % of margin instead of 1.5 %.
 - The tap's noise deck first took R1's noise as the difference between the filter node's noise and the diode node's. The diode's flicker noise, five times R1's thermal noise at 1 kHz, and the RF gate's leakage conductance left ratios of 0.88 to 0.99 against 4kT R1. The deck now sums R1's strips from ngspice's noise summary, which gives 1.0001 to 1.0005 (`tclsh flow/blocksim.tcl benches/blocks/tap_noise.sp` at the five corners, 2026-12-25, schematic).
 
+## replica
+
+- The cascodes of 4 fingers carried I1 at under half the RF cascode's current a finger, so the pair sat 37 to 72 mV above the RF cell's Vds (tt 50.6, ss_cold 36.9, ss_hot 68.1, ff_cold 39.0, ff_hot 72.3 mV, gm bench with the Vds lines, `signoff sim signoff/paddock.toml gm`, 2026-12-25, replica and OTA extracted). Fixed with cascodes of 2 fingers, which leave 0.4 to 15.6 mV (table below).
+- With the pair at the RF cell's Vds the replica's error shrank, and gm x Rref at typical rose from 0.99999 to 1.0283 (gm bench with `--schematic`, 2026-12-25), outside the typical band. Shortening the outer string units alone would have lowered Rref by 3 % and raised the RF cell's current to about 1.31 mA, nearer its gm peak at the top trim codes. We moved length from the outer units to the inner ones at the same total instead (inner 11.57 um, outer 4.14 um, so f = 0.933), which keeps Rref and the cell's current and makes dV 2.7 % larger. gm x Rref at typical is then 0.99964 (extracted).
+- The supply row got worse. The output current now changes 2.13 % over 1.08 to 1.32 V at ss_hot, against 1.88 % with 4-finger cascodes and the specification's 2 % (`signoff sim signoff/paddock.toml supply`, 2026-12-25, replica and OTA extracted; 1.32, 1.18, 2.13, 1.10 and 1.82 % at tt, ss_cold, ss_hot, ff_cold and ff_hot against 1.24, 1.02, 1.88, 1.00 and 1.58 % before, both on the schematic). The cascodes' DIBL still passes about 65 mV/V of the loads' rise to x1 and inj (15.7 mV over the sweep at ss_hot, 17.2 mV before), because it does not depend on the finger count. The pair now sits nearer its knee, so the same rise moves its chord more and the servo pulls vc down 2.6 mV instead of 2.3 mV. M2 carries about twice the RF cell's current a finger, so it has the least margin (68 mV at ss_hot, 123 mV before). Two scratch runs with ideal supplies show where the rest comes from (`flow/blocksim.tcl` at ss_hot, schematic, not kept). With the loads on a fixed 1.08 V rail the change is 0.49 %, and with bmcore on a fixed rail it is 1.78 %, so bmcore's own supply dependence adds about 0.35 %. Cascodes of 3 fingers (scratch, string not re-centred) give 1.89 % but put x1 at 0.386 V, about 50 mV above the RF cell. Not fixed. The row misses at ss_hot on this design.
+- At ss with bcs passives, 125 C and 1.08 V (ss_res_bcs) M2 is 40 mV into triode (Vds 0.278 V, Vdsat 0.318 V, against +45 mV before), because the RF cell itself keeps only 28 mV there and M2 runs at twice its density. M1 keeps 66 mV and the cascodes 275 mV (`tclsh flow/headroom.tcl ss_hot ss_cold ss_res_bcs`, 2026-12-25, schematic). At ss_hot and ss_cold every replica device keeps at least 67 mV.
+
+| Corner | M1 Vds | M2 Vds | RF cell Vds | vds_match_mv | gm x Rref |
+|---|---|---|---|---|---|
+| tt | 0.3525 V | 0.3525 V | 0.3529 V | 0.38 | 0.99964 |
+| ss_cold | 0.2825 V | 0.2825 V | 0.2917 V | 9.22 | 1.01405 |
+| ss_hot | 0.3478 V | 0.3475 V | 0.3323 V | 15.59 | 0.98761 |
+| ff_cold | 0.3555 V | 0.3556 V | 0.3697 V | 14.15 | 1.01602 |
+| ff_hot | 0.4281 V | 0.4281 V | 0.4161 V | 11.96 | 0.99138 |
+
+The table is from `signoff sim signoff/paddock.toml gm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (2026-12-25, replica and OTA extracted).
+
 ## Servo states
 
 - With no guards, the operating point of the whole generator settled at zero current at ss_cold and ff_cold and at 1.2 mA an output at ff_hot, the two states the design review predicted. A gate-line sweep with the loop open had shown the latch boundary at ff_hot at a gate line of 0.395 V (vc 0.955 V). Fixed with the three guards in the OTA.
@@ -133,9 +150,19 @@ The breakdown below has only one group's devices drawing at a time. A device out
 
 The floor is the mc, tap, rf_cell and rest terms summed in power, so it is what a perfect pair would leave. It measures 3.9 to 4.1 %, a little under the design review's estimate of 4.6 % (item R4), and the groups summed in power (5.97 % as built) come close to the run with every device drawing (5.79 %), so the terms are nearly independent. Only the pair's term follows the gate step. A sigma near 4.2 % would need the pair's term near 1.3 %, far below the 3.60 % of dv133, which already costs the string headroom.
 
+With the replica cascodes of 2 fingers and the string re-centred (see replica above), the study's variants are the design as built and steps of 1.25 and 1.33 times it, each with MC of 4 and of 6 fingers. dv125 has bank units of 7.5 fingers (k = 37.6, inner units 14.50 um, outer 6.41 um) and dv133 units of 8 fingers (k = 40, inner 15.43 um, outer 7.23 um), with the outer units from `centre` (gm x Rref at typical 1.00005 and 1.00003). Their nominal rows on today's bmcore and mirror (`JOBS=2 tclsh flow/mismatch_study.tcl 0 VARIANT`, and `30 built` for the design as built, 2026-12-25, schematic) show that a larger step lowers I1, so the cascodes fall below the RF cascode's density and the pair rises above the RF cell's Vds when hot:
+
+| Variant | Supply current at tt | vds_match_mv, tt / ss_hot / ff_hot | Output current over the supply at ss_hot | String top at ss_hot | Rows met as built and lost |
+|---|---|---|---|---|---|
+| built | 0.884 mA | 0.4 / 15.6 / 12.0 | 2.13 % (missed as built) | 0.768 V | |
+| dv125 | 0.913 mA | 20.4 / 43.8 / 41.6 | 2.39 % | 0.795 V | vds_match_mv, string_headroom |
+| dv133 | 0.922 mA | 27.0 / 52.7 / 51.0 | 2.55 % | 0.803 V | vds_match_mv, string_headroom, startup_vt (no value: 'timestep too small' at ss_cold) |
+
+The MC variants and the 300-sample runs were not made.
+
 ## Output current over the supply
 
-The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against the 2 % limit. IB's own rise with the supply was blamed first, but holding IB flat with ideal sources in a scratch run changed ss_hot only from 2.42 to 2.32 %. Feeding the replica loads from a fixed supply instead of vdd took it to 0.61 %, so the main cause is the replica drains following vdd through the short cascodes on vcas. The 2 kOhm loads (attempt 3 of the mismatch) and the regulated core cascode together give 1.90 % at ss_hot, which meets the limit with little margin.
+The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against the 2 % limit. IB's own rise with the supply was blamed first, but holding IB flat with ideal sources in a scratch run changed ss_hot only from 2.42 to 2.32 %. Feeding the replica loads from a fixed supply instead of vdd took it to 0.61 %, so the main cause is the replica drains following vdd through the short cascodes on vcas. The 2 kOhm loads (attempt 3 of the mismatch) and the regulated core cascode together give 1.90 % at ss_hot, which meets the limit with little margin. The replica cascodes of 2 fingers, which put the pair at the RF cell's Vds, take it to 2.13 % (see replica above).
 
 ## Crossings
 
