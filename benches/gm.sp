@@ -41,13 +41,16 @@ let headroom = v(vdd) - top
 echo "string_top_v = $&top"
 echo "string_headroom_v = $&headroom"
 
-* gm at 100 kHz, far below the gate's own pole
+* gm at 100 kHz, far below the gate's own pole. The tap's filter node is
+* not an AC ground at 100 kHz, so the gate's charging current through R2
+* and R1 takes about 1 % of the source's swing; gm is taken against the RF
+* gate's own AC voltage.
 ac lin 1 100k 100k
-let g0 = abs(v.xdut.xl0.vd#branch)*op1.rref
-let g1 = abs(v.xdut.xl1.vd#branch)*op1.rref
-let g2 = abs(v.xdut.xl2.vd#branch)*op1.rref
-let g3 = abs(v.xdut.xl3.vd#branch)*op1.rref
-let gm = abs(v.xdut.xl0.vd#branch)*1000
+let g0 = abs(v.xdut.xl0.vd#branch)/abs(v(xdut.xl0.rfgate))*op1.rref
+let g1 = abs(v.xdut.xl1.vd#branch)/abs(v(xdut.xl1.rfgate))*op1.rref
+let g2 = abs(v.xdut.xl2.vd#branch)/abs(v(xdut.xl2.rfgate))*op1.rref
+let g3 = abs(v.xdut.xl3.vd#branch)/abs(v(xdut.xl3.rfgate))*op1.rref
+let gm = abs(v.xdut.xl0.vd#branch)/abs(v(xdut.xl0.rfgate))*1000
 echo "gm_ms = $&gm"
 echo "gm_rref0 = $&g0"
 echo "gm_rref = $&g0"

@@ -27,7 +27,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vt1 dc = $&v1
   alter vt2 dc = $&v2
   ac lin 1 100k 100k
-  let g = abs(v.xdut.xl0.vd#branch)*op1.rref
+  let g = abs(v.xdut.xl0.vd#branch)/abs(v(xdut.xl0.rfgate))*op1.rref
   echo "gm_rref_code$code = $&g"
 
   * a vector stays with its own plot, so the last code's figure is carried as a variable
