@@ -29,8 +29,9 @@ xl3 iout3 vcas vrf 0 rf_load
 
 * the hints of benches/nodesets.spice, for this bench's own instances
 .nodeset v(xcore.pg)={vdd-0.45} v(xcore.ng)=0.34
-.nodeset v(xcore.pc)={vdd-0.60} v(xcore.nc)=0.60
-.nodeset v(xcore.boost)=0.55 v(xcore.nd)=0.28
+.nodeset v(xcore.pc)={vdd-0.80} v(xcore.nc)=0.60
+.nodeset v(xcore.boost)=0.55 v(xcore.nd)=0.33
+.nodeset v(xcore.sg)={vdd-0.36} v(xcore.rd)=0.73
 .nodeset v(gate)={vdd-0.52} v(vc)=0.65
 .nodeset v(d1)={vdd-0.18} v(d2)={vdd-0.21}
 .nodeset v(inj)=0.38 v(g1)=0.58

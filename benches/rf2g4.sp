@@ -21,8 +21,9 @@ xcc srcr rfg cap_cmim w=58u l=58u
 
 * the hints of benches/nodesets.spice, for this bench's own instances
 .nodeset v(xbias.xcore.pg)={vdd-0.45} v(xbias.xcore.ng)=0.34
-.nodeset v(xbias.xcore.pc)={vdd-0.60} v(xbias.xcore.nc)=0.60
-.nodeset v(xbias.xcore.boost)=0.55 v(xbias.xcore.nd)=0.28
+.nodeset v(xbias.xcore.pc)={vdd-0.80} v(xbias.xcore.nc)=0.60
+.nodeset v(xbias.xcore.boost)=0.55 v(xbias.xcore.nd)=0.33
+.nodeset v(xbias.xcore.sg)={vdd-0.36} v(xbias.xcore.rd)=0.73
 .nodeset v(xbias.gate)={vdd-0.52} v(xbias.vc)=0.65
 .nodeset v(xbias.d1)={vdd-0.18} v(xbias.d2)={vdd-0.21}
 .nodeset v(xbias.inj)=0.38 v(xbias.g1)=0.58

@@ -56,18 +56,19 @@ proc bank {copy fingers inner outer} {
     edit $copy cells/bmcore.spice {
         {(xsw0 .*w=)264u( .*ng=)132} {w0 n0}
         {(xp0 .*w=)1056u( .*ng=)132} {w1 n0}
-        {(xpc0 .*w=)1056u( .*ng=)132} {w1 n0}
+        {(xpc0 .*w=)2112u( .*ng=)132} {c1 n0}
         {(xsw1 .*w=)12u( .*ng=)6} {t1 u1}
         {(xp1 .*w=)48u( .*ng=)6} {t2 u1}
-        {(xpc1 .*w=)48u( .*ng=)6} {t2 u1}
+        {(xpc1 .*w=)96u( .*ng=)6} {c2 u1}
         {(xsw2 .*w=)24u( .*ng=)12} {t3 u2}
         {(xp2 .*w=)96u( .*ng=)12} {t4 u2}
-        {(xpc2 .*w=)96u( .*ng=)12} {t4 u2}
+        {(xpc2 .*w=)192u( .*ng=)12} {c4 u2}
         {(xsw4 .*w=)48u( .*ng=)24} {t5 u4}
         {(xp4 .*w=)192u( .*ng=)24} {t6 u4}
-        {(xpc4 .*w=)192u( .*ng=)24} {t6 u4}
+        {(xpc4 .*w=)384u( .*ng=)24} {c8 u4}
     } [dict create \
-        w0 [expr {2 * 22 * $fingers}]u w1 [expr {8 * 22 * $fingers}]u n0 [expr {22 * $fingers}] \
+        w0 [expr {2 * 22 * $fingers}]u w1 [expr {8 * 22 * $fingers}]u c1 [expr {16 * 22 * $fingers}]u \
+        n0 [expr {22 * $fingers}] c2 [expr {16 * $fingers}]u c4 [expr {32 * $fingers}]u c8 [expr {64 * $fingers}]u \
         t1 [expr {2 * $fingers}]u t2 [expr {8 * $fingers}]u u1 $fingers \
         t3 [expr {4 * $fingers}]u t4 [expr {16 * $fingers}]u u2 [expr {2 * $fingers}] \
         t5 [expr {8 * $fingers}]u t6 [expr {32 * $fingers}]u u4 [expr {4 * $fingers}]]
