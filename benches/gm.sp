@@ -22,9 +22,7 @@ echo "iout_ua = $&ioua"
 
 * top of the replica's gate string, on bmcore's stop output
 let top = v(xdut.xbias.stop)
-let headroom = v(vdd) - top
 echo "string_top_v = $&top"
-echo "string_headroom_v = $&headroom"
 
 * gm at 100 kHz, far below the gate's own pole
 ac lin 1 100k 100k

@@ -20,5 +20,10 @@ foreach n 0 1 2 3
   echo "iout_change_pct = $&change"
   echo "iout_min_ua = $&lowest"
 end
+
+* stop current against sbot's, from the string's two equal outer units
+let ratio = (v(xdut.xbias.stop) - v(xdut.xbias.xrep.g2))/(v(xdut.xbias.g1) - v(xdut.xbias.sbot))
+let ratio_change = 100*(vecmax(ratio) - vecmin(ratio))/vecmin(ratio)
+echo "stop_ratio_change_pct = $&ratio_change"
 .endc
 .end

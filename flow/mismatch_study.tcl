@@ -274,7 +274,11 @@ say "variant $name: bank $fingers fingers a unit (k = [expr {5 * $fingers}]), in
 
 set iq [lindex [figures $spec/iq/tt/run.log iq_ma] 0]
 set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
-set headroom [lindex [figures $spec/gm/ss_hot/run.log string_headroom_v] 0]
+set stop_change {}
+foreach corner $corners {
+    lappend stop_change {*}[figures $spec/supply/$corner/run.log stop_ratio_change_pct]
+}
+set stop_change [expr {$stop_change eq "" ? "none" : [format %.3f [tcl::mathfunc::max {*}$stop_change]]}]
 set worst {}
 set spread {}
 foreach corner $corners {
@@ -289,7 +293,7 @@ foreach corner $corners {
 }
 say "  gm x Rref at tt [format %.5f [lindex [figures $spec/gm/tt/run.log gm_rref0] 0]], worst corner [format %.4f [lindex $worst 0]] at [lindex $worst 1]"
 say "  gm x Rref by corner: [join $spread {, }]"
-say "  iq at tt $iq mA, string top at ss_hot $top V (headroom $headroom V)"
+say "  iq at tt $iq mA, string top at ss_hot $top V, stop ratio over the supply at most $stop_change %"
 
 # a row that gave no value (a solver stop, say) is told apart from a miss
 set rows [open [file join $base rows.txt] w]
