@@ -169,19 +169,24 @@ against mismatch, and at what the layout would do to the benches.
        breakdown.
      - ``make mismatch-study`` (2026-12-25, schematic): 5.79 +/- 0.24 % as
        built over 300 samples, 5.05 % at best with a larger step, which
-       loses ``string_headroom`` and ``iout_supply``, and 4.0 % left by a
-       perfect pair; row ``gm_mismatch`` stays open
+       lost the stop output's headroom and ``iout_supply`` with the earlier
+       stop output, and 4.0 % left by a perfect pair; row ``gm_mismatch``
+       stays open
    * - R5
      - A larger step lifts the top of the gate string (vc + 0.55 dV) past
        the 0.83 V up to which bmcore's stop output holds its ratio at
        ss_hot and 1.08 V. The step then shrinks at low supply and the
        output current's supply change grows to about 2.4 %.
      - serious
-     - The gm bench prints the string top, and a row keeps it at least
-       0.3 V below vdd at ss_hot.
-     - row ``string_headroom``: 0.312 V at ss_hot, and ``iout_supply``:
-       1.88 % at ss_hot (signoff run of ``signoff/paddock.toml``,
-       2026-12-25, replica and OTA extracted)
+     - The stop output is one wide PMOS in weak inversion, held by a small
+       loop to a copy of sbot at its own Vsd, so it keeps its ratio with one
+       saturation voltage of headroom. A row holds the stop-to-sbot ratio
+       over the supply at every corner, in place of the earlier row on the
+       string top's headroom.
+     - row ``stop_ratio_supply``: at most 0.023 % over the corners, and
+       ``iout_supply``: 1.65 % at ss_hot (``signoff sim
+       signoff/paddock.toml supply``, 2026-12-25, replica and OTA
+       extracted)
    * - R6
      - At 1.5 mA the untrimmed demand at ss_hot is 91 % of the cell's
        12.0 mS peak, so the +12 % code on a wcs die asks more than the

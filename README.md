@@ -17,7 +17,7 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 | Block | Contents |
 |---|---|
-| bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code) |
+| bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code), and a one-device stop output that a small loop holds to a copy of sbot |
 | replica | M1 and M2 (4 single fingers each) with cascodes on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.91 |
 | ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard |
 | mirror | PC and four cascoded outputs, PO = PC/2 |

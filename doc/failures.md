@@ -18,6 +18,12 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - A 5 fF wire load on the regulated node made the release from the zero state stop with 'timestep too small' at tt. Removed.
 - After the mirror widening, the release from a gate line at vdd stopped with 'timestep too small' at ff_hot, because inj's fall from vdd drags the cascode line pc to 0.1 V for 0.2 us. A 0.6 pF cap_cmim from pc to vdd softens the step.
 - The stop output cannot hold its ratio to 0.5 % above 0.92 V (ss_cold) and 0.83 V (ss_hot) at 1.08 V, because the cascoded PMOS output needs about 0.23 to 0.35 V. The string top sits near 0.76 V at both corners, so the string's own range fits; not changed.
+- The stop cascode sat 77 mV into triode at ss_hot and 152 mV at ss with bcs passives, 125 C and 1.08 V, where the string top leaves the stop output only 0.25 V, and the PMOS mirror fingers kept only 14 to 48 mV of Vds - Vdsat at every case (`make headroom`, 2026-12-25, schematic). The stop output is now one wide PMOS in weak inversion whose twin feeds a copy of sbot, with an amplifier that holds the twin's drain at the stop voltage. The mirror fingers now run at nearly the diode's Vsd, from a cascode line set by a stack of two diodes, and keep at least 82 mV.
+- The first cascode-line stack took its sink current from ng, so at ss_cold the operating point settled with the diode line conducting through the kick device while pc stayed high, every cascode was off and ng stayed at zero (`tclsh flow/blocksim.tcl` on a node printout at ss_cold, 2026-12-25, schematic). The sink's gate is now on the nc branch, which conducts with pg.
+- With the regulation's sense device at an eighth of the diode's density, nd rose to 0.55 V at ss with bcs passives, the regulated cascode went 155 mV into triode and DIBL on the 4x device raised IB by 10 to 14 % (`tclsh flow/headroom.tcl ss_res_bcs ff_hot_lv`, 2026-12-25, schematic). At 2.5 times the diode's density nd sits 60 to 90 mV above ng, which keeps both the 4x device and its cascode saturated. The higher nd still raises IB by 3 to 5 %, so Rset is 44.8 um long instead of 43.5 um.
+- A Miller capacitor from the stop output's gate line to the twin's drain took psrr to 20.8 dB at tt, against 36.2 to 40.0 dB over the corners before (`signoff sim signoff/paddock.toml psrr --corner tt`, 2026-12-25, replica and OTA extracted). The gate line must ride the supply, so the capacitor carried a ripple current into the twin's drain, and the loop copied it into the stop current. The pair now drives a diode that the two PMOS copy, and the dominant pole is a capacitor from the twin's drain to vss. psrr is now 41.2 to 46.6 dB over the corners (the same command at the five corners, replica and OTA extracted).
+- With the amplifier sensing stop directly, the stop current answered the string top's own movement, and the servo's phase margin fell to 34 deg at tt with its crossover at 6.9 MHz (`signoff sim signoff/paddock.toml loop --corner tt`, 2026-12-25, replica and OTA extracted). A 400 kOhm, 2.7 pF low-pass between stop and the pair brings it back to 77.2 deg.
+- sbot's mirror finger and the stop output's copy of it keep only 29 to 38 mV of Vds - Vdsat at ff_hot and at ff, 125 C and 1.08 V (`make headroom`, 2026-12-25, schematic). They run at exactly the NMOS diode's Vds so that they copy it without DIBL error, and the diode's own Vgs is only 26 mV above its Vdsat there. Moving them higher takes the margin from their cascodes, because the string bottom at 0.45 V leaves the two devices 87 mV of margin together. Not changed.
 
 ## fT extractor
 
