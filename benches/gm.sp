@@ -37,9 +37,7 @@ echo "vds_match_mv = $&vdsmatch"
 
 * top of the replica's gate string, on bmcore's stop output
 let top = v(xdut.xbias.stop)
-let headroom = v(vdd) - top
 echo "string_top_v = $&top"
-echo "string_headroom_v = $&headroom"
 
 * gm at 100 kHz, far below the gate's own pole. The tap's filter node is
 * not an AC ground at 100 kHz, so the gate's charging current through R2

@@ -80,18 +80,19 @@ proc bank {copy fingers inner outer} {
     edit $copy cells/bmcore.spice {
         {(xsw0 .*w=)264u( .*ng=)132} {w0 n0}
         {(xp0 .*w=)1056u( .*ng=)132} {w1 n0}
-        {(xpc0 .*w=)1056u( .*ng=)132} {w1 n0}
+        {(xpc0 .*w=)2112u( .*ng=)132} {c1 n0}
         {(xsw1 .*w=)12u( .*ng=)6} {t1 u1}
         {(xp1 .*w=)48u( .*ng=)6} {t2 u1}
-        {(xpc1 .*w=)48u( .*ng=)6} {t2 u1}
+        {(xpc1 .*w=)96u( .*ng=)6} {c2 u1}
         {(xsw2 .*w=)24u( .*ng=)12} {t3 u2}
         {(xp2 .*w=)96u( .*ng=)12} {t4 u2}
-        {(xpc2 .*w=)96u( .*ng=)12} {t4 u2}
+        {(xpc2 .*w=)192u( .*ng=)12} {c4 u2}
         {(xsw4 .*w=)48u( .*ng=)24} {t5 u4}
         {(xp4 .*w=)192u( .*ng=)24} {t6 u4}
-        {(xpc4 .*w=)192u( .*ng=)24} {t6 u4}
+        {(xpc4 .*w=)384u( .*ng=)24} {c8 u4}
     } [dict create \
-        w0 [expr {2 * $n0}]u w1 [expr {8 * $n0}]u n0 $n0 \
+        w0 [expr {2 * $n0}]u w1 [expr {8 * $n0}]u c1 [expr {16 * $n0}]u n0 $n0 \
+        c2 [expr {16 * $u1}]u c4 [expr {16 * $u2}]u c8 [expr {16 * $u4}]u \
         t1 [expr {2 * $u1}]u t2 [expr {8 * $u1}]u u1 $u1 \
         t3 [expr {2 * $u2}]u t4 [expr {8 * $u2}]u u2 $u2 \
         t5 [expr {2 * $u4}]u t6 [expr {8 * $u4}]u u4 $u4]
@@ -315,6 +316,11 @@ lassign [dict get $variants $name] fingers inner outer mc
 say "variant $name: bank $fingers fingers a unit (k = [format %g [bank_k $fingers]]), inner units ${inner} um, outer ${outer} um, MC $mc fingers (schematic, signoff sim --schematic)"
 
 set iq [lindex [figures $spec/iq/tt/run.log iq_ma] 0]
+set stop_change {}
+foreach corner $corners {
+    lappend stop_change {*}[figures $spec/supply/$corner/run.log stop_ratio_change_pct]
+}
+set stop_change [expr {$stop_change eq "" ? "none" : [format %.3f [tcl::mathfunc::max {*}$stop_change]]}]
 set worst {}
 set spread {}
 set match {}
@@ -349,6 +355,7 @@ say "  output current change over the supply (iout_change_pct, worst output) by 
 # the gm bench may no longer print the string top
 set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
 if {$top ne ""} { say "  string top at ss_hot $top V" }
+say "  stop ratio over the supply (stop_ratio_change_pct), worst corner: $stop_change %"
 
 # a row that gave no value (a solver stop, say) is told apart from a miss
 set rows [open [file join $base rows.txt] w]
