@@ -15,7 +15,9 @@ rsource drive inn 1k
 * bias and the PC ceiling follow IB over the corners. The core's string and
 * injection outputs sit at their typical voltages.
 
-* gain, phase, offset and the rising step
+* Gain, phase, offset and the rising step, held near the generator's gate
+* line (0.31 to 0.49 V below vdd). The wide mirror's ceiling sits 0.42 V
+* below vdd at ff_hot, so a level further down reads the ceiling's lift.
 vdd1 vdd1 0 {vdd}
 xcore1 vdd1 0 vdd1 vdd1 0 stop1 sbot1 inj1 ib1 bmcore
 vstop1 stop1 0 0.75
@@ -23,7 +25,7 @@ vsbot1 sbot1 0 0.62
 vinj1 inj1 0 0.40
 vinp1 drive1 vdd1 dc {-vcm} ac 1 pwl(0 {-vcm} 1u {-vcm} 1.01u {step-vcm})
 rinp1 drive1 inp1 1k
-xhold1 vdd1 inn1 out1 hold target=0.45
+xhold1 vdd1 inn1 out1 hold target=0.32
 
 * guard inputs: vcas present, replica sense above its start-up threshold
 vcasb vcasb 0 {vcas}
@@ -53,7 +55,7 @@ vsbot3 sbot3 0 0.62
 vinj3 inj3 0 0.40
 vinp3 drive3 vdd3 {-vcm}
 rinp3 drive3 inp3 1k
-xhold3 vdd3 inn3 out3 hold target=0.45
+xhold3 vdd3 inn3 out3 hold target=0.32
 xota3 vdd3 0 inp3 inn3 out3 ib3 vcasb sense ota
 cload3 out3 vdd3 2p
 
@@ -87,14 +89,15 @@ let tracking = db((v(out3)-v(vdd3))/v(vdd3))
 meas ac tracking_1mhz find tracking at=1e6
 echo "out_vdd_db = $&tracking_1mhz"
 
-* The step windows are vdd - 0.65 to vdd - 0.25 in both directions.
+* The rising step runs from vdd - 0.32 to vdd - 0.05, the falling one
+* from vdd - 0.25 to vdd - 0.65.
 tran 5n 21u
 meas tran supply_a avg i(viq1) from=0.2u to=0.9u
 let iq_ua = 1e6*supply_a
 echo "iq_ua = $&iq_ua"
 meas tran rise_start find v(out1) at=0.9u
 meas tran fall_start find v(out2) at=0.9u
-let rise_level = rise_start+0.4
+let rise_level = rise_start+0.27
 let fall_level = fall_start-0.4
 meas tran rise_end when v(out1)=rise_level rise=1
 meas tran fall_end when v(out2)=fall_level fall=1

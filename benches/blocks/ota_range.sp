@@ -1,13 +1,13 @@
 ota range bench: gain, offset and phase margin at the ends of the input range and of the bias current
 
-* One open-loop OTA with its own supply, held at out = vdd - 0.65 by a slow
+* One open-loop OTA with its own supply, held at out = vdd - 0.32 by a slow
 * loop through inn, with an AC source on inp.
 .subckt case inp inn out vcm=0.15 ibias=10u
 vsupply vdd 0 {vdd}
 ibias vdd ib {ibias}
 vinp drive vdd dc {-vcm} ac 1
 rinp drive inp 1k
-bexcess excess 0 v=v(out)-v(vdd)+0.65
+bexcess excess 0 v=v(out)-v(vdd)+0.32
 rslow excess slow 1e9
 cslow slow 0 1
 binn back 0 v=v(vdd)-{vcm}+v(slow)

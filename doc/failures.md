@@ -37,6 +37,8 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
 - The mirror's new PC (48 fingers of 10 um at 0.5 um) needed a new ceiling sense. xcsen is now 4 of those fingers (40u/0.5u), a twelfth of PC as before. With PC's drain held at 0.65 V and the OTA's inputs driven apart, the ceiling moves from 683, 501, 1067, 588 and 999 uA to 718, 534, 951, 632 and 1039 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot (`tclsh flow/blocksim.tcl benches/blocks/pc_ceiling.sp` at the five corners on the old and the new cells, 2026-12-25, schematic). The change is -11 to +7.5 %, because the old PC shared its Vds with a cascode. The ceiling stays at least 2.4 times PC's own current at every corner, and the six release decks return to the normal current at every corner (`signoff sim signoff/paddock.toml startup_gnd` and the five others, 2026-12-25, replica and OTA extracted). The wider sense device makes the OTA's PMOS row taller, and the drawn OTA grows from 6164 to 6652 um2 (`signoff run signoff/ota.toml`, 2026-12-25).
 
+- With the wide mirror the gate line sits 0.31 to 0.49 V below vdd and the ceiling 0.42 V (ff_hot) to 0.53 V (ss_cold) below vdd, so the OTA's block bench, held at vdd - 0.45 V, read the ceiling's lift. Its gain fell to 28 dB at tt and -13 dB at ff_hot, and the range bench, held at vdd - 0.65 V, read -12 to -40 dB at every corner (`tclsh flow/blocksim.tcl benches/blocks/ota.sp` and `ota_range.sp` at the five corners, 2026-12-25, schematic). Both now hold the output at vdd - 0.32 V, near the generator's gate line at ff_hot, and the rising step runs from there to vdd - 0.05 V. The block bench then gives 66.7 dB at tt and 39.0 dB at ff_hot. The falling step still runs past the ceiling and fails at every corner.
+
 ## mirror
 
 - The cascoded mirror left its cascodes 20 mV into triode at ss_hot and its cascode bias device (xnb2) 15 mV into triode, because vdd less one tap Vgs leaves 0.42 V for two PMOS (`tclsh flow/headroom.tcl ss_hot`, 2026-12-25, schematic). The cascodes and their bias branch are gone. PC and the four outputs are single wide devices whose drains sit at vc (MC) and at each tap diode, which runs at MC's density, so the ratio holds without a cascode. Each device now keeps 0.256 V of Vds - Vdsat at ss_hot, 0.275 V at ss_cold, 0.184 V at ss_res_bcs and 0.341 V at ff_hot_lv (`tclsh flow/headroom.tcl ss_hot ss_res_bcs ff_hot_lv ss_cold`, 2026-12-25, schematic).
