@@ -103,6 +103,9 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 6 | gate step up a third (dv133: bank units of 8 fingers, k = 40, inner units 15.03 um, outer 8.81 um) | 300 | 5.26 +/- 0.22 % | 0.9967 | 0.839 to 1.154 | 0.938 mA | 1.0202 at ff_cold | 0.803 V |
 | 7 | gate step up two thirds (dv167: bank units of 10 fingers, k = 50, inner units 18.78 um, outer 12.75 um) | 299 | 5.05 +/- 0.21 % | 0.9964 | 0.846 to 1.147 | 0.985 mA | 1.0239 at ff_cold | 0.840 V |
 | 8 | MC of 6 fingers fed by PC of 3 output units (mc6) | 300 | 5.73 +/- 0.23 % | 0.9967 | 0.825 to 1.168 | 1.020 mA | 0.9790 at ff_hot | 0.767 V |
+| 9 | mirror without cascodes (output units of 24 fingers of 10 um at 0.5 um) and the bias_tap of 20 narrow strips and 2.71 pF | 300 | 5.83 +/- 0.24 % | 0.9876 | 0.813 to 1.162 | 0.852 mA | 0.9727 at ss_hot | 0.768 V |
+
+Attempt 9 is the netlist with the cascode-free mirror and the small tap, run with `signoff sim signoff/paddock.toml gm --corner tt --samples 300 --schematic` on 2026-12-25 without the group breakdown. Its sigma equals attempt 5's within the standard error. Its mean and worst corner read about 1.2 % low, because the gm bench's 100 kHz drive is now loaded by the tap (see bias_tap). The new netlist moves every draw, and the 30-sample row with the replica and OTA extracted now reads 0.891 to 1.102 (sigma 3.51 %) against 0.809 to 1.185 before (`signoff sim signoff/paddock.toml gm --corner tt`, 2026-12-25). That is a luckier draw, not a gain, as the 300 samples show.
 
 Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown with one block's devices drawing at a time (30 samples each, schematic, 2 kOhm loads and the final bmcore, run on 2026-12-24 with a first group script that the study below has replaced) gives sigma 5.33 % for the replica block (pair, MC, loads, string), 3.36 % for the bias_tap diode against its RF cell, 1.45 % for the RF cell, 0.80 % for the OTA's offset, 0.76 % for bmcore and 0.61 % for the mirror, and 6.57 % with all drawing together. The replica group's mean is 0.980, 2 % low, so its draws are skewed as well as wide. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
 
