@@ -21,7 +21,6 @@ set excluded {
     {*.xamp.xsdlim}   "servo start-up source, in triode while its switch is off"
     {*.xamp.xsdsw}    "servo start-up switch, off"
     {*.xamp.xclift}   "ceiling lift, off below the ceiling"
-    {*.xamp.xcsen}    "ceiling sense, in triode below the ceiling"
     {*.xamp.xd1g}     "D1 guard, off in normal operation"
     {*.xamp.xlower?}  "lower device of a self-cascode pair, in triode by design"
     {*.xamp.xcref}    "ceiling reference, in triode below the ceiling"
