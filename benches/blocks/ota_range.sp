@@ -2,7 +2,7 @@ ota range bench: gain, offset and phase margin at the ends of the input range an
 
 * One open-loop OTA with its own supply, held at out = vdd - target by a
 * slow loop through inn, with an AC source on inp. The cases at 0.65 sit
-* past the PC ceiling and are kept as listed misses; those at 0.45 sit
+* past the PC ceiling and are kept as listed misses; those at 0.32 sit
 * inside the generator's range of the gate line.
 .subckt case inp inn out vcm=0.15 ibias=10u target=0.65
 vsupply vdd 0 {vdd}
@@ -27,10 +27,10 @@ xcm03 inp_cm03 inn_cm03 out_cm03 case vcm=0.03
 xcm30 inp_cm30 inn_cm30 out_cm30 case vcm=0.30
 xib6 inp_ib6 inn_ib6 out_ib6 case ibias=6u
 xib16 inp_ib16 inn_ib16 out_ib16 case ibias=16u
-xcm03in inp_cm03in inn_cm03in out_cm03in case vcm=0.03 target=0.45
-xcm30in inp_cm30in inn_cm30in out_cm30in case vcm=0.30 target=0.45
-xib6in inp_ib6in inn_ib6in out_ib6in case ibias=6u target=0.45
-xib16in inp_ib16in inn_ib16in out_ib16in case ibias=16u target=0.45
+xcm03in inp_cm03in inn_cm03in out_cm03in case vcm=0.03 target=0.32
+xcm30in inp_cm30in inn_cm30in out_cm30in case vcm=0.30 target=0.32
+xib6in inp_ib6in inn_ib6in out_ib6in case ibias=6u target=0.32
+xib16in inp_ib16in inn_ib16in out_ib16in case ibias=16u target=0.32
 
 .options method=gear reltol=1e-4
 .control

@@ -43,6 +43,8 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
 - The mirror's new PC (48 fingers of 10 um at 0.5 um) needed a new ceiling sense. xcsen is now 4 of those fingers (40u/0.5u), a twelfth of PC as before. With PC's drain held at 0.65 V and the OTA's inputs driven apart, the ceiling moves from 683, 501, 1067, 588 and 999 uA to 718, 534, 951, 632 and 1039 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot (`tclsh flow/blocksim.tcl benches/blocks/pc_ceiling.sp` at the five corners on the old and the new cells, 2026-12-25, schematic). The change is -11 to +7.5 %, because the old PC shared its Vds with a cascode. The ceiling stays at least 2.4 times PC's own current at every corner, and the six release decks return to the normal current at every corner (`signoff sim signoff/paddock.toml startup_gnd` and the five others, 2026-12-25, replica and OTA extracted). The wider sense device makes the OTA's PMOS row taller, and the drawn OTA grows from 6164 to 6652 um2 (`signoff run signoff/ota.toml`, 2026-12-25).
 
+- With the wide mirror the gate line sits 0.31 to 0.49 V below vdd and the ceiling 0.42 V (ff_hot) to 0.53 V (ss_cold) below vdd, so the OTA's block bench, held at vdd - 0.45 V, read the ceiling's lift. Its gain fell to 28 dB at tt and -13 dB at ff_hot, and the range bench, held at vdd - 0.65 V, read -12 to -40 dB at every corner (`tclsh flow/blocksim.tcl benches/blocks/ota.sp` and `ota_range.sp` at the five corners, 2026-12-25, schematic). Both now hold the output at vdd - 0.32 V, near the generator's gate line at ff_hot, and the rising step runs from there to vdd - 0.05 V. The block bench then gives 66.7 dB at tt and 39.0 dB at ff_hot. The falling step still runs past the ceiling and fails at every corner.
+
 ## mirror
 
 - The cascoded mirror left its cascodes 20 mV into triode at ss_hot and its cascode bias device (xnb2) 15 mV into triode, because vdd less one tap Vgs leaves 0.42 V for two PMOS (`tclsh flow/headroom.tcl ss_hot`, 2026-12-25, schematic). The cascodes and their bias branch are gone. PC and the four outputs are single wide devices whose drains sit at vc (MC) and at each tap diode, which runs at MC's density, so the ratio holds without a cascode. Each device now keeps 0.256 V of Vds - Vdsat at ss_hot, 0.275 V at ss_cold, 0.184 V at ss_res_bcs and 0.341 V at ff_hot_lv (`tclsh flow/headroom.tcl ss_hot ss_res_bcs ff_hot_lv ss_cold`, 2026-12-25, schematic).
@@ -124,6 +126,9 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 6 | gate step up a third (dv133: bank units of 8 fingers, k = 40, inner units 15.03 um, outer 8.81 um) | 300 | 5.26 +/- 0.22 % | 0.9967 | 0.839 to 1.154 | 0.938 mA | 1.0202 at ff_cold | 0.803 V |
 | 7 | gate step up two thirds (dv167: bank units of 10 fingers, k = 50, inner units 18.78 um, outer 12.75 um) | 299 | 5.05 +/- 0.21 % | 0.9964 | 0.846 to 1.147 | 0.985 mA | 1.0239 at ff_cold | 0.840 V |
 | 8 | MC of 6 fingers fed by PC of 3 output units (mc6) | 300 | 5.73 +/- 0.23 % | 0.9967 | 0.825 to 1.168 | 1.020 mA | 0.9790 at ff_hot | 0.767 V |
+| 9 | mirror without cascodes (output units of 24 fingers of 10 um at 0.5 um) and the bias_tap of 20 narrow strips and 2.71 pF | 300 | 5.83 +/- 0.24 % | 0.9876 | 0.813 to 1.162 | 0.852 mA | 0.9727 at ss_hot | 0.768 V |
+
+Attempt 9 is the netlist with the cascode-free mirror and the small tap, run with `signoff sim signoff/paddock.toml gm --corner tt --samples 300 --schematic` on 2026-12-25 without the group breakdown. Its sigma equals attempt 5's within the standard error. Its mean and worst corner read about 1.2 % low, because the gm bench's 100 kHz drive is now loaded by the tap (see bias_tap). The new netlist moves every draw, and the 30-sample row with the replica and OTA extracted now reads 0.891 to 1.102 (sigma 3.51 %) against 0.809 to 1.185 before (`signoff sim signoff/paddock.toml gm --corner tt`, 2026-12-25). That is a luckier draw, not a gain, as the 300 samples show.
 
 Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown with one block's devices drawing at a time (30 samples each, schematic, 2 kOhm loads and the final bmcore, run on 2026-12-24 with a first group script that the study below has replaced) gives sigma 5.33 % for the replica block (pair, MC, loads, string), 3.36 % for the bias_tap diode against its RF cell, 1.45 % for the RF cell, 0.80 % for the OTA's offset, 0.76 % for bmcore and 0.61 % for the mirror, and 6.57 % with all drawing together. The replica group's mean is 0.980, 2 % low, so its draws are skewed as well as wide. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
 
