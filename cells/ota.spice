@@ -28,13 +28,13 @@ xsink sink ib vss vss sg13_lv_nmos w=32u l=1u ng=16 $ 40 uA
 
 * compensation
 xnull first zero vss rppd w=2u l=20u b=0 $ about 2.7 kOhm, three times 1/gm of xdrive, so the zero sits in the left half plane near 40 MHz
-* Six 12 x 18 um units, as drawn, for 1.94 pF (1.1 MHz at tt)
-xmiller1 zero out cap_cmim w=12u l=18u
-xmiller2 zero out cap_cmim w=12u l=18u
-xmiller3 zero out cap_cmim w=12u l=18u
-xmiller4 zero out cap_cmim w=12u l=18u
-xmiller5 zero out cap_cmim w=12u l=18u
-xmiller6 zero out cap_cmim w=12u l=18u
+* Six 14 x 22 um units, as drawn, for 2.77 pF (0.78 MHz at tt)
+xmiller1 zero out cap_cmim w=14u l=22u
+xmiller2 zero out cap_cmim w=14u l=22u
+xmiller3 zero out cap_cmim w=14u l=22u
+xmiller4 zero out cap_cmim w=14u l=22u
+xmiller5 zero out cap_cmim w=14u l=22u
+xmiller6 zero out cap_cmim w=14u l=22u
 
 * servo start-up
 * One finger at the replica's lower gate carries a quarter of I1. While it

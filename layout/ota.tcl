@@ -253,16 +253,21 @@ foreach tap $taps {
     dict lappend reach $net [expr {$y - 0.3}] [expr {$y + 0.3}]
 }
 
-# Nulling resistor and Miller cap. The cap is six 12 x 18 um units in two
-# columns, as the kit's generator stops at 30 um a side.
+# Nulling resistor and Miller cap. The cap is six 14 x 22 um units in two
+# columns, as the kit's generator stops at 30 um a side. The array is placed
+# by its centre, which lies in the gap between the columns.
+set unit_w 14
+set unit_l 22
+set cap_half_w [expr {$unit_w + 1.5}]
+set cap_half_h [expr {1.5 * $unit_l + 2.7}]
 set resistor_x [expr {$channel + 0.6 * [llength $spine_order] + 2.5}]
-set cap_x [expr {$resistor_x + 19.34}]
-set cap_y [expr {$top - 29.2}]
-set gap_y [expr {$cap_y - 9.9}]
+set cap_x [expr {$resistor_x + 5.84 + $cap_half_w}]
+set cap_y [expr {$top + 0.5 - $cap_half_h}]
+set gap_y [expr {$cap_y - ($unit_l + 1.8) / 2.0}]
 set resistor_y [expr {$gap_y - 10.24}]
 box 0um 0um 0um 0um
-magic::gencell sg13g2::cap_cmim xmiller w 12 l 18 nx 2 ny 3
-place xmiller [expr {$cap_x - 13.5}] [expr {$cap_y - 29.7}]
+magic::gencell sg13g2::cap_cmim xmiller w $unit_w l $unit_l nx 2 ny 3
+place xmiller [expr {$cap_x - $cap_half_w}] [expr {$cap_y - $cap_half_h}]
 box 0um 0um 0um 0um
 magic::gencell sg13g2::rppd xnull w 2 l 20 bar 0
 place xnull [expr {$resistor_x - 2.02}] [expr {$resistor_y - 11.45}]
@@ -271,10 +276,11 @@ place xnull [expr {$resistor_x - 2.02}] [expr {$resistor_y - 11.45}]
 # joined down the gap between the columns, top plates along the gap between
 # the lower two rows, where no MIM lies and the strip meets the plates edge
 # to edge (a narrow notch would break TM1.b).
-paintrect metal5 [expr {$cap_x - 0.3}] [expr {$cap_y - 29.4}] [expr {$cap_x + 0.3}] [expr {$cap_y + 29.4}]
-paintrect metal6 [expr {$cap_x - 16.82}] [expr {$gap_y - 1.1}] [expr {$cap_x + 7.72}] [expr {$gap_y + 1.1}]
+set island_x [expr {$cap_x - $cap_half_w - 2.5}]
+paintrect metal5 [expr {$cap_x - 0.3}] [expr {$cap_y - $cap_half_h + 0.3}] [expr {$cap_x + 0.3}] [expr {$cap_y + $cap_half_h - 0.3}]
+paintrect metal6 [expr {$island_x - 0.82}] [expr {$gap_y - 1.1}] [expr {$cap_x + 7.72}] [expr {$gap_y + 1.1}]
 
-# resistor body to the pair row's tap
+# resistor body to the NMOS rows' taps beside it
 foreach tap $taps {
     lassign $tap net y x1
     if {$net eq "vss" && abs($y - $resistor_y) < 10.5} {
@@ -289,7 +295,6 @@ proc resistor_end {x y} {
 }
 
 # zero: resistor top to the top plates
-set island_x [expr {$cap_x - 16.0}]
 resistor_end $resistor_x $gap_y
 paintrect metal4 [expr {$resistor_x - 0.25}] [expr {$gap_y - 0.15}] [expr {$island_x + 0.25}] [expr {$gap_y + 0.15}]
 square via4 $island_x $gap_y 0.1
@@ -306,7 +311,7 @@ dict lappend reach first [expr {$y - 0.15}] [expr {$y + 0.15}]
 
 # out: bottom plates to the spine
 set sx [dict get $spines out]
-paintrect metal5 [expr {$island_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cap_x - 13.5}] [expr {$cap_y + 0.5}]
+paintrect metal5 [expr {$island_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cap_x - $cap_half_w}] [expr {$cap_y + 0.5}]
 square via4 $island_x $cap_y 0.1
 paintrect metal4 [expr {$sx - 0.15}] [expr {$cap_y - 0.15}] [expr {$island_x + 0.25}] [expr {$cap_y + 0.15}]
 square via3 $sx $cap_y 0.1
