@@ -81,7 +81,7 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 | Block | Area | Row on the extracted block | Matching |
 |---|---|---|---|
 | replica | 920 um2 | gm x Rref 0.985 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, the cascodes above its centre as 4 single fingers in ABBA order with a dummy at each end, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
-| ota | 6652 um2 | phase margin 62.1 to 72.1 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 12 x 18 um cap_cmim units with the nulling rppd beside it |
+| ota | 7261 um2 | phase margin 64.8 to 77.3 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 14 x 22 um cap_cmim units with the nulling rppd beside it |
 
 `make rules` measures the largest distance from N+ diffusion outside an nwell to a substrate tie (LU.b, 20 um at most) and the least space beside wide metal on every metal layer, on both blocks. The worst LU.b distance is 6.8 um on the replica and 7.3 um on the OTA, and every wide-metal space that is drawn keeps its rule (`make rules`, 2026-12-25).
 

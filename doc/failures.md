@@ -45,6 +45,18 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
 - With the wide mirror the gate line sits 0.31 to 0.49 V below vdd and the ceiling 0.42 V (ff_hot) to 0.53 V (ss_cold) below vdd, so the OTA's block bench, held at vdd - 0.45 V, read the ceiling's lift. Its gain fell to 28 dB at tt and -13 dB at ff_hot, and the range bench, held at vdd - 0.65 V, read -12 to -40 dB at every corner (`tclsh flow/blocksim.tcl benches/blocks/ota.sp` and `ota_range.sp` at the five corners, 2026-12-25, schematic). Both now hold the output at vdd - 0.32 V, near the generator's gate line at ff_hot, and the rising step runs from there to vdd - 0.05 V. The block bench then gives 66.7 dB at tt and 39.0 dB at ff_hot. The falling step still runs past the ceiling and fails at every corner.
 
+- The servo's phase margin fell to 54.9 deg at ff_cold, against at least 55 deg, after the mirror lost its cascodes (`signoff run signoff/paddock.toml`, 2026-12-25, replica and OTA extracted). PC and the outputs are now wide fingers of 10 um at l = 0.5 um, whose higher gm/Id took the loop's crossover to 5.8 MHz at ff_cold, close to the OTA's output pole, which PC's gate load keeps low. The six Miller units are now 14 x 22 um instead of 12 x 18 um, so the cap grows from 1.94 to 2.77 pF (1848 um2 at 1.5 fF/um2) and the OTA's own unity-gain frequency at tt is now 0.78 MHz (`tclsh flow/blocksim.tcl benches/blocks/ota.sp tt`, 2026-12-25, schematic). The array is 4 um wider and 12 um taller, and the drawn OTA grows from 6652 to 7261 um2 (`signoff run signoff/ota.toml`, 2026-12-25). With the new OTA drawn and extracted, the servo gives (`signoff sim signoff/paddock.toml loop`, `psrr` and `startup`, 2026-12-25, replica and OTA extracted):
+
+  | Corner | Phase margin | Crossover | psrr | RF t95 |
+  |---|---|---|---|---|
+  | tt | 70.7 deg | 3.29 MHz | 38.7 dB | |
+  | ss_cold | 71.0 deg | 2.91 MHz | 38.4 dB | 15.77 us |
+  | ss_hot | 77.3 deg | 2.08 MHz | 36.4 dB | 16.87 us |
+  | ff_cold | 64.8 deg | 4.35 MHz | 38.3 dB | |
+  | ff_hot | 72.2 deg | 3.35 MHz | 36.6 dB | |
+
+  Note that the OTA's own loop bench at ff_hot still finds its operating point only through ngspice's transient fallback in `signoff run signoff/ota.toml`, with the old cap as with the new one.
+
 ## mirror
 
 - The cascoded mirror left its cascodes 20 mV into triode at ss_hot and its cascode bias device (xnb2) 15 mV into triode, because vdd less one tap Vgs leaves 0.42 V for two PMOS (`tclsh flow/headroom.tcl ss_hot`, 2026-12-25, schematic). The cascodes and their bias branch are gone. PC and the four outputs are single wide devices whose drains sit at vc (MC) and at each tap diode, which runs at MC's density, so the ratio holds without a cascode. Each device now keeps 0.256 V of Vds - Vdsat at ss_hot, 0.275 V at ss_cold, 0.184 V at ss_res_bcs and 0.341 V at ff_hot_lv (`tclsh flow/headroom.tcl ss_hot ss_res_bcs ff_hot_lv ss_cold`, 2026-12-25, schematic).
