@@ -280,7 +280,8 @@ def law_of(params, prefix):
 def pc_current(params, temp_c, vdd, code):
     """vc of the servo and PC's current there: MC's current and the string's imbalance."""
     vc, ib = servo_vc(params, temp_c, vdd, code)
-    return vc, drain_current(law_of(params, "diode"), vc, temp_c) + params["string_imbalance"] * ib
+    mc = drain_current(law_of(params, "diode"), vc, temp_c)
+    return vc, mc + params["string_imbalance"] * ib * mc / (mc + ib)
 
 
 def rref_at(params, temp_c):

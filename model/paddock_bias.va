@@ -57,35 +57,47 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3,
 
     // log of an EKV drain current with a free exponent and mobility
     // reduction, safe far below threshold
+    // far below threshold ln(soft) is x itself, which keeps Newton's
+    // iterates finite where exp(x) underflows
     analog function real log_drain;
         input v, is, vt, n, alpha, theta, phi;
-        real v, is, vt, n, alpha, theta, phi, x, soft;
+        real v, is, vt, n, alpha, theta, phi, x, soft, log_soft;
         begin
             x = (v - vt) / (2 * n * phi);
-            if (x < -30)
+            if (x < -30) begin
                 soft = exp(x);
-            else if (x > 30)
+                log_soft = x;
+            end else if (x > 30) begin
                 soft = x;
-            else
+                log_soft = ln(x);
+            end else begin
                 soft = ln(1 + exp(x));
-            log_drain = ln(is) + alpha * ln(soft) - ln(1 + theta * 2 * n * phi * soft);
+                log_soft = ln(soft);
+            end
+            log_drain = ln(is) + alpha * log_soft - ln(1 + theta * 2 * n * phi * soft);
         end
     endfunction
 
     analog function real drain_gm;
         input v, is, vt, n, alpha, theta, phi;
-        real v, is, vt, n, alpha, theta, phi, x, soft, sigma, u;
+        real v, is, vt, n, alpha, theta, phi, x, soft, log_soft, sigma, u;
         begin
             x = (v - vt) / (2 * n * phi);
             if (x > 30) begin
                 soft = x;
+                log_soft = ln(x);
                 sigma = 1;
+            end else if (x < -30) begin
+                soft = exp(x);
+                log_soft = x;
+                sigma = soft;
             end else begin
                 soft = ln(1 + exp(x));
+                log_soft = ln(soft);
                 sigma = 1 / (1 + exp(-x));
             end
             u = 2 * n * phi * soft;
-            drain_gm = is * sigma * pow(soft, alpha - 1)
+            drain_gm = is * sigma * exp((alpha - 1) * log_soft)
                      * (alpha * (1 + theta * u) / (2 * n * phi) - theta * soft) / ((1 + theta * u) * (1 + theta * u));
         end
     endfunction
@@ -135,9 +147,11 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3,
         log_lower = log_drain(V(vc, vss) - dv / 2, pis, pvt, pn, pair_alpha, pair_theta, phi);
         I(vc, vss) <+ 1m * (log_upper + ln(1 - exp(log_lower - log_upper)) - ln(k * ib_t));
 
-        // PC feeds MC and the string's imbalance; each output is half of PC
+        // PC feeds MC and the string's imbalance; each output is half of PC.
+        // The imbalance fades with MC's current, so PC stays positive on
+        // Newton's way up from zero when sbot outweighs stop.
         i_mc = exp(log_drain(V(vc, vss), dis, dvt, dn, diode_alpha, diode_theta, phi));
-        i_pc = i_mc + string_imbalance * ib_t;
+        i_pc = i_mc + string_imbalance * ib_t * i_mc / (i_mc + ib_t);
         mirror_t = 0.5 * i_pc * (1 + mirror_supply * dvsupply) * (1 + mirror_tc1 * dt);
         i0 = mirror0 * mirror_t;
         i1 = mirror1 * mirror_t;
