@@ -107,14 +107,16 @@ meas tran rise_start find v(out1) at=0.9u
 meas tran fall_start find v(out2) at=0.9u
 
 * steps inside the generator's range of the gate line, vdd - 0.32 up to
-* vdd - 0.12 and vdd - 0.25 down to vdd - 0.50
+* vdd - 0.12 and vdd - 0.25 down to vdd - 0.37. With the wide mirror the
+* PC ceiling sits 0.40 V (ff_hot) to 0.53 V (ss_cold) below vdd, so a
+* falling step to vdd - 0.50 would measure the clamp at four corners.
 let rise_range_level = rise_start+0.2
-let fall_range_level = fall_start-0.25
+let fall_range_level = fall_start-0.12
 meas tran rise_range_end when v(out1)=rise_range_level rise=1
 meas tran fall_range_end when v(out2)=fall_range_level fall=1
 let rise_range_us = 1e6*(rise_range_end-1u)
 let fall_range_us = 1e6*(fall_range_end-1u)
-let slew_range_v_us = min(0.2/rise_range_us, 0.25/fall_range_us)
+let slew_range_v_us = min(0.2/rise_range_us, 0.12/fall_range_us)
 echo "rise_range_us = $&rise_range_us"
 echo "fall_range_us = $&fall_range_us"
 echo "slew_range_v_us = $&slew_range_v_us"

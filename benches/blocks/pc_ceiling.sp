@@ -1,16 +1,18 @@
 pc_ceiling: PC current held by the OTA's ceiling, against the core's IB
 .include $ROOT/benches/fixture.spice
 
-* core on a copy of the gate string, the OTA with its inputs driven apart
+* core on a copy of the gate string, IB read at the OTA's bias input, the
+* OTA with its inputs driven apart
 * so that it asks for all the current it can, and the mirror into sources
 * at vc
 vsup vdd 0 {vdd}
 vcasb vcas 0 {vcas}
 xcore vdd 0 vdd vdd 0 stop sbot inj iota bmcore
-vib stop top dc 0
-xstr top g2 mid g1 sbot 0 reference_string
+xstr stop g2 mid g1 sbot 0 reference_string
+rmid mid 0 1g
+vib iota ibota dc 0
 vinj inj 0 dc 0.4
-xamp vdd 0 inp inn gate iota vcas sense ota
+xamp vdd 0 inp inn gate ibota vcas sense ota
 vinp inp 0 {vdd-0.35}
 vinn inn 0 {vdd-0.15}
 vsense sense 0 0.6
