@@ -254,3 +254,178 @@ the run or row that shows it.
      - The bench takes its bias from the OTA's own core. Its falling slew
        step still runs into the PC ceiling at four corners.
      - ``make blocks``, pending row ``ota_block_bench``
+
+Review of the drawn core
+------------------------
+
+After the drawn core, the model and the datasheet, three reviewers read the
+design as built: the circuit and its benches at the slow and hot corners,
+the layout and its extraction, and the figures. They found that every row
+passed while several devices sat in triode. Figures below name their run;
+"schematic" runs simulate every block from its netlist, the others run the
+replica and OTA extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - bmcore's stop cascode was 77 mV into triode at ss_hot and 152 mV at
+       ss with bcs passives, 125 C and 1.08 V, so the stop current fell
+       against sbot at low supply. The string_headroom row read 0.31 V and
+       passed all the same.
+     - serious
+     - One wide PMOS in weak inversion drives the string top, and a small
+       loop holds a twin of it, at the stop voltage, to a copy of sbot's
+       current. The stop-to-sbot ratio moves at most 0.023 % over 1.08 to
+       1.32 V at the five corners (``signoff sim signoff/paddock.toml
+       supply``, 2026-12-25). string_headroom is gone.
+     - row ``stop_ratio_supply``, every corner; ``make headroom``;
+       ``make crossings``
+   * - H2
+     - The replica cascodes carried about 23 uA a finger against the RF
+       cascode's 52 uA, so the pair sat 37 to 72 mV above the RF cell's
+       Vds.
+     - serious
+     - Cascodes of 2 fingers. The pair now sits within 0.7 to 16.8 mV of
+       the RF cell (gm bench at the five corners, 2026-12-25). The string
+       was re-centred at the same total (f = 0.933). The supply change is
+       1.87 % at ss_hot, so the cascodes' DIBL still passes the loads' rise
+       to the pair; it meets the specification's 2 % but not the plan's
+       1.5 % budget.
+     - row ``vds_match_mv``, every corner; ``iout_supply``
+   * - H3
+     - The mirror's cascodes were 20 mV into triode at ss_hot and 113 mV at
+       the ss/bcs crossing, with the cascode bias device in triode too.
+     - serious
+     - No cascodes. PC and the outputs are 10 um fingers at 0.5 um with
+       every drain near vc. Each keeps at least 0.18 V of Vds - Vdsat at
+       the corners and crossings (``make headroom``, 2026-12-25,
+       schematic). The PC ceiling's sense device follows PC.
+     - ``make headroom``; rows ``psrr``, ``iout_supply``
+   * - H4
+     - Start-up was taken on the tap's input, while the RF cell settles
+       7 to 8 us later through the tap's filter (19.1 us at ss_hot against
+       20 us).
+     - serious
+     - The locked row now takes t95 on each RF cell's drain current, and
+       the smaller tap brings it to 16.9 us at ss_hot. Each output's figure
+       has its own measure name, so a failed measure stops the run.
+     - row ``startup_time``, every corner
+   * - H5
+     - The OTA block bench's falling step ran into the PC ceiling and
+       measured the clamp.
+     - moderate
+     - Steps inside the gate line's range and the ceiling's level against
+       IB are added (58 to 71 IB, 0.40 to 0.53 V below vdd, ``make
+       blocks``, 2026-12-25, schematic). The full step stays a listed
+       miss.
+     - ``make blocks``; pending row ``ota_block_bench``
+   * - H6
+     - Nothing checked the common-centroid order, since LVS merges
+       parallel fingers.
+     - serious
+     - Not built yet. The placement check comes with the drawing of the
+       remaining blocks.
+     - pending row ``placement_check``
+   * - H7
+     - Our rule script passed a file whose layers it could not find,
+       flagged a short wide pad on a long edge, and ignored PWell:block.
+     - moderate
+     - It fails on a file that is not GDS or shows no Activ or Metal1,
+       takes the run beside the wide part only, and leaves PWell:block out
+       of the p-well.
+     - ``tests/test_rules.py`` cases with known answers
+   * - H8
+     - The model was compared at code 011 only, and read gm·Rref 2.5 %
+       and the output current 6.2 % low at ss_hot and code 111.
+     - serious
+     - The bench compares codes 000, 011 and 111 at every point and fits
+       the pair's law to the servo's balanced points at all three. The gm
+       figure is within 3 %; the output current is printed against the
+       same 3 % as an aim.
+     - row ``model_trim``, stretch row ``model_iout``
+   * - H9
+     - The mismatch record claimed 4.2 % of sigma was needed; with the mean
+       of 0.997 the row needs 4.9 %.
+     - serious
+     - Reopened on the repaired design with the 300-sample study; the
+       figures and attempts are in Design failures.
+     - ``make mismatch-study``; pending row ``gm_mismatch``
+   * - H10
+     - Each tap held 21,300 um2 of MIM.
+     - moderate
+     - R1 of 20 rppd strips of 0.5 x 50 um (510 kOhm) and two 30 x 30 um
+       MIM units (2.71 pF). The footprint is 3,273 um2 a tap from the
+       kit's generators. R1 makes its 4kTR noise in ``.noise`` and moves
+       the RF gate by 0.04 mV at most.
+     - row ``tap_offset``; block deck ``tap_noise``; ``make tap-area``
+   * - H11
+     - The datasheet's labels came from a typed table, and the plain peer
+       had only a 1 um core.
+     - moderate
+     - Labels come from each record's netlist column and the blocks that
+       its configuration draws. The peer has a second core at 0.13 um.
+     - ``tests/test_datasheet.py``; ``make compare``
+   * - H12
+     - The replica's loads and string ends and the OTA's loads have no
+       dummies.
+     - moderate
+     - Not built yet. Comes with the drawing of the remaining blocks.
+     - pending row ``placement_check``
+
+Review of the third revision
+----------------------------
+
+The plan for these repairs was read once more, by hand calculation from the
+records and the kit's model files, for what breaks at the worst corner and
+against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - Twice the step with MC of 8 would need about 1.24 mA at typical.
+     - serious
+     - MC of 6 at most and a 1.12 mA budget; each study variant reports
+       its supply current (0.866 mA as built, schematic).
+     - row ``iq``; ``make mismatch-study``
+   * - R9
+     - The pair's term fits a² + b²/s² with a = 2.14 %, so no step reaches
+       4.4 %.
+     - serious
+     - Expected figures stated in Design failures; the row stays pending
+       with its best figures.
+     - ``make mismatch-study``
+   * - R10
+     - At a larger step I1 falls, so no fixed cascode matches the RF
+       cell's Vds.
+     - serious
+     - 2-finger cascodes at today's step. The step variants of 1.25 and
+       1.33 times lose vds_match_mv (44 and 53 mV at ss_hot, 0-sample runs
+       of the study, 2026-12-25).
+     - row ``vds_match_mv``
+   * - R11
+     - A weak-inversion stop output at twice the step loses its current at
+       the crossing.
+     - serious
+     - The stop output is held by a loop, and the row is the stop-to-sbot
+       ratio over the supply.
+     - row ``stop_ratio_supply``; ``make crossings``
+   * - R12
+     - An rhigh R1 spreads R·C by 3 times over the corners.
+     - serious
+     - R1 of rppd. R1·C is 1.14 us (ff_hot) to 1.71 us (ss_hot), with
+       psrr at least 36.4 dB and RF t95 at most 16.9 us.
+     - rows ``psrr``, ``startup_time``
