@@ -260,7 +260,9 @@ def law_of(params, prefix):
 def pc_current(params, temp_c, vdd, code):
     """vc of the servo and PC's current there: MC's current and the string's imbalance."""
     vc, ib = servo_vc(params, temp_c, vdd, code)
-    return vc, drain_current(law_of(params, "diode"), vc, temp_c) + params["string_imbalance"] * ib
+    mc = drain_current(law_of(params, "diode"), vc, temp_c)
+    imbalance = params["string_imbalance"] * ib
+    return vc, mc + imbalance * mc / (mc + abs(imbalance))
 
 
 def rref_at(params, temp_c):

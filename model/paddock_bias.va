@@ -135,9 +135,11 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3,
         log_lower = log_drain(V(vc, vss) - dv / 2, pis, pvt, pn, pair_alpha, pair_theta, phi);
         I(vc, vss) <+ 1m * (log_upper + ln(1 - exp(log_lower - log_upper)) - ln(k * ib_t));
 
-        // PC feeds MC and the string's imbalance; each output is half of PC
+        // PC feeds MC and the string's imbalance; each output is half of PC.
+        // The imbalance fades where MC carries almost nothing, so PC stays
+        // positive while Newton starts from vc = 0 with stop above sbot.
         i_mc = exp(log_drain(V(vc, vss), dis, dvt, dn, diode_alpha, diode_theta, phi));
-        i_pc = i_mc + string_imbalance * ib_t;
+        i_pc = i_mc + string_imbalance * ib_t * i_mc / (i_mc + abs(string_imbalance) * ib_t);
         mirror_t = 0.5 * i_pc * (1 + mirror_supply * dvsupply) * (1 + mirror_tc1 * dt);
         i0 = mirror0 * mirror_t;
         i1 = mirror1 * mirror_t;
