@@ -170,6 +170,10 @@ proc prepare {copy} {
     foreach item {cells benches signoff measure} {
         file copy [file join $root $item] [file join $copy $item]
     }
+
+    # the compiled model that the configuration loads
+    file mkdir [file join $copy build]
+    file copy [file join $root build model] [file join $copy build model]
 }
 
 # signoff's own exit status is not used: a missed row exits non-zero too
