@@ -23,6 +23,7 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 - With the regulation's sense device at an eighth of the diode's density, nd rose to 0.55 V at ss with bcs passives, the regulated cascode went 155 mV into triode and DIBL on the 4x device raised IB by 10 to 14 % (`tclsh flow/headroom.tcl ss_res_bcs ff_hot_lv`, 2026-12-25, schematic). At 2.5 times the diode's density nd sits 60 to 90 mV above ng, which keeps both the 4x device and its cascode saturated. The higher nd still raises IB by 3 to 5 %, so Rset is 44.8 um long instead of 43.5 um.
 - A Miller capacitor from the stop output's gate line to the twin's drain took psrr to 20.8 dB at tt, against 36.2 to 40.0 dB over the corners before (`signoff sim signoff/paddock.toml psrr --corner tt`, 2026-12-25, replica and OTA extracted). The gate line must ride the supply, so the capacitor carried a ripple current into the twin's drain, and the loop copied it into the stop current. The pair now drives a diode that the two PMOS copy, and the dominant pole is a capacitor from the twin's drain to vss. psrr is now 41.2 to 46.6 dB over the corners (the same command at the five corners, replica and OTA extracted).
 - With the amplifier sensing stop directly, the stop current answered the string top's own movement, and the servo's phase margin fell to 34 deg at tt with its crossover at 6.9 MHz (`signoff sim signoff/paddock.toml loop --corner tt`, 2026-12-25, replica and OTA extracted). A 400 kOhm, 2.7 pF low-pass between stop and the pair brings it back to 77.2 deg.
+- The cascode-line stack needs nearly 1 V at ss_cold and its sink conducts only once the diode line does, so with the new stop output the core came up only near the end of the 10 us ramp, the stop current some 0.9 us later still, and the RF cell's t95 rose to 19.4 us at ss_cold and 19.6 us at ss_hot (`signoff sim signoff/paddock.toml startup`, 2026-12-25, replica and OTA extracted). A second kick device holds pc low while su is high, and t95 is now 16.8 us at ss_cold and 18.5 us at ss_hot, against 17.4 and 19.1 us before the change. The stop current still follows the core about 1 us late, because the pair sees stop through its low-pass.
 - sbot's mirror finger and the stop output's copy of it keep only 29 to 38 mV of Vds - Vdsat at ff_hot and at ff, 125 C and 1.08 V (`make headroom`, 2026-12-25, schematic). They run at exactly the NMOS diode's Vds so that they copy it without DIBL error, and the diode's own Vgs is only 26 mV above its Vdsat there. Moving them higher takes the margin from their cascodes, because the string bottom at 0.45 V leaves the two devices 87 mV of margin together. Not changed.
 
 ## fT extractor
@@ -140,3 +141,5 @@ A plain EKV law with a square exponent and a mobility term fitted the pair's and
 Finding vc and inj's voltage by turns (fit, core run at the fitted vc, sweep at the new inj voltage) still moved vc by 7 mV in the third round. The core run now finds the balance itself: a bench source holds vc, and secant steps on d1 - d2 find the point where the loads balance with the real IB and k IB, to within 3 uV of d1 - d2. Started from fixed points at 0.60 and 0.65 V the secant wandered off at ss_cold, where M2 cannot take k IB at 0.65 V and the injection output saturates, so it now starts from the vc that a rough law gives with the design's k and its steps are held to 20 mV.
 
 The transistor side first ran all three supplies in one deck. The operating-point hints are written with the corner's vdd, so at ss_cold and 1.2 V the operating point needed ngspice's transient fallback, which left the RF gate 5.7 mV below its tap and the cell's gm 4 % low, and the comparison read 4.28 %. Each supply now has its own deck with vdd set to it, and the bench fails if any operating point needs the fallback. The worst difference is then 0.80 to 1.02 % over the five corners (`signoff sim signoff/paddock.toml model`, 2026-12-25, replica and OTA extracted).
+
+With stop now about 0.3 % above sbot, the string's imbalance term in the model turned negative, and PC's current went negative while Newton started from vc = 0, so every model operating point was NaN (`signoff sim signoff/paddock.toml model`, 2026-12-25, replica and OTA extracted). The term now fades where MC carries almost nothing, in the Verilog-A and in the numpy twin alike, and changes PC's current at the operating point by less than 1e-6.
