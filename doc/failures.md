@@ -122,7 +122,7 @@ The first whole-circuit run gave 2.42 % at ss_hot and 2.19 % at ff_hot against t
 
 ## Crossings
 
-`make crossings` (2026-12-24, schematic) ran the whole generator at six crossings of process, supply, temperature and passives. At ss with bcs passives at 125 C and 1.08 V (ss_res_bcs) Rref is low and the RF cell runs at 1.93 mA, 95 % of its 12.0 mS peak. The output current then changes 4.9 % over the supply against the specification's 2 %, and bmcore's stop output holds its ratio only to 0.80 V. gm x Rref there is 0.963, inside the corner band. Not fixed; listed as open, since this crossing is outside the sign-off corners and the cure (more headroom for the mirror at 1.08 V, or a lower cell current) touches every row. The string top there is 0.835 V, past the 0.83 V the stop output can follow. The run was repeated on 2026-12-25 after the ceiling lift change (`make crossings`, schematic) and gave the same figures: gm x Rref 0.964 to 1.017 over the crossings, 4.94 % at ss_res_bcs and at most 1.77 % elsewhere.
+`make crossings` (2026-12-24, schematic) ran the whole generator at six crossings of process, supply, temperature and passives. At ss with bcs passives at 125 C and 1.08 V (ss_res_bcs) Rref is low and the RF cell runs at 1.93 mA, 95 % of its 12.0 mS peak. The output current then changes 4.9 % over the supply against the specification's 2 %, and bmcore's stop output holds its ratio only to 0.80 V. gm x Rref there is 0.963, inside the corner band. Not fixed; listed as open, since this crossing is outside the sign-off corners and the cure (more headroom for the mirror at 1.08 V, or a lower cell current) touches every row. The string top there is 0.835 V, past the 0.83 V the stop output can follow. The run was repeated on 2026-12-25 after the ceiling lift change (`make crossings`, schematic) and gave the same figures: gm x Rref 0.964 to 1.017 over the crossings, 4.94 % at ss_res_bcs and at most 1.77 % elsewhere. With the stop output held by its loop (`make crossings`, 2026-12-25, schematic) the change at ss_res_bcs is 2.27 %, still above the 2 %, and the stop-to-sbot ratio moves 0.0013 % there. gm x Rref at ss_res_bcs reads 0.954, lower than the 0.964 before, because the stop current no longer falls at 1.08 V and the gate step is no longer short.
 
 ## Constant-gm reference for the datasheet comparison
 
