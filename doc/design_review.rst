@@ -161,8 +161,9 @@ against mismatch, and at what the layout would do to the benches.
    * - R4
      - The mismatch budget shrank MC's term with the step, but MC's error
        does not depend on dV, and a 30-sample mean wanders by about 0.9 %.
-       The row needs a sigma near 4.2 %, and MC, the tap and the RF cell
-       alone leave about 4.6 %.
+       With the mean of 0.997 the row needs a sigma of at most 4.9 % (an
+       earlier reading said 4.2 %), and MC, the tap and the RF cell alone
+       leave about 4.6 %.
      - serious
      - MC and the pair are budgeted apart and the row is expected to stay
        out of reach. Each variant is judged on 300 samples with the group

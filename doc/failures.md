@@ -58,6 +58,9 @@ The cascoded RF cell (24 fingers of 2 um at 0.13 um, cascode gate at 1.0 V) peak
 
   Note that the OTA's own loop bench at ff_hot still finds its operating point only through ngspice's transient fallback in `signoff run signoff/ota.toml`, with the old cap as with the new one.
 
+- The in-range falling step of the OTA's block bench, vdd - 0.25 V to vdd - 0.50 V, ran into the wide mirror's PC ceiling at four corners, which now sits 0.40 V (ff_hot) to 0.53 V (ss_cold) below vdd (`tclsh flow/blocksim.tcl benches/blocks/ota.sp` at the five corners, 2026-12-25, schematic). The step now ends at vdd - 0.37 V, above the ceiling at every corner, and gives 0.17 to 0.32 V/us.
+- The ceiling deck read IB at the string top, where the stop loop collapsed because the deck left the string's centre floating, so it printed 0.002 uA and a ceiling of 294,000 IB at tt (2026-12-25, schematic). It now reads IB at the OTA's bias input and ties the centre through 1 GOhm, and gives 69 to 82 IB with the OTA's inputs driven apart.
+
 ## mirror
 
 - The cascoded mirror left its cascodes 20 mV into triode at ss_hot and its cascode bias device (xnb2) 15 mV into triode, because vdd less one tap Vgs leaves 0.42 V for two PMOS (`tclsh flow/headroom.tcl ss_hot`, 2026-12-25, schematic). The cascodes and their bias branch are gone. PC and the four outputs are single wide devices whose drains sit at vc (MC) and at each tap diode, which runs at MC's density, so the ratio holds without a cascode. Each device now keeps 0.256 V of Vds - Vdsat at ss_hot, 0.275 V at ss_cold, 0.184 V at ss_res_bcs and 0.341 V at ff_hot_lv (`tclsh flow/headroom.tcl ss_hot ss_res_bcs ff_hot_lv ss_cold`, 2026-12-25, schematic).
@@ -213,3 +216,9 @@ The transistor side first ran all three supplies in one deck. The operating-poin
 With the bias_tap's smaller cap the model bench's transistor side read each RF cell's gm 1.2 % low at 100 kHz, as the gm bench does (see bias_tap), and the worst difference rose to 1.73 to 2.27 % (`signoff sim signoff/paddock.toml model`, 2026-12-25, replica and OTA extracted). That side now divides the drain current by the RF gate's own AC voltage, which gives 0.82 to 1.12 % over the five corners in the same run.
 
 With stop now about 0.3 % above sbot, the string's imbalance term in the model turned negative, and PC's current went negative while Newton started from vc = 0, so every model operating point was NaN (`signoff sim signoff/paddock.toml model`, 2026-12-25, replica and OTA extracted). The term now fades where MC carries almost nothing, in the Verilog-A and in the numpy twin alike, and changes PC's current at the operating point by less than 1e-6.
+
+Compared at codes 000 and 111 as well as 011, the model read the output current 6.2 % low and gm x Rref 2.5 % low at ss_hot, 125 C, 1.08 V and code 111, and both high at code 000 (`signoff sim signoff/paddock.toml model --corner ss_hot`, 2026-12-25, before the stop output's repair). The pair's law came from sweeps with both drains at inj's voltage for code 011, while inj falls by about 70 mV from code 000 to code 111 as I1 rises, and the upper device at code 111 ran past the sweep's fitted range. The bench now balances the servo at all three codes and fits the pair's law to those balanced chords as well as to the sweeps, ten times harder than a sweep point, over 40 to 800 uA. On the repaired design at ss_hot that gives 2.36 % on gm and 4.60 % on the output current, against 3.03 % and 7.00 % with the sweeps alone (the same command, 2026-12-25, replica and OTA extracted). The law then misses the sweeps by up to 24 %, but the model uses it only for the chord. The output current's agreement stays above 3 % and is printed as an aim.
+
+The repaired core's nodes are harder for Newton at the slow process, and 20 of the 54 operating points of the transistor side at ss needed ngspice's transient fallback. That fallback runs 10 us, about 6 time constants of the smaller taps at ss_hot, and the transistor side took 7.7 minutes (`signoff sim signoff/paddock.toml model --corner ss_hot`, 2026-12-25). Each fallback now runs 20 us, which gives the same figures to the last digit as 100 us, and the nine decks of the transistor side run three at a time. The bench takes about 3 minutes at tt. Why those points miss the hints was not found.
+
+The gm bench and the trim bench took gm as the drain current per volt of the AC source in series with the RF gate. With the smaller tap the filter node is no AC ground at 100 kHz, and the gate's charging current through R2 and R1 takes about 1.2 % of the source's swing, so gm x Rref read 0.988 at tt instead of 1.001 (`signoff sim signoff/paddock.toml gm --corner tt`, 2026-12-25, replica and OTA extracted). Both benches now take gm against the RF gate's own AC voltage, as the model bench does.
