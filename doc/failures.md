@@ -84,6 +84,7 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 6 | gate step up a third (dv133: bank units of 8 fingers, k = 40, inner units 15.03 um, outer 8.81 um) | 300 | 5.26 +/- 0.22 % | 0.9967 | 0.839 to 1.154 | 0.938 mA | 1.0202 at ff_cold | 0.803 V |
 | 7 | gate step up two thirds (dv167: bank units of 10 fingers, k = 50, inner units 18.78 um, outer 12.75 um) | 299 | 5.05 +/- 0.21 % | 0.9964 | 0.846 to 1.147 | 0.985 mA | 1.0239 at ff_cold | 0.840 V |
 | 8 | MC of 6 fingers fed by PC of 3 output units (mc6) | 300 | 5.73 +/- 0.23 % | 0.9967 | 0.825 to 1.168 | 1.020 mA | 0.9790 at ff_hot | 0.767 V |
+| 9 | the stop output held to a copy of sbot by a loop, with the core's headroom repairs (variant built of the new core) | 300 | 6.54 +/- 0.27 % | 1.0023 | 0.806 to 1.199 | 0.925 mA | 0.9791 at ss_hot | 0.768 V |
 
 Attempt 2 did not help within the 13 % standard error of a 30-sample sigma and was not kept. Attempt 3 met the row with the bmcore of that moment and was kept. With the final bmcore the same seeds give 0.803 to 1.198, because the core's added devices shift every later draw, so two draws of nearly one design differ by more than the row's margin. One sample (5) sits at +17 %, and a transient start of that sample settles at the same current as its operating point, so it is a true mismatch state, not a solver artefact. Attempt 4 lowered gm to 9.0 mS (the chord gm is k/(f Rinner)) without narrowing the spread and was not kept. The row stays open. The breakdown with one block's devices drawing at a time (30 samples each, schematic, 2 kOhm loads and the final bmcore, run on 2026-12-24 with a first group script that the study below has replaced) gives sigma 5.33 % for the replica block (pair, MC, loads, string), 3.36 % for the bias_tap diode against its RF cell, 1.45 % for the RF cell, 0.80 % for the OTA's offset, 0.76 % for bmcore and 0.61 % for the mirror, and 6.57 % with all drawing together. The replica group's mean is 0.980, 2 % low, so its draws are skewed as well as wide. The bias_tap diode is fixed by the specification at 1/12 of the RF cell.
 
@@ -115,6 +116,8 @@ The breakdown below has only one group's devices drawing at a time. A device out
 | floor without the pair | 4.01 | 4.01 | 4.06 | 3.88 |
 
 The floor is the mc, tap, rf_cell and rest terms summed in power, so it is what a perfect pair would leave. It measures 3.9 to 4.1 %, a little under the design review's estimate of 4.6 % (item R4), and the groups summed in power (5.97 % as built) come close to the run with every device drawing (5.79 %), so the terms are nearly independent. Only the pair's term follows the gate step. A sigma near 4.2 % would need the pair's term near 1.3 %, far below the 3.60 % of dv133, which already costs the string headroom.
+
+Attempt 9 comes from the study's group runs on the new core (`flow/mismatch_study.tcl` procedures, 300 samples at tt, 2026-12-25, schematic); its supply current and worst corner are from `signoff sim signoff/paddock.toml iq gm` at the five corners on the same date, with the replica and OTA extracted. It is worse than attempt 5 by more than the combined standard error. With only bmcore's devices drawing, sigma is 1.52 +/- 0.06 % on the new core against 0.59 +/- 0.02 % on the core as built before (the commit before the change, same procedure and seeds). Of the new core's term, the NMOS diode and its two copies (sbot's mirror finger and the stop loop's reference sink) give 1.51 +/- 0.06 % and the stop loop's PMOS and amplifier 0.31 +/- 0.01 %. The stop current now follows sbot's own chain through the NMOS diode, so that diode's error moves both halves of the gate step together, where before only the lower half followed it. Making the three NMOS devices four times larger at the same density would halve the term, but at L = 4 um the diode's Vgs fell 12 mV at ff_hot and took sbot's mirror finger to 18 mV of Vds - Vdsat (`tclsh flow/headroom.tcl`, 2026-12-25, schematic), so that was not kept. Stacking two 2 um fingers in series would keep the diode's Vgs and is the next thing to try.
 
 ## Output current over the supply
 
