@@ -6,7 +6,7 @@
 * the same in every branch and the bank ratios are set by finger counts
 * alone. The PMOS diode is a plain diode. The cascodes (16u/1u fingers)
 * share the line pc, which a stack of two diodes sets so that every
-* cascoded mirror finger sits 40 to 60 mV below the diode's own Vsd.
+* cascoded mirror finger sits 40 to 120 mV below the diode's own Vsd.
 
 * core, NMOS diode branch
 xswa  sa   vss  vdd  vdd  sg13_lv_pmos w=10u l=0.13u ng=5
@@ -27,8 +27,8 @@ xrset nr   vss  vss  rppd w=2u l=44.8u
 * The cascode drain pg follows the supply, and a plain cascode gains only
 * 25 to 40, so DIBL on the 4x device would raise IB with the supply.
 * xboost senses nd and drives the cascode gate (a regulated cascode). It
-* runs at 2.5 times the diode's current density, which puts nd 60 to
-* 90 mV above ng, so the 4x device stays saturated at ff_hot and its wide
+* runs at 2.5 times the diode's current density, which puts nd 40 to
+* 95 mV above ng, so the 4x device stays saturated at ff_hot and its wide
 * cascode at ss with bcs passives.
 xpl   boost pg  vdd  vdd  sg13_lv_pmos w=8u l=2u ng=1
 xboost boost nd vss  vss  sg13_lv_nmos w=2u l=2.5u ng=1
