@@ -143,6 +143,7 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 7 | gate step up two thirds (dv167: bank units of 10 fingers, k = 50, inner units 18.78 um, outer 12.75 um) | 299 | 5.05 +/- 0.21 % | 0.9964 | 0.846 to 1.147 | 0.985 mA | 1.0239 at ff_cold | 0.840 V |
 | 8 | MC of 6 fingers fed by PC of 3 output units (mc6) | 300 | 5.73 +/- 0.23 % | 0.9967 | 0.825 to 1.168 | 1.020 mA | 0.9790 at ff_hot | 0.767 V |
 | 9 | mirror without cascodes (output units of 24 fingers of 10 um at 0.5 um) and the bias_tap of 20 narrow strips and 2.71 pF | 300 | 5.83 +/- 0.24 % | 0.9876 | 0.813 to 1.162 | 0.852 mA | 0.9727 at ss_hot | 0.768 V |
+| 10 | the stop output (in its own worktree, with the cascoded mirror and the large tap) held to a copy of sbot by a loop, with the core's headroom repairs (variant built of the new core) | 300 | 6.54 +/- 0.27 % | 1.0023 | 0.806 to 1.199 | 0.925 mA | 0.9791 at ss_hot | 0.768 V |
 
 Attempt 9 is the netlist with the cascode-free mirror and the small tap, run with `signoff sim signoff/paddock.toml gm --corner tt --samples 300 --schematic` on 2026-12-25 without the group breakdown. Its sigma equals attempt 5's within the standard error. Its mean and worst corner read about 1.2 % low, because the gm bench's 100 kHz drive is now loaded by the tap (see bias_tap). The new netlist moves every draw, and the 30-sample row with the replica and OTA extracted now reads 0.891 to 1.102 (sigma 3.51 %) against 0.809 to 1.185 before (`signoff sim signoff/paddock.toml gm --corner tt`, 2026-12-25). That is a luckier draw, not a gain, as the 300 samples show.
 
@@ -176,6 +177,8 @@ The breakdown below has only one group's devices drawing at a time. A device out
 | floor without the pair | 4.01 | 4.01 | 4.06 | 3.88 |
 
 The floor is the mc, tap, rf_cell and rest terms summed in power, so it is what a perfect pair would leave. It measures 3.9 to 4.1 %, a little under the design review's estimate of 4.6 % (item R4), and the groups summed in power (5.97 % as built) come close to the run with every device drawing (5.79 %), so the terms are nearly independent. Only the pair's term follows the gate step. A sigma near 4.2 % would need the pair's term near 1.3 %, far below the 3.60 % of dv133, which already costs the string headroom.
+
+Attempt 10 comes from the study's group runs on the new core (`flow/mismatch_study.tcl` procedures, 300 samples at tt, 2026-12-25, schematic); its supply current and worst corner are from `signoff sim signoff/paddock.toml iq gm` at the five corners on the same date, with the replica and OTA extracted. It is worse than attempt 5 by more than the combined standard error. With only bmcore's devices drawing, sigma is 1.52 +/- 0.06 % on the new core against 0.59 +/- 0.02 % on the core as built before (the commit before the change, same procedure and seeds). Of the new core's term, the NMOS diode and its two copies (sbot's mirror finger and the stop loop's reference sink) give 1.51 +/- 0.06 % and the stop loop's PMOS and amplifier 0.31 +/- 0.01 %. The stop current now follows sbot's own chain through the NMOS diode, so that diode's error moves both halves of the gate step together, where before only the lower half followed it. Making the three NMOS devices four times larger at the same density would halve the term, but at L = 4 um the diode's Vgs fell 12 mV at ff_hot and took sbot's mirror finger to 18 mV of Vds - Vdsat (`tclsh flow/headroom.tcl`, 2026-12-25, schematic), so that was not kept. Stacking two 2 um fingers in series would keep the diode's Vgs and is the next thing to try.
 
 With the replica cascodes of 2 fingers and the string re-centred (see replica above), the study's variants are the design as built and steps of 1.25 and 1.33 times it, each with MC of 4 and of 6 fingers. dv125 has bank units of 7.5 fingers (k = 37.6, inner units 14.50 um, outer 6.41 um) and dv133 units of 8 fingers (k = 40, inner 15.43 um, outer 7.23 um), with the outer units from `centre` (gm x Rref at typical 1.00005 and 1.00003). Their nominal rows on today's bmcore and mirror (`JOBS=2 tclsh flow/mismatch_study.tcl 0 VARIANT`, and `30 built` for the design as built, 2026-12-25, schematic) show that a larger step lowers I1, so the cascodes fall below the RF cascode's density and the pair rises above the RF cell's Vds when hot:
 
