@@ -64,7 +64,7 @@ The datasheet gives every row at every corner with its margin, fT at the five co
 
 ## Plots
 
-The trim plot is from the model (`make model-trim` and `make datasheet`, 2026-12-25, parameters fitted at commit a5e33ce). The others are made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`) at commit fbe5b8f on 2026-12-25, schematic: start-up at the five corners, gm x Rref and iout0 against temperature at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives) with the five sign-off corners marked, and iout0 against supply at each corner's process and temperature. The short step near the start of each rise is the PC ceiling catching the current after the servo start-up guard lets go. It stays below the final current and is gone within 0.1 us.
+The trim plot is from the model (`make model-trim` and `make datasheet`). The others are made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`, schematic), whose run is named in `doc/records/plots.csv`: start-up at the five corners, gm x Rref and iout0 against temperature at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives) with the five sign-off corners marked, and iout0 against supply at each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 to 85 % for about 1 us at ss_cold, ss_hot and ff_cold, because the PC ceiling of the wide mirror now sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. The tap's filter smooths it on the way to the RF cells, which settle within the start-up row, but the overshoot is a known difference from the cascoded mirror, whose ceiling held it below the final current.
 
 ![Start-up from a 10 us supply ramp](doc/img/startup.png)
 
@@ -106,7 +106,11 @@ The specification lists a cascoded mirror, but the mirror has no cascodes. vdd l
 
 The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.95 mS (Rref = 91.3 Ohm) at typical in `signoff run signoff/paddock.toml` of 2026-12-25 with the replica and OTA extracted. At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
 
-The three guards in the OTA act only outside normal operation. A one-finger copy of M1 at its own gate holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC compared with about 4.3 IB limits PC near 52 IB, below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt.
+bmcore's stop output drives the top of the gate string with one wide PMOS in weak inversion, because the string top leaves it only about 0.25 V at ss with bcs passives, 125 C and 1.08 V. A twin of it feeds a copy of sbot, and a small amplifier holds the twin's drain at the stop voltage, so the stop current follows sbot's whatever the supply (row stop_ratio_supply, at most 0.03 % over 1.08 to 1.32 V). The amplifier sees stop through a low-pass, so the stop current does not answer the string top's own movement inside the servo's bandwidth.
+
+The three guards in the OTA act only outside normal operation. A one-finger copy of M1 at its own gate holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC against a fixed bias limits PC at 69 to 82 IB (block deck `pc_ceiling`, 2026-12-25, schematic), below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt.
+
+`make headroom` prints Vds - Vdsat of every transistor of the loaded generator at the five corners and six crossings into `doc/records/headroom.csv`. Every servo-path device keeps at least 50 mV but those listed in `signoff/pending` under headroom: M2 of the replica at the ss/bcs crossing and sbot's mirror finger and its copy at ff_hot.
 
 ## Using it
 
@@ -119,7 +123,7 @@ Two commands do all the set-up and the work on a fresh machine with the tools an
 
 `signoff` is a tool the project needs and does not contain. It runs the benches of `signoff/paddock.toml` at every corner, with the fixed-seed mismatch run and the planted faults, and judges them against the limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which `make test` prints first.
 
-While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, and `make crossings` at the crossings. `make mismatch-study` runs 300 samples of gm x Rref for each design variant, with the breakdown by device group (outside CI, on the schematic).
+While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make crossings` at the crossings, and `make headroom` prints every transistor's margin to triode. `make mismatch-study` runs 300 samples of gm x Rref for each design variant, with the breakdown by device group (outside CI, on the schematic).
 
 `make model` compiles the Verilog-A model (`model/paddock_bias.va`) with OpenVAF into `build/model/`. The model bench of the sign-off fits it at each corner and holds it to the transistors. `make model-trim` runs that bench at the five corners and then the fitted model over every trim code, -40 to 125 C and 1.08 to 1.32 V, into `doc/records/model_trim.csv` (outside CI). `make compare` runs the plain constant-gm reference beside the servo. `make tap-area` sums the kit's Magic generator footprints for one bias_tap's netlist (3273 um2 today) into the bias_tap row of `doc/records/areas.csv`, which stands for the tap until it is drawn. `make records RUN=clone` copies a finished sign-off run's figures into `doc/records/`, and `make datasheet` writes `doc/datasheet.md` from them.
 

@@ -109,6 +109,8 @@ The table is from `signoff sim signoff/paddock.toml gm --corner tt,ss_cold,ss_ho
 - With the weak lift each corner keeps at most one overshoot during the ramp, 118 uA at 5.59 us at ff_cold, 36 uA at 6.92 us at tt (30 uA before) and 73 uA at 7.91 us at ss_cold (`make plots`, 2026-12-25, schematic). Each is the ceiling catching the fast rise that follows the start-up guard's release, as the same deck at 0.5 ns steps shows. The ceiling is below the final current at that supply, so the output then follows it up with the supply until the servo takes over. The overshoot stays below the final current and is gone within 0.1 us, so it is left alone.
 - The weak lift also stops the ceiling from pulling at the hot corners' operating point. At ff_hot the output current goes from 153.3 to 156.5 uA and gm x Rref from 0.979 to 0.989 (`signoff sim signoff/paddock.toml gm --corner ff_hot --samples 0`, 2026-12-25, extracted replica and OTA). The servo's low-frequency loop gain there goes from 32 to 52.8 dB (loop bench with `--schematic`, 2026-12-25). On the OTA's block bench (`tclsh flow/blocksim.tcl benches/blocks/ota.sp` at the five corners, 2026-12-25, schematic) the gain at ff_hot goes from 23 to 42.8 dB, and the ceiling lets the output fall to vdd - 0.55 V (ff_cold) to vdd - 0.66 V (ss_hot). The falling step now passes at ss_hot and still fails at the other four corners.
 
+- With the wide mirror and the repaired core the output current overshoots during the supply ramp to 190 uA at ss_cold (final 104 uA), 173 uA at ff_cold (128 uA) and 162 uA at ss_hot (130 uA), each for about 1 us (`make plots`, 2026-12-25, schematic). The PC ceiling now sits 69 to 82 IB high, against about 52 IB before, so it no longer catches the fast rise below the final current after the start-up guard lets go. The RF cells see the overshoot through the tap's filter and still settle within 16.9 us at ss_hot. Not fixed, for lack of time in this revision; lowering the ceiling means redrawing the OTA's sense device again.
+
 ## Operating point at ss_cold
 
 At ss_cold Newton's method does not reach the generator's operating point from zero, and gmin and source stepping fail as well. ngspice then falls back to its transient op, a 10 us run with every source at its full value, and takes the run's last point as the operating point. By then the servo has settled, but the bias_tap filters have not, so each RF gate still sits about 5 mV below vc. The output current is right and the RF cell's is 5 % low, so gm x Rref reads 0.981 (0.978 with the earlier ceiling lift, since the figure depends on the path the run took). The same deck with ngspice's transient op run to 100 us, and the last point of the 10 us supply ramp, agree with each other to 1 uV and give 1.013.
