@@ -146,6 +146,8 @@ The row asks for 3 sigma within +/-15 % over 30 fixed-seed samples at typical. T
 | 8 | MC of 6 fingers fed by PC of 3 output units (mc6) | 300 | 5.73 +/- 0.23 % | 0.9967 | 0.825 to 1.168 | 1.020 mA | 0.9790 at ff_hot | 0.767 V |
 | 9 | mirror without cascodes (output units of 24 fingers of 10 um at 0.5 um) and the bias_tap of 20 narrow strips and 2.71 pF | 300 | 5.83 +/- 0.24 % | 0.9876 | 0.813 to 1.162 | 0.852 mA | 0.9727 at ss_hot | 0.768 V |
 | 10 | the stop output (in its own worktree, with the cascoded mirror and the large tap) held to a copy of sbot by a loop, with the core's headroom repairs (variant built of the new core) | 300 | 6.54 +/- 0.27 % | 1.0023 | 0.806 to 1.199 | 0.925 mA | 0.9791 at ss_hot | 0.768 V |
+| 11 | the whole repaired design as merged: stop output held by its loop, mirror without cascodes, small taps, 2-finger replica cascodes and the re-centred string (variant built) | 300 | 6.13 +/- 0.25 % | 0.9996 | 0.816 to 1.183 | 0.866 mA | 0.9829 at ss_hot | 0.768 V |
+| 12 | attempt 11 with MC of 6 fingers (mc6) | 300 | 6.04 +/- 0.25 % | 0.9999 | 0.819 to 1.181 | 0.987 mA | 0.9829 at ss_hot | 0.768 V |
 
 Attempt 9 is the netlist with the cascode-free mirror and the small tap, run with `signoff sim signoff/paddock.toml gm --corner tt --samples 300 --schematic` on 2026-12-25 without the group breakdown. Its sigma equals attempt 5's within the standard error. Its mean and worst corner read about 1.2 % low, because the gm bench's 100 kHz drive is now loaded by the tap (see bias_tap). The new netlist moves every draw, and the 30-sample row with the replica and OTA extracted now reads 0.891 to 1.102 (sigma 3.51 %) against 0.809 to 1.185 before (`signoff sim signoff/paddock.toml gm --corner tt`, 2026-12-25). That is a luckier draw, not a gain, as the 300 samples show.
 
@@ -191,6 +193,8 @@ With the replica cascodes of 2 fingers and the string re-centred (see replica ab
 | dv133 | 0.922 mA | 27.0 / 52.7 / 51.0 | 2.55 % | 0.803 V | vds_match_mv, string_headroom, startup_vt (no value: 'timestep too small' at ss_cold) |
 
 The MC variants and the 300-sample runs were not made.
+
+Attempts 11 and 12 come from `JOBS=5 tclsh flow/mismatch_study.tcl 300 built` and `JOBS=4 tclsh flow/mismatch_study.tcl 300 mc6` on the merged design (2026-12-25, schematic). Their breakdown is pair 4.51, MC 1.84 and 1.52, tap 3.14, RF cell 1.18 and rest 1.87 and 1.86 %, with a floor without the pair of 4.25 and 4.13 %. MC of 6 moves the total by less than its standard error, costs 121 uA of supply, and its nominal run loses tap_offset and gives no fT value at one corner, so it is not kept. The rest grew from 1.13 % (attempt 5) to 1.87 %, because the stop output now follows the NMOS diode's chain through its copy of sbot (attempt 10). The steps of 1.25 and 1.33 times were not run with samples: their nominal runs put the pair 44 and 53 mV off the RF cell's Vds at ss_hot against the 25 mV of vds_match_mv, since I1 falls below the cascodes' density (table above). So the row stays out of reach on this design: the pair's term alone (4.51 %) with the floor of 4.25 % gives 6.2 % in power, against the 4.9 % that the row allows with its mean. The design review's expectation of 5.0 to 5.2 % assumed the rest term of the old core.
 
 ## Output current over the supply
 
