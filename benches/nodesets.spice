@@ -6,10 +6,10 @@
 * state at every corner. d1 is set above d2 and the core's diode line ng
 * high, because hints on the other side of either fail at ss_cold.
 .nodeset v(xdut.xbias.xcore.pg)={vdd-0.45} v(xdut.xbias.xcore.ng)=0.34
-.nodeset v(xdut.xbias.xcore.pc)={vdd-0.78} v(xdut.xbias.xcore.nc)=0.60
+.nodeset v(xdut.xbias.xcore.pc)={vdd-0.80} v(xdut.xbias.xcore.nc)=0.60
 .nodeset v(xdut.xbias.xcore.boost)=0.55 v(xdut.xbias.xcore.nd)=0.33
 .nodeset v(xdut.xbias.xcore.sg)={vdd-0.36} v(xdut.xbias.xcore.rd)=0.73
-.nodeset v(xdut.xbias.gate)={vdd-0.36} v(xdut.xbias.vc)=0.65
+.nodeset v(xdut.xbias.gate)={vdd-0.44} v(xdut.xbias.vc)=0.65
 .nodeset v(xdut.xbias.d1)={vdd-0.18} v(xdut.xbias.d2)={vdd-0.21}
 .nodeset v(xdut.xbias.inj)=0.35 v(xdut.xbias.g1)=0.58
 .nodeset v(xdut.xbias.sbot)=0.58 v(xdut.xbias.stop)=0.73 v(xdut.xbias.iota)=0.36
