@@ -194,7 +194,7 @@ With the replica cascodes of 2 fingers and the string re-centred (see replica ab
 
 The MC variants and the 300-sample runs were not made.
 
-Attempts 11 and 12 come from `JOBS=5 tclsh flow/mismatch_study.tcl 300 built` and `JOBS=4 tclsh flow/mismatch_study.tcl 300 mc6` on the merged design (2026-12-25, schematic). Their breakdown is pair 4.51, MC 1.84 and 1.52, tap 3.14, RF cell 1.18 and rest 1.87 and 1.86 %, with a floor without the pair of 4.25 and 4.13 %. MC of 6 moves the total by less than its standard error, costs 121 uA of supply, and its nominal run loses tap_offset and gives no fT value at one corner, so it is not kept. The rest grew from 1.13 % (attempt 5) to 1.87 %, because the stop output now follows the NMOS diode's chain through its copy of sbot (attempt 10). The steps of 1.25 and 1.33 times were not run with samples: their nominal runs put the pair 44 and 53 mV off the RF cell's Vds at ss_hot against the 25 mV of vds_match_mv, since I1 falls below the cascodes' density (table above). So the row stays out of reach on this design: the pair's term alone (4.51 %) with the floor of 4.25 % gives 6.2 % in power, against the 4.9 % that the row allows with its mean. The design review's expectation of 5.0 to 5.2 % assumed the rest term of the old core.
+Attempts 11 and 12 come from `JOBS=5 tclsh flow/mismatch_study.tcl 300 built` and `JOBS=4 tclsh flow/mismatch_study.tcl 300 mc6` on the merged design (2026-12-25, schematic). Their breakdown is pair 4.51, MC 1.84 and 1.52, tap 3.14, RF cell 1.18 and rest 1.87 and 1.86 %, with a floor without the pair of 4.25 and 4.13 %. MC of 6 moves the total by less than its standard error and costs 121 uA of supply, so it is not kept. Its nominal run reported tap_offset lost and no fT value at one corner, but it was copied while the operating-point hints were wrong (see Verilog-A model below), so those two findings are not counted; its samples at tt did not need the fallback. The rest grew from 1.13 % (attempt 5) to 1.87 %, because the stop output now follows the NMOS diode's chain through its copy of sbot (attempt 10). The steps of 1.25 and 1.33 times were not run with samples: their nominal runs put the pair 44 and 53 mV off the RF cell's Vds at ss_hot against the 25 mV of vds_match_mv, since I1 falls below the cascodes' density (table above). So the row stays out of reach on this design: the pair's term alone (4.51 %) with the floor of 4.25 % gives 6.2 % in power, against the 4.9 % that the row allows with its mean. The design review's expectation of 5.0 to 5.2 % assumed the rest term of the old core.
 
 ## Output current over the supply
 
@@ -228,6 +228,6 @@ With stop now about 0.3 % above sbot, the string's imbalance term in the model t
 
 Compared at codes 000 and 111 as well as 011, the model read the output current 6.2 % low and gm x Rref 2.5 % low at ss_hot, 125 C, 1.08 V and code 111, and both high at code 000 (`signoff sim signoff/paddock.toml model --corner ss_hot`, 2026-12-25, before the stop output's repair). The pair's law came from sweeps with both drains at inj's voltage for code 011, while inj falls by about 70 mV from code 000 to code 111 as I1 rises, and the upper device at code 111 ran past the sweep's fitted range. The bench now balances the servo at all three codes and fits the pair's law to those balanced chords as well as to the sweeps, ten times harder than a sweep point, over 40 to 800 uA. On the repaired design at ss_hot that gives 2.36 % on gm and 4.60 % on the output current, against 3.03 % and 7.00 % with the sweeps alone (the same command, 2026-12-25, replica and OTA extracted). The law then misses the sweeps by up to 24 %, but the model uses it only for the chord. The output current's agreement stays above 3 % and is printed as an aim.
 
-The repaired core's nodes are harder for Newton at the slow process, and 20 of the 54 operating points of the transistor side at ss needed ngspice's transient fallback. That fallback runs 10 us, about 6 time constants of the smaller taps at ss_hot, and the transistor side took 7.7 minutes (`signoff sim signoff/paddock.toml model --corner ss_hot`, 2026-12-25). Each fallback now runs 20 us, which gives the same figures to the last digit as 100 us, and the nine decks of the transistor side run three at a time. The bench takes about 3 minutes at tt. Why those points miss the hints was not found.
+At ss, 20 of the 54 operating points of the transistor side needed ngspice's transient fallback, and the bench took 7.7 minutes at ss_hot (`signoff sim signoff/paddock.toml model --corner ss_hot`, 2026-12-25). The cause was ours: a scratch run that tried other operating-point hints had left the gate line's and the cascode line's hints changed in the committed file, and the same hints made the fT bench fall back and run for over 13 minutes at ss_cold in a clean-clone CI run. With the hints back at the generator's own levels 2 points fall back at ss_hot and the bench takes 2.2 minutes there, with the same figures to 0.01 %. That fallback runs 10 us by default, about 6 time constants of the smaller taps at ss_hot, so it now runs 20 us, which gives the same figures to the last digit as 100 us. The nine decks of the transistor side run three at a time.
 
 The gm bench and the trim bench took gm as the drain current per volt of the AC source in series with the RF gate. With the smaller tap the filter node is no AC ground at 100 kHz, and the gate's charging current through R2 and R1 takes about 1.2 % of the source's swing, so gm x Rref read 0.988 at tt instead of 1.001 (`signoff sim signoff/paddock.toml gm --corner tt`, 2026-12-25, replica and OTA extracted). Both benches now take gm against the RF gate's own AC voltage, as the model bench does.
