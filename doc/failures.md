@@ -194,7 +194,7 @@ With the replica cascodes of 2 fingers and the string re-centred (see replica ab
 
 The MC variants and the 300-sample runs were not made.
 
-Attempts 11 and 12 come from `JOBS=5 tclsh flow/mismatch_study.tcl 300 built` and `JOBS=4 tclsh flow/mismatch_study.tcl 300 mc6` on the merged design (2026-12-25, schematic). Their breakdown is pair 4.51, MC 1.84 and 1.52, tap 3.14, RF cell 1.18 and rest 1.87 and 1.86 %, with a floor without the pair of 4.25 and 4.13 %. MC of 6 moves the total by less than its standard error and costs 121 uA of supply, so it is not kept. Its nominal run reported tap_offset lost and no fT value at one corner, but it was copied while the operating-point hints were wrong (see Verilog-A model below), so those two findings are not counted; its samples at tt did not need the fallback. The rest grew from 1.13 % (attempt 5) to 1.87 %, because the stop output now follows the NMOS diode's chain through its copy of sbot (attempt 10). The steps of 1.25 and 1.33 times were not run with samples: their nominal runs put the pair 44 and 53 mV off the RF cell's Vds at ss_hot against the 25 mV of vds_match_mv, since I1 falls below the cascodes' density (table above). So the row stays out of reach on this design: the pair's term alone (4.51 %) with the floor of 4.25 % gives 6.2 % in power, against the 4.9 % that the row allows with its mean. The design review's expectation of 5.0 to 5.2 % assumed the rest term of the old core.
+Attempts 11 and 12 come from `JOBS=5 tclsh flow/mismatch_study.tcl 300 built` and `JOBS=4 tclsh flow/mismatch_study.tcl 300 mc6` on the merged design (2026-12-25, schematic). Their breakdown is pair 4.51, MC 1.84 and 1.52, tap 3.14, RF cell 1.18 and rest 1.87 and 1.86 %, with a floor without the pair of 4.25 and 4.13 %. MC of 6 moves the total by less than its standard error and costs 121 uA of supply, so it is not kept. Its nominal run reported tap_offset lost and no fT value at one corner, but it was copied while the operating-point hints were wrong (see Verilog-A model below), so those two findings are not counted; a nominal run with those hints found the operating point at tt without the fallback, but the samples were not checked for it. The rest grew from 1.13 % (attempt 5) to 1.87 %, because the stop output now follows the NMOS diode's chain through its copy of sbot (attempt 10). The steps of 1.25 and 1.33 times were not run with samples: their nominal runs put the pair 44 and 53 mV off the RF cell's Vds at ss_hot against the 25 mV of vds_match_mv, since I1 falls below the cascodes' density (table above). So the row stays out of reach on this design: the pair's term alone (4.51 %) with the floor of 4.25 % gives 6.2 % in power, against the 4.9 % that the row allows with its mean. The design review's expectation of 5.0 to 5.2 % assumed the rest term of the old core.
 
 ## Output current over the supply
 
