@@ -26,39 +26,43 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 ## Results
 
-The table is taken from the datasheet (`doc/datasheet.md`, `python3 flow/datasheet.py --readme-table`), whose records come from the clean-clone `.ci/run` of 2026-12-25 at commit a5e33ce. That run calls `signoff run` on `signoff/replica.toml`, `signoff/ota.toml` and `signoff/paddock.toml`. The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror), which signoff's own table calls "met on the schematic" because not every block is extracted. The model rows compare the fitted Verilog-A model with those same netlists. The last two rows run on one drawn block alone. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator, whose one failing row, mismatch, stands in `signoff/pending` with every other open item (the nominal 18 mS, a crossing, the OTA's block bench and the later constant-fT output).
+The table is taken from the datasheet (`doc/datasheet.md`, `python3 flow/datasheet.py --readme-table`), whose records come from the clean-clone `.ci/run` of 2026-12-25 at commit 6708b07, run with an empty HOME. That run calls `signoff run` on `signoff/replica.toml`, `signoff/ota.toml` and `signoff/paddock.toml`. The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror), which signoff's own table calls "met on the schematic" because not every block is extracted. The model rows compare the fitted Verilog-A model with those same netlists. The last two rows run on one drawn block alone. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator, whose one failing row, mismatch, stands in `signoff/pending` with every other open item (the nominal 18 mS, a crossing, the OTA's block bench, the headroom findings, the placement check and the later constant-fT output). That run took 21 minutes on 8 cores while two design runs shared the machine, against the 15 minutes aimed at.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status | Figure |
 |---|---|---|---|---|---|---|---|
-| gm x Rref of each loaded RF cell at typical, untrimmed (transistors) | 0.985 to 1.015 | 0.99999 | tt | 0.99999 | 0.99999 | met | schematic, replica and OTA extracted |
-| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical (extracted core) | 0.94 to 1.06 | 1.0168 | ff_cold | 0.98467 | 1.0168 | met | schematic, replica and OTA extracted |
-| gm x Rref within +/-4 % over all corners (stretch) | 0.96 to 1.04 | 1.0168 | ff_cold | 0.98467 | 1.0168 | met (stretch) | schematic, replica and OTA extracted |
-| gm x Rref of output 0, mean +/- 3 sigma of 30 fixed-seed mismatch samples at typical (transistors) | 0.85 to 1.15 | 0.80922 | tt, 3sigma of 30 samples | 0.80922 | 1.1854 | missed, pending | schematic, replica and OTA extracted |
-| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 % | 1.883 % | ss_hot | 1.0015 | 1.883 | met | schematic, replica and OTA extracted |
-| supply rejection (dV/V)/(dI/I) to the RF cell drain current at 1 MHz (extracted core) | at least 26 dB | 36.227 dB | ss_hot | 36.227 | 40.043 | met | schematic, replica and OTA extracted |
-| supply current excluding outputs at typical, 1.2 V, 27 C (transistors) | at most 1.2 mA | 0.89774 mA | tt | 0.89774 | 0.89774 | met | schematic, replica and OTA extracted |
-| time from the start of a 10 us supply ramp to 95 % of final output current, slowest output (transistors) | at most 20 us | 11.333 us | ss_hot | 6.1421 | 11.333 | met | schematic, replica and OTA extracted |
-| least output current at the end of the start-up run: no zero-current state (transistors) | at least 50 uA | 104.31 uA | ss_cold | 104.31 | 156.48 | met | schematic, replica and OTA extracted |
-| servo loop phase margin by loop break (transistors) | at least 55 deg | 81.141 deg | ff_cold | 81.141 | 82.916 | met | schematic, replica and OTA extracted |
-| Verilog-A model against transistors on the RF cell gm, worst point over supply and temperature at each corner | at most 3 % | 1.024 % | ss_cold | 0.7958 | 1.024 | met | model |
+| gm x Rref of each loaded RF cell at typical, untrimmed (transistors) | 0.985 to 1.015 | 0.99748 | tt | 0.99748 | 0.99748 | met | schematic, replica and OTA extracted |
+| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical (extracted core) | 0.94 to 1.06 | 0.98286 | ss_hot | 0.98286 | 1.0145 | met | schematic, replica and OTA extracted |
+| gm x Rref within +/-4 % over all corners (stretch) | 0.96 to 1.04 | 0.98286 | ss_hot | 0.98286 | 1.0145 | met (stretch) | schematic, replica and OTA extracted |
+| gm x Rref of output 0, mean +/- 3 sigma of 30 fixed-seed mismatch samples at typical (transistors) | 0.85 to 1.15 | 1.2385 | tt, 3sigma of 30 samples | 0.77188 | 1.2385 | missed, pending | schematic, replica and OTA extracted |
+| output current change over 1.08 to 1.32 V, worst output (extracted core) | at most 2 % | 1.874 % | ss_hot | 1.1809 | 1.874 | met | schematic, replica and OTA extracted |
+| supply rejection (dV/V)/(dI/I) to the RF cell drain current at 1 MHz (extracted core) | at least 26 dB | 36.419 dB | ss_hot | 36.419 | 38.669 | met | schematic, replica and OTA extracted |
+| supply current excluding outputs at typical, 1.2 V, 27 C (transistors) | at most 1.2 mA | 0.86567 mA | tt | 0.86567 | 0.86567 | met | schematic, replica and OTA extracted |
+| time from the start of a 10 us supply ramp until the drain current of each loaded RF cell stays within 5 % of its final value, slowest output (transistors) | at most 20 us | 16.865 us | ss_hot | 9.9314 | 16.865 | met | schematic, replica and OTA extracted |
+| least output current at the end of the start-up run: no zero-current state (transistors) | at least 50 uA | 104.37 uA | ss_cold | 104.37 | 154.82 | met | schematic, replica and OTA extracted |
+| servo loop phase margin by loop break (transistors) | at least 55 deg | 64.75 deg | ff_cold | 64.75 | 77.318 | met | schematic, replica and OTA extracted |
+| Verilog-A model against transistors on the RF cell gm, worst point over supply and temperature at each corner | at most 3 % | 1.472 % | ss_cold | 0.6823 | 1.472 | met | model |
 | sign of the low-frequency loop gain by loop break, +1 for negative feedback | at least 0.5 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
 | final output current after release from a gate line at vss, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
-| final output current after release from a gate line at vdd, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
+| final output current after release from a gate line at vdd, against the normal ramp | 0.98 to 1.02 | 1 | ss_cold | 1 | 1 | met | schematic, replica and OTA extracted |
 | final output current after release from vc near Vt, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
 | final output current after release of the core from its zero state, supply settled, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
 | final output current with vcas 10 us late, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
 | final output current with vcas 10 us early, against the normal ramp | 0.98 to 1.02 | 1 | tt | 1 | 1 | met | schematic, replica and OTA extracted |
-| supply less the top of the replica's gate string: a larger gate step must leave the stop output its headroom | at least 0.3 | 0.31229 | ss_hot | 0.31229 | 0.31229 | met | schematic, replica and OTA extracted |
-| RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.96172 | ff_hot | 0.96172 | 0.96637 | met | schematic, replica and OTA extracted |
-| gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87778 | tt | 0.87778 | 0.87778 | met | schematic, replica and OTA extracted |
-| gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1578 | tt | 1.1578 | 1.1578 | met | schematic, replica and OTA extracted |
-| gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.033388 | ss_hot | 0.033388 | 0.033388 | met | schematic, replica and OTA extracted |
-| gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.030575 | ss_hot | 0.030575 | 0.030575 | met | schematic, replica and OTA extracted |
-| fT of the RF cell at output 0 biased by the generator (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 18.942 GHz | tt | 18.942 | 18.942 | met | schematic, replica and OTA extracted |
-| fT of the RF cell at output 0 biased by the generator, at every corner (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 17.54 GHz | ss_cold | 17.54 | 20.454 | met | schematic, replica and OTA extracted |
-| gm x Rref of every output from the Verilog-A model at typical, 1.2 V, 27 C, untrimmed | 0.985 to 1.015 | 1.005 | tt | 1.005 | 1.005 | met | model |
-| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical, with the drawn replica extracted | 0.94 to 1.06 | 1.0168 | ff_cold | 0.98468 | 1.0168 | met | extracted |
-| servo loop phase margin by loop break, with the drawn OTA extracted | at least 55 deg | 81.168 deg | ff_cold | 81.168 | 82.944 | met | extracted |
+| Vds of the replica pair (M1 and M2) against the RF cell's under its cascode, the larger difference: the replica must sit at the RF cell's Vds | at most 25 mV | 16.766 mV | ss_hot | 0.65984 | 16.766 | met | schematic, replica and OTA extracted |
+| change of bmcore's stop current against sbot's over 1.08 to 1.32 V, read across the gate string's two equal outer units | at most 0.2 % | 0.022611 % | ss_cold | 0.0012954 | 0.022611 | met | schematic, replica and OTA extracted |
+| RF cell drain current per source volt at 2.4 GHz through 50 Ohm, against its gm at 100 kHz: the bias feed must not load the RF gate | at least 0.8 | 0.97093 | ff_hot | 0.97093 | 0.97804 | met | schematic, replica and OTA extracted |
+| RF gate against its bias_tap input at the operating point, each output: leakage across R1 must not move the RF cell's bias | at most 1 mV | 0.040202 mV | ff_hot | 0.018032 | 0.040202 | met | schematic, replica and OTA extracted |
+| gm x Rref at trim code 000, about -12 % (the low end of the trim) | at most 0.9 | 0.87284 | tt | 0.87284 | 0.87284 | met | schematic, replica and OTA extracted |
+| gm x Rref at trim code 111, about +16 % (the high end of the trim) | at least 1.12 | 1.1635 | tt | 1.1635 | 1.1635 | met | schematic, replica and OTA extracted |
+| gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.036548 | ss_hot | 0.036548 | 0.036548 | met | schematic, replica and OTA extracted |
+| gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.034459 | ss_hot | 0.034459 | 0.034459 | met | schematic, replica and OTA extracted |
+| fT of the RF cell at output 0 biased by the generator (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 18.785 GHz | tt | 18.785 | 18.785 | met | schematic, replica and OTA extracted |
+| fT of the RF cell at output 0 biased by the generator, at every corner (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 17.452 GHz | ss_cold | 17.452 | 20.257 | met | schematic, replica and OTA extracted |
+| gm x Rref of every output from the Verilog-A model at typical, 1.2 V, 27 C, untrimmed | 0.985 to 1.015 | 1.0021 | tt | 1.0021 | 1.0021 | met | model |
+| Verilog-A model against transistors on the RF cell gm at trim codes 000, 011 and 111, worst point over supply and temperature at each corner | at most 3 % | 2.347 % | ss_cold | 1.544 | 2.347 | met | model |
+| Verilog-A model against transistors on the output current at trim codes 000, 011 and 111, worst point over supply and temperature at each corner (aim) | at most 3 % | 4.604 % | ss_cold | 2.967 | 4.604 | missed (stretch) | model |
+| gm x Rref of each loaded RF cell at every corner, +/-6 % of typical, with the drawn replica extracted | 0.94 to 1.06 | 0.98287 | ss_hot | 0.98287 | 1.0145 | met | extracted (replica alone) |
+| servo loop phase margin by loop break, with the drawn OTA extracted | at least 55 deg | 64.765 deg | ff_cold | 64.765 | 77.335 | met | extracted (OTA alone) |
 
 The datasheet gives every row at every corner with its margin, fT at the five corners, the area, the model's agreement and trim range, and the comparison with a plain constant-gm reference.
 
@@ -96,7 +100,7 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vcas | input | cascode gate bias of the RF cells, 1.0 V, gates only |
 | trim0, trim1, trim2 | input | static CMOS levels, default 011 |
-| iout0..iout3 | output | sourced currents, 122.5 uA at typical (signoff run of 2026-12-25, replica and OTA extracted), each into a bias_tap |
+| iout0..iout3 | output | sourced currents, 121.7 uA at typical (clean-clone CI run at 6708b07, 2026-12-25, replica and OTA extracted), each into a bias_tap |
 
 ## Operation
 
@@ -104,7 +108,7 @@ The servo compares the drains of the two replica stacks. Both cascodes carry I1 
 
 The specification lists a cascoded mirror, but the mirror has no cascodes. vdd less one tap Vgs leaves only 0.42 V at ss_hot and 1.08 V, too little for two PMOS, and the cascoded mirror sat 20 mV into triode there (Design review, Review of the drawn core, H3). Each PC and output unit is instead one wide device at 0.5 um (24 fingers of 10 um an output), and its drain sits near vc, because PC feeds MC and every output feeds a tap diode at MC's density. The ratio then holds without a cascode, and every mirror device keeps at least 0.18 V of Vds - Vdsat at the slow corners and crossings (`tclsh flow/headroom.tcl`, 2026-12-25, schematic).
 
-The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.95 mS (Rref = 91.3 Ohm) at typical in `signoff run signoff/paddock.toml` of 2026-12-25 with the replica and OTA extracted. At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
+The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.92 mS (Rref = 91.3 Ohm) at typical in the clean-clone CI run at 6708b07 (2026-12-25, replica and OTA extracted). At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
 
 bmcore's stop output drives the top of the gate string with one wide PMOS in weak inversion, because the string top leaves it only about 0.25 V at ss with bcs passives, 125 C and 1.08 V. A twin of it feeds a copy of sbot, and a small amplifier holds the twin's drain at the stop voltage, so the stop current follows sbot's whatever the supply (row stop_ratio_supply, at most 0.03 % over 1.08 to 1.32 V). The amplifier sees stop through a low-pass, so the stop current does not answer the string top's own movement inside the servo's bandwidth.
 

@@ -17,7 +17,7 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
             MC (diode) on vc                               --> RF cell gate
 ```
 
-Every output sources 122.5 uA at typical (signoff run signoff/paddock.toml, a5e33ce, 2026-12-25, startup_alive at tt, schematic with the replica and OTA extracted). The IP has no logic. The trim pins are static levels that select the injection bank, so it needs no logic testbench and no OpenROAD flow.
+Every output sources 121.7 uA at typical (signoff run signoff/paddock.toml, 6708b07, 2026-12-25, startup_alive at tt, schematic with the replica and OTA extracted). The IP has no logic. The trim pins are static levels that select the injection bank, so it needs no logic testbench and no OpenROAD flow.
 
 ## Ports
 
@@ -52,172 +52,196 @@ The margin is the distance to the nearer limit in the row's unit, positive when 
 
 | Row | Corner | Limit | Value | Margin | Figure | Run |
 |---|---|---|---|---|---|---|
-| gm_typical | tt | 0.985 to 1.015 | 0.99999 | +0.015 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners | tt | 0.94 to 1.06 | 0.99999 | +0.06 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ss_cold | 0.94 to 1.06 | 1.013 | +0.047 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ss_hot | 0.94 to 1.06 | 0.98467 | +0.0447 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ff_cold | 0.94 to 1.06 | 1.0168 | +0.0432 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ff_hot | 0.94 to 1.06 | 0.98926 | +0.0493 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners_stretch | tt | 0.96 to 1.04 | 0.99999 | +0.04 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners_stretch | ss_cold | 0.96 to 1.04 | 1.013 | +0.027 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners_stretch | ss_hot | 0.96 to 1.04 | 0.98467 | +0.0247 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners_stretch | ff_cold | 0.96 to 1.04 | 1.0168 | +0.0232 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners_stretch | ff_hot | 0.96 to 1.04 | 0.98926 | +0.0293 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_mismatch | tt, 3sigma of 30 samples | 0.85 to 1.15 | 0.80922 to 1.1854 | -0.0408 (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| iout_supply | tt | at most 2 % | 1.238 % | +0.762 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| iout_supply | ss_cold | at most 2 % | 1.0238 % | +0.976 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| iout_supply | ss_hot | at most 2 % | 1.883 % | +0.117 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| iout_supply | ff_cold | at most 2 % | 1.0015 % | +0.999 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| iout_supply | ff_hot | at most 2 % | 1.5852 % | +0.415 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| psrr | tt | at least 26 dB | 39.769 dB | +13.8 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| psrr | ss_cold | at least 26 dB | 40.043 dB | +14 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| psrr | ss_hot | at least 26 dB | 36.227 dB | +10.2 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| psrr | ff_cold | at least 26 dB | 38.807 dB | +12.8 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| psrr | ff_hot | at least 26 dB | 38.163 dB | +12.2 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| iq | tt | at most 1.2 mA | 0.89774 mA | +0.302 mA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_time | tt | at most 20 us | 7.7777 us | +12.2 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_time | ss_cold | at most 20 us | 8.3658 us | +11.6 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_time | ss_hot | at most 20 us | 11.333 us | +8.67 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_time | ff_cold | at most 20 us | 6.1421 us | +13.9 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_time | ff_hot | at most 20 us | 6.7979 us | +13.2 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_alive | tt | at least 50 uA | 122.47 uA | +72.5 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_alive | ss_cold | at least 50 uA | 104.31 uA | +54.3 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_alive | ss_hot | at least 50 uA | 130.96 uA | +81 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_alive | ff_cold | at least 50 uA | 128.64 uA | +78.6 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_alive | ff_hot | at least 50 uA | 156.48 uA | +106 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| phase_margin | tt | at least 55 deg | 82.239 deg | +27.2 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ss_cold | at least 55 deg | 82.916 deg | +27.9 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ss_hot | at least 55 deg | 82.733 deg | +27.7 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ff_cold | at least 55 deg | 81.141 deg | +26.1 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ff_hot | at least 55 deg | 82.343 deg | +27.3 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| model_gm | tt | at most 3 % | 0.7958 % | +2.2 % | model | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| model_gm | ss_cold | at most 3 % | 1.024 % | +1.98 % | model | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| model_gm | ss_hot | at most 3 % | 1.024 % | +1.98 % | model | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| model_gm | ff_cold | at most 3 % | 0.9628 % | +2.04 % | model | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| model_gm | ff_hot | at most 3 % | 0.9628 % | +2.04 % | model | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| loop_sign | tt | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| loop_sign | ss_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| loop_sign | ss_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| loop_sign | ff_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| loop_sign | ff_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_gnd | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_gnd | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_gnd | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_gnd | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_gnd | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_high | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_high | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_high | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_high | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_high | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_vt | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_vt | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_vt | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_vt | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_vt | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_core | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_core | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_core | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_core | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_core | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| startup_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| string_headroom | ss_hot | at least 0.3 | 0.31229 | +0.0123 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| rf_2g4 | tt | at least 0.8 | 0.96443 | +0.164 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| rf_2g4 | ss_cold | at least 0.8 | 0.96637 | +0.166 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| rf_2g4 | ss_hot | at least 0.8 | 0.96497 | +0.165 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| rf_2g4 | ff_cold | at least 0.8 | 0.96236 | +0.162 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| rf_2g4 | ff_hot | at least 0.8 | 0.96172 | +0.162 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| trim_code0 | tt | at most 0.9 | 0.87778 | +0.0222 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| trim_code7 | tt | at least 1.12 | 1.1578 | +0.0378 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| trim_step6_ss_hot | ss_hot | at least 0.02 | 0.033388 | +0.0134 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| trim_step7_ss_hot | ss_hot | at least 0.02 | 0.030575 | +0.0106 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| ft_typical | tt | at least 10 GHz | 18.942 GHz | +8.94 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| ft_corners | tt | at least 10 GHz | 18.942 GHz | +8.94 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| ft_corners | ss_cold | at least 10 GHz | 17.54 GHz | +7.54 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| ft_corners | ss_hot | at least 10 GHz | 17.584 GHz | +7.58 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| ft_corners | ff_cold | at least 10 GHz | 20.3 GHz | +10.3 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| ft_corners | ff_hot | at least 10 GHz | 20.454 GHz | +10.5 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| model_typical | tt | 0.985 to 1.015 | 1.005 | +0.00998 | model | signoff run signoff/paddock.toml, a5e33ce, 2026-12-25 |
-| gm_corners | tt | 0.94 to 1.06 | 1 | +0.06 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ss_cold | 0.94 to 1.06 | 1.013 | +0.047 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ss_hot | 0.94 to 1.06 | 0.98468 | +0.0447 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ff_cold | 0.94 to 1.06 | 1.0168 | +0.0432 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| gm_corners | ff_hot | 0.94 to 1.06 | 0.98927 | +0.0493 | extracted (replica alone) | signoff run signoff/replica.toml, a5e33ce, 2026-12-25 |
-| phase_margin | tt | at least 55 deg | 82.268 deg | +27.3 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ss_cold | at least 55 deg | 82.944 deg | +27.9 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ss_hot | at least 55 deg | 82.757 deg | +27.8 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ff_cold | at least 55 deg | 81.168 deg | +26.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
-| phase_margin | ff_hot | at least 55 deg | 82.371 deg | +27.4 deg | extracted (OTA alone) | signoff run signoff/ota.toml, a5e33ce, 2026-12-25 |
+| gm_typical | tt | 0.985 to 1.015 | 0.99748 | +0.0125 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners | tt | 0.94 to 1.06 | 0.99748 | +0.0575 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners | ss_hot | 0.94 to 1.06 | 0.98286 | +0.0429 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners | ff_hot | 0.94 to 1.06 | 0.98494 | +0.0449 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners_stretch | tt | 0.96 to 1.04 | 0.99748 | +0.0375 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners_stretch | ss_cold | 0.96 to 1.04 | 1.0145 | +0.0255 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners_stretch | ss_hot | 0.96 to 1.04 | 0.98286 | +0.0229 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners_stretch | ff_cold | 0.96 to 1.04 | 1.0138 | +0.0262 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners_stretch | ff_hot | 0.96 to 1.04 | 0.98494 | +0.0249 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_mismatch | tt, 3sigma of 30 samples | 0.85 to 1.15 | 0.77188 to 1.2385 | -0.0885 (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| iout_supply | tt | at most 2 % | 1.4003 % | +0.6 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| iout_supply | ss_cold | at most 2 % | 1.3047 % | +0.695 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| iout_supply | ss_hot | at most 2 % | 1.874 % | +0.126 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| iout_supply | ff_cold | at most 2 % | 1.1809 % | +0.819 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| iout_supply | ff_hot | at most 2 % | 1.844 % | +0.156 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| psrr | tt | at least 26 dB | 38.669 dB | +12.7 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| psrr | ss_cold | at least 26 dB | 38.411 dB | +12.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| psrr | ss_hot | at least 26 dB | 36.419 dB | +10.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| psrr | ff_cold | at least 26 dB | 38.313 dB | +12.3 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| psrr | ff_hot | at least 26 dB | 36.557 dB | +10.6 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| iq | tt | at most 1.2 mA | 0.86567 mA | +0.334 mA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_time | tt | at most 20 us | 13.044 us | +6.96 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_time | ss_cold | at most 20 us | 15.769 us | +4.23 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_time | ss_hot | at most 20 us | 16.865 us | +3.13 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_time | ff_cold | at most 20 us | 10.397 us | +9.6 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_time | ff_hot | at most 20 us | 9.9314 us | +10.1 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_alive | tt | at least 50 uA | 121.69 uA | +71.7 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_alive | ss_cold | at least 50 uA | 104.37 uA | +54.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_alive | ss_hot | at least 50 uA | 130.14 uA | +80.1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_alive | ff_cold | at least 50 uA | 127.76 uA | +77.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_alive | ff_hot | at least 50 uA | 154.82 uA | +105 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| phase_margin | tt | at least 55 deg | 70.741 deg | +15.7 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| phase_margin | ss_cold | at least 55 deg | 70.996 deg | +16 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| phase_margin | ss_hot | at least 55 deg | 77.318 deg | +22.3 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| phase_margin | ff_cold | at least 55 deg | 64.75 deg | +9.75 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| phase_margin | ff_hot | at least 55 deg | 72.232 deg | +17.2 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_gm | tt | at most 3 % | 0.897 % | +2.1 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_gm | ss_cold | at most 3 % | 1.472 % | +1.53 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_gm | ss_hot | at most 3 % | 1.472 % | +1.53 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_gm | ff_cold | at most 3 % | 0.6823 % | +2.32 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_gm | ff_hot | at most 3 % | 0.6823 % | +2.32 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| loop_sign | tt | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| loop_sign | ss_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| loop_sign | ss_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| loop_sign | ff_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| loop_sign | ff_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_gnd | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_gnd | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_gnd | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_gnd | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_gnd | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_high | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_high | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_high | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_high | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_high | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_vt | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_vt | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_vt | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_vt | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_vt | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_core | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_core | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_core | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_core | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_core | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| startup_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| vds_match_mv | tt | at most 25 mV | 0.65984 mV | +24.3 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| vds_match_mv | ss_cold | at most 25 mV | 10.101 mV | +14.9 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| vds_match_mv | ss_hot | at most 25 mV | 16.766 mV | +8.23 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| vds_match_mv | ff_cold | at most 25 mV | 14.806 mV | +10.2 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| vds_match_mv | ff_hot | at most 25 mV | 14.789 mV | +10.2 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| stop_ratio_supply | tt | at most 0.2 % | 0.0012954 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| stop_ratio_supply | ss_cold | at most 0.2 % | 0.022611 % | +0.177 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| stop_ratio_supply | ss_hot | at most 0.2 % | 0.0024169 % | +0.198 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| stop_ratio_supply | ff_cold | at most 0.2 % | 0.001411 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| stop_ratio_supply | ff_hot | at most 0.2 % | 0.014281 % | +0.186 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| rf_2g4 | tt | at least 0.8 | 0.97493 | +0.175 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| rf_2g4 | ss_cold | at least 0.8 | 0.97804 | +0.178 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| rf_2g4 | ss_hot | at least 0.8 | 0.97614 | +0.176 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| rf_2g4 | ff_cold | at least 0.8 | 0.97185 | +0.172 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| rf_2g4 | ff_hot | at least 0.8 | 0.97093 | +0.171 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| tap_offset | tt | at most 1 mV | 0.021393 mV | +0.979 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| tap_offset | ss_cold | at most 1 mV | 0.018032 to 0.018032 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| tap_offset | ss_hot | at most 1 mV | 0.018099 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| tap_offset | ff_cold | at most 1 mV | 0.031733 mV | +0.968 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| tap_offset | ff_hot | at most 1 mV | 0.040202 mV | +0.96 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| trim_code0 | tt | at most 0.9 | 0.87284 | +0.0272 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| trim_code7 | tt | at least 1.12 | 1.1635 | +0.0435 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| trim_step6_ss_hot | ss_hot | at least 0.02 | 0.036548 | +0.0165 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| trim_step7_ss_hot | ss_hot | at least 0.02 | 0.034459 | +0.0145 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| ft_typical | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| ft_corners | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| ft_corners | ss_cold | at least 10 GHz | 17.452 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| ft_corners | ss_hot | at least 10 GHz | 17.452 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| ft_corners | ff_cold | at least 10 GHz | 20.12 GHz | +10.1 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| ft_corners | ff_hot | at least 10 GHz | 20.257 GHz | +10.3 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_typical | tt | 0.985 to 1.015 | 1.0021 | +0.0129 | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_trim | tt | at most 3 % | 2.032 % | +0.968 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_trim | ss_cold | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_trim | ss_hot | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_trim | ff_cold | at most 3 % | 1.544 % | +1.46 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_trim | ff_hot | at most 3 % | 1.544 % | +1.46 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_iout | tt | at most 3 % | 4.065 % | -1.07 % (missed) | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_iout | ss_cold | at most 3 % | 4.604 % | -1.6 % (missed) | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_iout | ss_hot | at most 3 % | 4.604 % | -1.6 % (missed) | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_iout | ff_cold | at most 3 % | 2.967 % | +0.033 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| model_iout | ff_hot | at most 3 % | 2.967 % | +0.033 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
+| gm_corners | tt | 0.94 to 1.06 | 0.9975 | +0.0575 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
+| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
+| gm_corners | ss_hot | 0.94 to 1.06 | 0.98287 | +0.0429 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
+| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
+| gm_corners | ff_hot | 0.94 to 1.06 | 0.98495 | +0.045 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
+| phase_margin | tt | at least 55 deg | 70.761 deg | +15.8 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
+| phase_margin | ss_cold | at least 55 deg | 71.012 deg | +16 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
+| phase_margin | ss_hot | at least 55 deg | 77.335 deg | +22.3 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
+| phase_margin | ff_cold | at least 55 deg | 64.765 deg | +9.77 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
+| phase_margin | ff_hot | at least 55 deg | 72.251 deg | +17.3 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
 
 ## fT of the loaded RF cell
 
-The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row (signoff run signoff/paddock.toml, a5e33ce, 2026-12-25, schematic with the replica and OTA extracted).
+The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row (signoff run signoff/paddock.toml, 6708b07, 2026-12-25, schematic with the replica and OTA extracted).
 
 | Corner | fT |
 |---|---|
-| tt | 18.9 GHz |
+| tt | 18.8 GHz |
 | ss_cold | 17.5 GHz |
-| ss_hot | 17.6 GHz |
-| ff_cold | 20.3 GHz |
-| ff_hot | 20.5 GHz |
+| ss_hot | 17.5 GHz |
+| ff_cold | 20.1 GHz |
+| ff_hot | 20.3 GHz |
 
 ## Model
 
-The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V (signoff run signoff/paddock.toml, a5e33ce, 2026-12-25).
+The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, at trim codes 000, 011 and 111 (signoff run signoff/paddock.toml, 6708b07, 2026-12-25). The table gives the worst difference over those points at each corner, on the RF cell's gm and on the output current. The other codes were not compared with transistors, so the trim table below is the model's between those three codes.
 
-| Corner | Worst gm difference, model against transistors |
-|---|---|
-| tt | 0.80 % |
-| ss_cold | 1.02 % |
-| ss_hot | 1.02 % |
-| ff_cold | 0.96 % |
-| ff_hot | 0.96 % |
+| Corner | gm, code 011 | gm, codes 000, 011 and 111 | output current, codes 000, 011 and 111 |
+|---|---|---|---|
+| tt | 0.90 % | 2.03 % | 4.07 % |
+| ss_cold | 1.47 % | 2.35 % | 4.60 % |
+| ss_hot | 1.47 % | 2.35 % | 4.60 % |
+| ff_cold | 0.68 % | 1.54 % | 2.97 % |
+| ff_hot | 0.68 % | 1.54 % | 2.97 % |
 
 ## Area
 
-The replica and the OTA are drawn. For the other blocks we estimate the area from their gate and rppd area, scaled by the drawn blocks' ratio of layout area to that device area, plus 1.15 times their cap_cmim area. The ratio is 2.9 for the replica, whose device area is mostly its rppd string, and 11.7 for the OTA, whose small devices sit among guards and wiring, so each estimate is given as the range between the two. Each bias_tap is placed beside its RF cell, and its 32 pF MIM capacitor is most of the total.
+The replica and the OTA are drawn. For the other blocks we estimate the area from their gate and rppd area, scaled by the drawn blocks' ratio of layout area to that device area, plus 1.15 times their cap_cmim area. The ratio is 2.9 for the replica, whose device area is mostly its rppd string, and 12.4 for the OTA, whose small devices sit among guards and wiring, so each estimate is given as the range between the two. Each bias_tap is placed beside its RF cell. Its figure, where the records have one, is the sum of the footprints that the kit's Magic generators give for its netlist (R1 as one array of 20 strips, the MIM as one array of two units), with no wiring between them.
 
 | Block | Instances | Area each | Figure |
 |---|---|---|---|
-| replica | 1 | 920 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit a5e33ce, 2026-12-25) |
-| ota | 1 | 6164 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit a5e33ce, 2026-12-25) |
-| bmcore | 1 | 16317 to 63972 um2 | estimate, not drawn |
-| mirror | 1 | 817 to 3274 um2 | estimate, not drawn |
-| bias_tap | 4 | 24907 to 26090 um2 | estimate, not drawn |
-| total with four bias_tap | | 123847 to 178692 um2 | estimate |
+| replica | 1 | 920 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 6708b07, 2026-12-25) |
+| ota | 1 | 7261 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 6708b07, 2026-12-25) |
+| bmcore | 1 | 30449 to 113895 um2 | estimate, not drawn |
+| mirror | 1 | 2114 to 8940 um2 | estimate, not drawn |
+| bias_tap | 4 | 3273 um2 | the kit's generator footprints from the netlist (flow/tap_area.py), not drawn |
+| total with four bias_tap | | 53839 to 144110 um2 | estimate |
 
 ## Against a plain constant-gm reference
 
-The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd (generated by make compare at commit c9d6d0c with local changes on 2026-12-25, schematic), beside our own gm_corners figures (signoff run signoff/paddock.toml, a5e33ce, 2026-12-25, schematic with the replica and OTA extracted). Its core pair is drawn once at 1 um, where the devices are nearest the square law that the reference rests on, and once at the RF cell's own 0.13 um, each with Rset set for the same gm at typical. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: 34.8 % for the 1 um core, 25.2 % for the 0.13 um core and 3.2 % for paddock-bias.
+The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd (generated by make compare at commit c9d6d0c with local changes on 2026-12-25, schematic), beside our own gm_corners figures (signoff run signoff/paddock.toml, 6708b07, 2026-12-25, schematic with the replica and OTA extracted). Its core pair is drawn once at 1 um, where the devices are nearest the square law that the reference rests on, and once at the RF cell's own 0.13 um, each with Rset set for the same gm at typical. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: 34.8 % for the 1 um core, 25.2 % for the 0.13 um core and 3.2 % for paddock-bias.
 
 | Corner | 1 um core, gm | 1 um core, gm x Rref | 0.13 um core, gm | 0.13 um core, gm x Rref | paddock-bias, gm x Rref |
 |---|---|---|---|---|---|
-| tt | 10.95 mS | 1.000 | 10.95 mS | 1.000 | 1.0000 |
-| ss_cold | 8.24 mS | 0.819 | 8.47 mS | 0.842 | 1.0130 |
-| ss_hot | 10.07 mS | 1.030 | 8.71 mS | 0.891 | 0.9847 |
-| ff_cold | 11.87 mS | 0.967 | 13.41 mS | 1.094 | 1.0168 |
-| ff_hot | 13.92 mS | 1.167 | 12.97 mS | 1.088 | 0.9893 |
+| tt | 10.95 mS | 1.000 | 10.95 mS | 1.000 | 0.9975 |
+| ss_cold | 8.24 mS | 0.819 | 8.47 mS | 0.842 | 1.0145 |
+| ss_hot | 10.07 mS | 1.030 | 8.71 mS | 0.891 | 0.9829 |
+| ff_cold | 11.87 mS | 0.967 | 13.41 mS | 1.094 | 1.0138 |
+| ff_hot | 13.92 mS | 1.167 | 12.97 mS | 1.088 | 0.9849 |
 
 ## Trim
 
-The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the least and greatest figure of the model over the supplies and temperatures it was run at, for the lowest, the default and the highest code (generated by flow/model_trim.py (make model-trim) from the Verilog-A model, output 0; run: model parameters fitted by the model bench (signoff sim, replica and OTA extracted) at commit a5e33ce, 2026-12-25).
+The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the least and greatest figure of the model over the supplies and temperatures it was run at, for the lowest, the default and the highest code (generated by flow/model_trim.py (make model-trim) from the Verilog-A model, output 0; run: model parameters fitted by the model bench (signoff sim, replica and OTA extracted) at commit 90945a9, 2026-12-25).
 
 | Corner | Conditions | Code 000 | Code 011 | Code 111 |
 |---|---|---|---|---|
-| tt | -40 to 125 C, 1.08 to 1.32 V | 0.875 to 0.903 | 0.981 to 1.018 | 1.106 to 1.160 |
-| ss_cold | -40 to 125 C, 1.08 to 1.32 V | 0.871 to 0.901 | 0.983 to 1.019 | 1.100 to 1.160 |
-| ss_hot | -40 to 125 C, 1.08 to 1.32 V | 0.871 to 0.901 | 0.983 to 1.019 | 1.100 to 1.160 |
-| ff_cold | -40 to 125 C, 1.08 to 1.32 V | 0.881 to 0.909 | 0.987 to 1.024 | 1.117 to 1.169 |
-| ff_hot | -40 to 125 C, 1.08 to 1.32 V | 0.881 to 0.909 | 0.987 to 1.024 | 1.117 to 1.169 |
+| tt | -40 to 125 C, 1.08 to 1.32 V | 0.870 to 0.897 | 0.986 to 1.017 | 1.125 to 1.170 |
+| ss_cold | -40 to 125 C, 1.08 to 1.32 V | 0.866 to 0.892 | 0.988 to 1.018 | 1.116 to 1.171 |
+| ss_hot | -40 to 125 C, 1.08 to 1.32 V | 0.866 to 0.892 | 0.988 to 1.018 | 1.116 to 1.171 |
+| ff_cold | -40 to 125 C, 1.08 to 1.32 V | 0.874 to 0.900 | 0.992 to 1.020 | 1.141 to 1.174 |
+| ff_hot | -40 to 125 C, 1.08 to 1.32 V | 0.874 to 0.900 | 0.992 to 1.020 | 1.141 to 1.174 |
 
 ![gm x Rref against trim code](img/trim.png)
 
@@ -225,13 +249,12 @@ The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 
 
 | Item | Best figure | Reason |
 |---|---|---|
-| gm_mismatch (0.85 to 1.15) | 0.80922 to 1.1854 | 3 sigma of 30 fixed-seed samples at typical spans 0.809 to 1.185 with the replica and OTA extracted (limit 0.85 to 1.15, signoff run signoff/paddock.toml of 2026-12-25). Over 300 samples the design gives sigma 5.79 +/- 0.24 % (3 sigma band 0.824 to 1.170), and the devices other than the replica pair leave 4.0 % even with a perfect pair, against about 4.2 % needed (make mismatch-study, 2026-12-25, schematic). A larger gate step narrows the pair's term (5.05 +/- 0.21 % at two thirds more step) but loses string_headroom and iout_supply at ss_hot, and MC of 6 fingers gives no gain beyond its standard error. Eight recorded attempts in Design failures, Mismatch of gm x Rref; the best 30-sample band, 0.882 to 1.148, was with an earlier core |
-| model_trim (at most 3 %) | none | not run |
-| nominal gm of 18 mS | see the reason | the specification's nominal 18 mS is out of reach of the cascoded RF cell, which gives 10.95 mS at 1.25 mA at typical (gm bench in signoff run signoff/paddock.toml of 2026-12-25, replica and OTA extracted); its highest gm with the cascode gate at 1.0 V is 16.1 mS at tt, 14.5 at ss_cold, 12.0 at ss_hot, 19.4 at ff_cold and 15.7 at ff_hot (make blocks, rfcell_peak, schematic). The cell stays at 1.25 mA because at 1.5 mA the +12 % code at ss_hot would ask more than its 12.0 mS peak |
+| gm_mismatch (0.85 to 1.15) | 0.77188 to 1.2385 | 3 sigma of 30 fixed-seed samples at typical spans 0.771 to 1.239 with the replica and OTA extracted (limit 0.85 to 1.15, signoff run signoff/paddock.toml of 2026-12-25 on the repaired design). Over 300 samples the repaired design gives sigma 6.13 +/- 0.25 % (pair 4.51, tap diode 3.14, rest 1.87, MC 1.84, RF cell 1.18 %), against at most 4.9 % that the row allows with its mean of 0.9996 (make mismatch-study, built, 2026-12-25, schematic). The stop output's loop raised the rest from 1.13 to 1.87 %. The steps of 1.25 and 1.33 times lose vds_match_mv at ss_hot (44 and 53 mV against 25), so no larger step is kept. Attempts and the analysis are in Design failures, Mismatch of gm x Rref |
+| nominal gm of 18 mS | see the reason | the specification's nominal 18 mS is out of reach of the cascoded RF cell, which gives about 11 mS at 1.25 mA at typical (gm bench, signoff sim signoff/paddock.toml gm --corner tt of 2026-12-25, replica and OTA extracted); its highest gm with the cascode gate at 1.0 V is 16.1 mS at tt, 14.5 at ss_cold, 12.0 at ss_hot, 19.4 at ff_cold and 15.7 at ff_hot (make blocks, rfcell_peak, schematic). The cell stays at 1.25 mA because at 1.5 mA the +12 % code at ss_hot would ask more than its 12.0 mS peak |
 
 ## Curves
 
-The curves are from the block decks plot_startup, plot_temp and plot_supply (make plots at commit fbe5b8f, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
+The curves are from the block decks plot_startup, plot_temp and plot_supply (make plots at commit d539f8d, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 
