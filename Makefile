@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_res_bcs ff_res_wcs
 GENERATOR := benches/gm.sp benches/supply.sp benches/startup.sp
 
-.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records datasheet model model-trim headroom tap-area
+.PHONY: all setup test unit signoff sim blocks crossings lock clean mismatch-study plots layout rules layout-plots compare records datasheet model model-trim headroom tap-area xschem
 
 all: setup signoff
 
@@ -121,3 +121,17 @@ STUDY_VARIANTS := built mc6 dv125 dv125_mc6 dv133 dv133_mc6
 STUDY_SAMPLES ?= 300
 mismatch-study:
 	for variant in $(STUDY_VARIANTS); do tclsh flow/mismatch_study.tcl $(STUDY_SAMPLES) $$variant || exit 1; done
+
+# the top level's xschem testbench, netlisted in batch (no X display) into
+# build/xschem. The old netlist goes first, because a failed run writes none
+# and a stale one would pass.
+XSCHEM ?= xschem
+XSCHEM_SRC ?= xschem
+XSCHEM_OUT ?= build/xschem
+xschem:
+	command -v $(XSCHEM) >/dev/null || { echo "missing tool: $(XSCHEM)" >&2; exit 1; }
+	mkdir -p $(XSCHEM_OUT)
+	rm -f $(XSCHEM_OUT)/paddock_bias_tb.spice
+	$(XSCHEM) -n -s -q -x -r --rcfile $(XSCHEM_SRC)/xschemrc -o $(XSCHEM_OUT) \
+		--netlist_filename paddock_bias_tb.spice $(XSCHEM_SRC)/paddock_bias_tb.sch </dev/null
+	test -s $(XSCHEM_OUT)/paddock_bias_tb.spice

@@ -24,8 +24,9 @@ xrf  rfx rfgate vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 * Generator, four loads and a second gate string for Rref. The string is
 * held at its own operating common mode (0.75 V top, 0.55 V bottom), and
 * Rref = RS / (6 k) with k = 30 at the default code.
-.subckt dut vdd vss vcas vrf trim0 trim1 trim2 acg=0
-xbias vdd vss vcas trim0 trim1 trim2 iout0 iout1 iout2 iout3 paddock_bias
+.subckt dut vdd vss vcas vrf trim0 trim1 trim2 en acg=0
+ren en enable 1k
+xbias vdd vss vcas trim0 trim1 trim2 enable iout0 iout1 iout2 iout3 paddock_bias
 xl0 iout0 vcas vrf vss rf_load acg={acg}
 xl1 iout1 vcas vrf vss rf_load acg={acg}
 xl2 iout2 vcas vrf vss rf_load acg={acg}

@@ -7,7 +7,7 @@
 * instantiated as xdut with the generator as xbias, so the operating-point
 * hints reach it.
 .subckt ft_dut vdd vss vcas vrf rfg rfd
-xbias vdd vss vcas vdd vdd vss iout0 iout1 iout2 iout3 paddock_bias
+xbias vdd vss vcas vdd vdd vss vdd iout0 iout1 iout2 iout3 paddock_bias
 xl1 iout1 vcas vrf vss rf_load
 xl2 iout2 vcas vrf vss rf_load
 xl3 iout3 vcas vrf vss rf_load

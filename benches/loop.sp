@@ -10,10 +10,10 @@ vrfs vrf 0 {vrf}
 * string centre sits on vc, and vbreak carries the injected signal.
 * Voltage injection is exact enough here, because MC's 1/gm (about
 * 0.5 kOhm) is far below the string centre's load (gates only).
-xcore vdd 0 vdd vdd 0 stop sbot inj iota bmcore
+xcore vdd 0 vdd vdd 0 vdd stop sbot inj iota pd bmcore
 xrep  vdd 0 vcas vc mc stop sbot inj d1 d2 g1 replica
-xamp  vdd 0 d1 d2 gate iota vcas g1 ota
-xdist vdd 0 gate mc iout0 iout1 iout2 iout3 mirror
+xamp  vdd 0 d1 d2 gate iota vcas g1 vdd ota
+xdist vdd 0 gate mc iout0 iout1 iout2 iout3 pd mirror
 xw1 d1   0   cparasitic c=15f
 xw2 d2   0   cparasitic c=15f
 xw3 gate vdd cparasitic c=30f

@@ -177,6 +177,11 @@ def balance(folder, netlist):
                 step[key] = high[key]
                 continue
             slope = (error_high[key] - error_low[key]) / (high[key] - low[key])
+            # Within a few uV the printed error stops moving with steps of
+            # under 1 uV, which is the solver's own resolution at reltol=1e-4.
+            if slope == 0 and abs(error_high[key]) < 1e-5:
+                step[key] = high[key]
+                continue
             if slope == 0:
                 fail(f"core: the loads do not move with vc at {key}")
             step[key] = high[key] - min(max(error_high[key] / slope, -0.02), 0.02)

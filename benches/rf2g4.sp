@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}
 rcas vcasq vcas 1k
 vrfs vrf 0 {vrf}
-xbias vdd 0 vcas vdd vdd 0 iout0 iout1 iout2 iout3 paddock_bias
+xbias vdd 0 vcas vdd vdd 0 vdd iout0 iout1 iout2 iout3 paddock_bias
 xl1 iout1 vcas vrf 0 rf_load acg=1
 xl2 iout2 vcas vrf 0 rf_load
 xl3 iout3 vcas vrf 0 rf_load

@@ -1,7 +1,12 @@
 * startup_gnd: release from a gate line held at vss, supply settled
-.include $ROOT/benches/release.spice
+.param reference=1 case=1
+.control
+set measure=2
+.endc
+.include $ROOT/benches/transient.spice
 
 vsupc vddc 0 dc {vdd}
 vcasc vcasqc 0 dc {vcas}
+venc enc vddc dc 0
 .ic v(xcase.xbias.gate)=0
 .end

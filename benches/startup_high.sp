@@ -1,7 +1,12 @@
 * startup_high: release from a gate line held at vdd, supply settled
-.include $ROOT/benches/release.spice
+.param reference=1 case=1
+.control
+set measure=2
+.endc
+.include $ROOT/benches/transient.spice
 
 vsupc vddc 0 dc {vdd}
 vcasc vcasqc 0 dc {vcas}
+venc enc vddc dc 0
 .ic v(xcase.xbias.gate)={vdd}
 .end

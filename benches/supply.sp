@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}
 rcas vcasq vcas 1k
 vrfs vrf 0 {vrf}
-xdut vdd 0 vcas vrf vdd vdd 0 dut
+xdut vdd 0 vcas vrf vdd vdd 0 vdd dut
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ vrfs vrf 0 {vrf}
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
-xdut vdd 0 vcas vrf t0 t1 t2 dut acg=1
+xdut vdd 0 vcas vrf t0 t1 t2 vdd dut acg=1
 
 .control
 set num_threads=1

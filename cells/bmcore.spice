@@ -1,5 +1,5 @@
 * bmcore: beta-multiplier current core, start-up and trimmed PMOS bank
-.subckt bmcore vdd vss trim0 trim1 trim2 stop sbot inj iota
+.subckt bmcore vdd vss trim0 trim1 trim2 en stop sbot inj iota pd
 
 * Every PMOS mirror finger is 8u/2u at about IB/5 and has its own 2u source
 * switch with its gate at vss (or at a trim inverter), so the switch drop is
@@ -40,8 +40,8 @@ xboost boost nd vss  vss  sg13_lv_nmos w=2u l=2.5u ng=1
 * ss_cold. Its gate is on the nc branch, which conducts as soon as pg does,
 * so pc comes up with the core.
 xswp  sp   vss  vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=2
-xpd   pd   pd   sp   vdd  sg13_lv_pmos w=16u l=2u ng=2
-xpdc  pc   pc   pd   vdd  sg13_lv_pmos w=48u l=1u ng=3
+xpd   pcd  pcd  sp   vdd  sg13_lv_pmos w=16u l=2u ng=2
+xpdc  pc   pc   pcd  vdd  sg13_lv_pmos w=48u l=1u ng=3
 xnp   pc   ny   vss  vss  sg13_lv_nmos w=4u l=2u ng=1
 
 * NMOS cascode bias
@@ -58,7 +58,7 @@ xncx  ny   ny   vss  vss  sg13_lv_nmos w=4u l=2u ng=1
 * conducts, the sense device wins and su sits a few mV above vss. The
 * second kick holds pc low meanwhile, since the cascode-line stack needs
 * nearly 1 V at ss_cold and its sink conducts only once the diode line does.
-xsup  su   vss  vdd  vdd  sg13_lv_pmos w=0.3u l=20u ng=1
+xsup  su   pd   vdd  vdd  sg13_lv_pmos w=0.3u l=20u ng=1
 xsen  su   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xkick pg   su   vss  vss  sg13_lv_nmos w=0.3u l=4u ng=1
 xkickc pc  su   vss  vss  sg13_lv_nmos w=0.3u l=4u ng=1
@@ -127,6 +127,26 @@ xpc4  inj  pc   p4   vdd  sg13_lv_pmos w=384u l=1u ng=24
 * capacitor softens that step (pc stays above 0.13 V), which ngspice needs
 * to get through the release from a high gate line at ff_hot.
 xcpc  pc   vdd  cap_cmim w=20u l=20u
+
+* power-down
+* With en low the diode lines, the stop amplifier and the kick are held at
+* their off rails, so nothing conducts and no gate or capacitor floats.
+* The stop output is pulled down, which takes the whole gate string and
+* the replica to vss. inj is pulled up, so the replica's M2 cascode is off
+* while vcas stays up.
+xinvpd pd   en   vdd  vss  bmcore_inverter
+xoffpg pg   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+xoffpc pc   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+xoffsg sg   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+xoffsy sy   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+xoffin inj  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+xoffng ng   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffnc nc   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffsu su   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffbo boost pd  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffst stop pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffrd rd   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffio iota pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire loads
 * The gate-line loads are tied to vdd so that the lines ride the supply.

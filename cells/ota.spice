@@ -1,5 +1,5 @@
 * ota: two-stage Miller OTA of the servo loop
-.subckt ota vdd vss inp inn out ib vcas sense
+.subckt ota vdd vss inp inn out ib vcas sense en
 
 * bias reference
 xbias foot ib vss vss sg13_lv_nmos w=8u l=1u ng=4 $ 2.5 uA a finger at 10 uA, the unit of every mirror below
@@ -63,5 +63,15 @@ xclift first csen vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 * Conducts only while D1 is below vcas - Vt, where the replica cascode
 * leaves saturation; it then pulls first down and lifts the gate line.
 xd1g first vcas inp vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* power-down
+* The bias is pulled to vss in bmcore. These hold the PMOS gates at vdd,
+* the gate line among them, so the mirror is off, and sdet high, so the
+* servo's start-up is armed for the wake.
+xofffirst first en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoffout out en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xoffpbias pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoffmirror mirror en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoffsdet sdet en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .ends ota

@@ -1,10 +1,10 @@
 * paddock_bias: gm-servo bias generator, top level
 
-.subckt paddock_bias vdd vss vcas trim0 trim1 trim2 iout0 iout1 iout2 iout3
-xcore vdd vss trim0 trim1 trim2 stop sbot inj iota bmcore
+.subckt paddock_bias vdd vss vcas trim0 trim1 trim2 en iout0 iout1 iout2 iout3
+xcore vdd vss trim0 trim1 trim2 en stop sbot inj iota pd bmcore
 xrep  vdd vss vcas vc vc stop sbot inj d1 d2 g1 replica
-xamp  vdd vss d1 d2 gate iota vcas g1 ota
-xdist vdd vss gate vc iout0 iout1 iout2 iout3 mirror
+xamp  vdd vss d1 d2 gate iota vcas g1 en ota
+xdist vdd vss gate vc iout0 iout1 iout2 iout3 pd mirror
 
 * Wire loads between blocks
 xw1 d1   vss cparasitic c=15f

@@ -20,6 +20,7 @@ PORTS = {
     "trim0": ("input", "trim code bit 0 (LSB), static CMOS level"),
     "trim1": ("input", "trim code bit 1, static CMOS level"),
     "trim2": ("input", "trim code bit 2 (MSB), static CMOS level"),
+    "en": ("input", "enable, active high, static CMOS level. Low turns the generator and its RF cells off"),
     "iout0": ("output", "sourced bias current into the bias_tap of RF cell 0"),
     "iout1": ("output", "sourced bias current into the bias_tap of RF cell 1"),
     "iout2": ("output", "sourced bias current into the bias_tap of RF cell 2"),

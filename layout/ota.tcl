@@ -168,7 +168,7 @@ foreach part {1 2 3} {
     set bottom [row $ceiling vdd {first} {out} [list [list xdrive$part 4 0.5 34 out first vdd]]]
     set ceiling [expr {$bottom - 0.4}]
 }
-set bottom [row $ceiling vdd {pbias mirror sdet sdetn out} {sdsrc first sdetn sdet pbias cascode mirror csen} {
+set bottom [row $ceiling vdd {pbias mirror sdet sdetn out en} {sdsrc first sdetn sdet pbias cascode mirror csen out} {
     {xsdinp 0.5 0.13 1 sdetn sdet vdd}
     {xsdsw 1 0.13 1 first sdetn sdsrc}
     {xsdlim 4 0.5 4 sdsrc pbias vdd}
@@ -178,6 +178,11 @@ set bottom [row $ceiling vdd {pbias mirror sdet sdetn out} {sdsrc first sdetn sd
     {xload1 4 0.5 4 mirror mirror vdd}
     {xload2 4 0.5 4 first mirror vdd}
     {xcsen 10 0.5 4 csen out vdd}
+    {xofffirst 1 0.13 1 first en vdd}
+    {xoffout 2 0.13 1 out en vdd}
+    {xoffpbias 1 0.13 1 pbias en vdd}
+    {xoffmirror 1 0.13 1 mirror en vdd}
+    {xoffsdet 1 0.13 1 sdet en vdd}
 }]
 set pmos_bottom [expr {$bottom - 0.3}]
 
@@ -335,7 +340,7 @@ foreach net {vdd vss inp out ib} {
 }
 foreach rail $rails {
     lassign $rail net y x1
-    if {$net in {inn vcas sense}} {
+    if {$net in {inn vcas sense en}} {
         port_label $net metal2 [expr {$x1 + 0.3}] [expr {$y + 0.15}]
     }
 }

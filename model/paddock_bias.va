@@ -2,11 +2,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module paddock_bias(vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3,
+module paddock_bias(vdd, vss, trim0, trim1, trim2, en, iout0, iout1, iout2, iout3,
                     gmr0, gmr1, gmr2, gmr3);
-    inout vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3;
+    inout vdd, vss, trim0, trim1, trim2, en, iout0, iout1, iout2, iout3;
     output gmr0, gmr1, gmr2, gmr3;
-    electrical vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3;
+    electrical vdd, vss, trim0, trim1, trim2, en, iout0, iout1, iout2, iout3;
     electrical gmr0, gmr1, gmr2, gmr3;
     electrical vc, tap0, tap1, tap2, tap3;
 
@@ -102,7 +102,7 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3,
         end
     endfunction
 
-    real t, dt, phi, vsupply, dvsupply, code;
+    real t, dt, phi, vsupply, dvsupply, code, on;
     real ib_t, k, dv, rin_t, rref_t;
     real pis, pvt, pn, dis, dvt, dn, tis, tvt, tn, cis, cvt, cn;
     real log_upper, log_lower, i_mc, i_pc, mirror_t;
@@ -119,6 +119,12 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3,
         code = 0.5 * (1 + tanh((V(trim0, vss) - 0.5 * vsupply) / 0.02))
              + 1.0 * (1 + tanh((V(trim1, vss) - 0.5 * vsupply) / 0.02))
              + 2.0 * (1 + tanh((V(trim2, vss) - 0.5 * vsupply) / 0.02));
+
+        // enable, static like the trim pins
+        // Only the outputs follow en, and at once: the wake and sleep times
+        // are not modelled. The servo and the taps keep solving at their
+        // enabled point, so Newton sees the same equations either way.
+        on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * vsupply) / 0.02));
 
         // core, injection and gate step
         ib_t = ib * (1 + ib_tc1 * dt + ib_tc2 * dt * dt) * (1 + ib_supply * dvsupply);
@@ -165,15 +171,15 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, iout0, iout1, iout2, iout3,
         I(tap3, vss) <+ 1m * (log_drain(V(tap3, vss), tis, tvt, tn, tap_alpha, tap_theta, phi) - ln(i3));
 
         // outputs: PMOS current with a soft compliance
-        I(vdd, iout0) <+ i0 * tanh(V(vdd, iout0) / 0.05);
-        I(vdd, iout1) <+ i1 * tanh(V(vdd, iout1) / 0.05);
-        I(vdd, iout2) <+ i2 * tanh(V(vdd, iout2) / 0.05);
-        I(vdd, iout3) <+ i3 * tanh(V(vdd, iout3) / 0.05);
+        I(vdd, iout0) <+ on * i0 * tanh(V(vdd, iout0) / 0.05);
+        I(vdd, iout1) <+ on * i1 * tanh(V(vdd, iout1) / 0.05);
+        I(vdd, iout2) <+ on * i2 * tanh(V(vdd, iout2) / 0.05);
+        I(vdd, iout3) <+ on * i3 * tanh(V(vdd, iout3) / 0.05);
 
         // gm x Rref of each loaded RF cell
-        V(gmr0, vss) <+ rref_t * drain_gm(V(tap0, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
-        V(gmr1, vss) <+ rref_t * drain_gm(V(tap1, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
-        V(gmr2, vss) <+ rref_t * drain_gm(V(tap2, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
-        V(gmr3, vss) <+ rref_t * drain_gm(V(tap3, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
+        V(gmr0, vss) <+ on * rref_t * drain_gm(V(tap0, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
+        V(gmr1, vss) <+ on * rref_t * drain_gm(V(tap1, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
+        V(gmr2, vss) <+ on * rref_t * drain_gm(V(tap2, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
+        V(gmr3, vss) <+ on * rref_t * drain_gm(V(tap3, vss), cis, cvt, cn, cell_alpha, cell_theta, phi);
     end
 endmodule

@@ -6,7 +6,7 @@ vsbot sbot 0    0.62
 vinj  inj  0    0.40
 viota iota load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xbm   vdd 0 vdd vdd 0 stop sbot inj iota bmcore
+xbm vdd 0 vdd vdd 0 vdd stop sbot inj iota pd bmcore
 .options method=gear reltol=1e-4
 
 * zero state

@@ -19,7 +19,7 @@ rsource drive inn 1k
 * line (0.31 to 0.49 V below vdd). The wide mirror's ceiling sits 0.42 V
 * below vdd at ff_hot, so a level further down reads the ceiling's lift.
 vdd1 vdd1 0 {vdd}
-xcore1 vdd1 0 vdd1 vdd1 0 stop1 sbot1 inj1 ib1 bmcore
+xcore1 vdd1 0 vdd1 vdd1 0 vdd1 stop1 sbot1 inj1 ib1 pd1 bmcore
 vstop1 stop1 0 0.75
 vsbot1 sbot1 0 0.62
 vinj1 inj1 0 0.40
@@ -32,12 +32,12 @@ vcasb vcasb 0 {vcas}
 vsense sense 0 0.6
 
 viq1 vdd1 vota1 0
-xota1 vota1 0 inp1 inn1 out1 ib1 vcasb sense ota
+xota1 vota1 0 inp1 inn1 out1 ib1 vcasb sense vota1 ota
 cload1 out1 vdd1 2p
 
 * falling step, held near the top of the range
 vdd2 vdd2 0 {vdd}
-xcore2 vdd2 0 vdd2 vdd2 0 stop2 sbot2 inj2 ib2 bmcore
+xcore2 vdd2 0 vdd2 vdd2 0 vdd2 stop2 sbot2 inj2 ib2 pd2 bmcore
 vstop2 stop2 0 0.75
 vsbot2 sbot2 0 0.62
 vinj2 inj2 0 0.40
@@ -45,12 +45,12 @@ vinp2 drive2 vdd2 dc {-vcm} pwl(0 {-vcm} 1u {-vcm} 1.01u {-step-vcm})
 rinp2 drive2 inp2 1k
 xhold2 vdd2 inn2 out2 hold target=0.25
 vib2 ib2 ibota2 0
-xota2 vdd2 0 inp2 inn2 out2 ibota2 vcasb sense ota
+xota2 vdd2 0 inp2 inn2 out2 ibota2 vcasb sense vdd2 ota
 cload2 out2 vdd2 2p
 
 * The generator's own mirror on this output, its PC and outputs into fixed
 * levels near vc, so the clamped level reads as PC's current against IB.
-xmir2 vdd2 0 out2 pcd2 od20 od21 od22 od23 mirror
+xmir2 vdd2 0 out2 pcd2 od20 od21 od22 od23 0 mirror
 vpcd2 pcd2 0 0.65
 vod20 od20 0 0.65
 vod21 od21 0 0.65
@@ -59,14 +59,14 @@ vod23 od23 0 0.65
 
 * supply tracking, both inputs referred to vdd
 vdd3 vdd3 0 dc {vdd} ac 1
-xcore3 vdd3 0 vdd3 vdd3 0 stop3 sbot3 inj3 ib3 bmcore
+xcore3 vdd3 0 vdd3 vdd3 0 vdd3 stop3 sbot3 inj3 ib3 pd3 bmcore
 vstop3 stop3 0 0.75
 vsbot3 sbot3 0 0.62
 vinj3 inj3 0 0.40
 vinp3 drive3 vdd3 {-vcm}
 rinp3 drive3 inp3 1k
 xhold3 vdd3 inn3 out3 hold target=0.32
-xota3 vdd3 0 inp3 inn3 out3 ib3 vcasb sense ota
+xota3 vdd3 0 inp3 inn3 out3 ib3 vcasb sense vdd3 ota
 cload3 out3 vdd3 2p
 
 .options method=gear reltol=1e-4

@@ -19,7 +19,7 @@ rinn back inn 1k
 vcasb vcasb 0 {vcas}
 vsense sense 0 0.6
 
-xota vdd 0 inp inn out ib vcasb sense ota
+xota vdd 0 inp inn out ib vcasb sense vdd ota
 cload out vdd 2p
 .ends case
 

@@ -7,16 +7,16 @@ pc_ceiling: PC current held by the OTA's ceiling, against the core's IB
 * at vc
 vsup vdd 0 {vdd}
 vcasb vcas 0 {vcas}
-xcore vdd 0 vdd vdd 0 stop sbot inj iota bmcore
+xcore vdd 0 vdd vdd 0 vdd stop sbot inj iota pd bmcore
 xstr stop g2 mid g1 sbot 0 reference_string
 rmid mid 0 1g
 vib iota ibota dc 0
 vinj inj 0 dc 0.4
-xamp vdd 0 inp inn gate ibota vcas sense ota
+xamp vdd 0 inp inn gate ibota vcas sense vdd ota
 vinp inp 0 {vdd-0.35}
 vinn inn 0 {vdd-0.15}
 vsense sense 0 0.6
-xdist vdd 0 gate pc o0 o1 o2 o3 mirror
+xdist vdd 0 gate pc o0 o1 o2 o3 pd mirror
 vpc pc 0 0.65
 vo0 o0 0 0.65
 vo1 o1 0 0.65

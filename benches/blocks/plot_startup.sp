@@ -5,7 +5,7 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vcasq vcasq 0 {vcas}
 rcas vcasq vcas 1k
 vrfs vrf 0 {vrf}
-xdut vdd 0 vcas vrf vdd vdd 0 dut
+xdut vdd 0 vcas vrf vdd vdd 0 vdd dut
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control

@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 vcasq vcasq 0 {vcas}
 rcas vcasq vcas 1k
 vrfs vrf 0 {vrf}
-xdut vdd 0 vcas vrf vdd vdd 0 dut acg=1
+xdut vdd 0 vcas vrf vdd vdd 0 vdd dut acg=1
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control

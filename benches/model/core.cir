@@ -4,7 +4,7 @@ vcasq vcas 0 {vcas}
 vt0 trim0 0 dc 0
 vt1 trim1 0 dc 0
 vt2 trim2 0 dc 0
-xcore vdd 0 trim0 trim1 trim2 stopc sbotc injc iota bmcore
+xcore vdd 0 trim0 trim1 trim2 vdd stopc sbotc injc iota pd bmcore
 vstop stopc stop dc 0
 vsbot sbot sbotc dc 0
 vinj injc inj dc 0

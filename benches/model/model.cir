@@ -7,7 +7,7 @@ vo0 o0 0 dc 0.6
 vo1 o1 0 dc 0.6
 vo2 o2 0 dc 0.6
 vo3 o3 0 dc 0.6
-nbias vdd 0 trim0 trim1 trim2 o0 o1 o2 o3 gmr0 gmr1 gmr2 gmr3 fitted
+nbias vdd 0 trim0 trim1 trim2 vdd o0 o1 o2 o3 gmr0 gmr1 gmr2 gmr3 fitted
 
 .control
 set num_threads=1
