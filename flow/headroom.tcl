@@ -13,7 +13,7 @@ set excluded {
     {*.xcore.xsup}    "start-up pull-up, in triode while the core runs"
     {*.xcore.xsen}    "start-up sense, in triode holding su near vss"
     {*.xcore.xkick*}  "start-up kick, off while the core runs"
-    {*.xcore.xinv*.*} "trim inverter, a logic gate at a rail"
+    {*.xcore.xinv*.*} "trim or power-down inverter, a logic gate at a rail"
     {*.xcore.xp4}     "trim unit of four, off at the default code 011, carrying only its switch's leakage"
     {*.xcore.xpc4}    "cascode of the trim unit of four, off at the default code 011"
     {*.xamp.xsdsen}   "servo start-up sense, in triode holding sdet low"
@@ -37,6 +37,7 @@ proc subcircuits {} {
     foreach path $files {
         set name ""
         foreach line [split [read [set f [open $path]]][close $f] \n] {
+            regsub {\s\$.*} $line {} line
             set words [regexp -all -inline {\S+} $line]
             set first [string tolower [lindex $words 0]]
             if {$first eq ".subckt"} {
@@ -208,7 +209,8 @@ proc nets {subckts path cell map} {
 
 # Sleep state: en low. A net of the generator or its loads that sits more
 # than 100 mV from both rails floats if it reaches a gate or a capacitor.
-# A net between channels only, or on a diode's own gate, is listed.
+# A net between channels only is listed, and so is a net on a diode, which
+# holds it below its own threshold.
 set netuse [dict create]
 nets [subcircuits] xdut dut [dict create vdd vdd vss 0 vcas vcas vrf vrf trim0 vdd trim1 vdd trim2 0 en 0]
 set sleepnets {}
@@ -265,12 +267,15 @@ foreach case $cases {
         set distance [expr {min(abs($voltage), abs($supply - $voltage))}]
         if {$distance <= 0.1} {
             set status rail
+        } elseif {"diode" in $uses} {
+            set status diode
+            incr stacked
         } elseif {"gate" in $uses || "capacitor" in $uses} {
             set status floating
             incr floating
             puts [format "%-11s sleep  %-28s %.3f V, reaches %s (floating)" $case $net $voltage [join $uses " and "]]
         } else {
-            set status [expr {"diode" in $uses ? "diode" : "channels only"}]
+            set status "channels only"
             incr stacked
         }
         puts $csv [format "%s,%s,%.4f,%s,%s" $case $net $voltage [join $uses " "] $status]
@@ -281,7 +286,7 @@ foreach case $cases {
     }
 }
 close $csv
-puts "headroom: sleep state, [llength $sleepnets] nets at [llength $cases] cases, $floating floating, $stacked records between channels only or on a diode's own gate (doc/records/sleep_nets.csv)"
+puts "headroom: sleep state, [llength $sleepnets] nets at [llength $cases] cases, $floating floating, $stacked records between channels only or on a diode (doc/records/sleep_nets.csv)"
 
 puts "headroom: [llength $list] transistors at [llength $cases] cases, $findings findings below [expr {int(1000 * $least)}] mV, $listed device records excluded with their reasons, off, diodes or the load (doc/records/headroom.csv)"
 exit [expr {$findings > 0 || $floating > 0}]

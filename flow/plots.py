@@ -91,6 +91,32 @@ def supply():
            "iout0 change from 1.08 V (%)", legend_size=7)
 
 
+def wake():
+    corners = {"tt": "tt", "ss_hot": "ss_hot, the slowest wake"}
+    run("benches/blocks/plot_wake.sp", list(corners))
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5.5), dpi=100, sharex=True)
+    for corner, label in corners.items():
+        data = np.loadtxt(BUILD / "plot_wake" / corner / "wake.txt")
+        if data.ndim != 2 or data.shape[1] != 6:
+            sys.exit(f"plots: garbled wake run at {corner}")
+        time = data[:, 0] * 1e6
+        upper.plot(time, data[:, 1], label=label)
+        middle.plot(time, data[:, 3], label=label)
+        lower.plot(time, data[:, 5], label=label)
+    upper.set_ylabel("en (V)")
+    middle.set_ylabel("iout0 (uA)")
+    lower.set_ylabel("RF cell 0 (mA)")
+    lower.set_xlabel("time (us)")
+    upper.set_title("Sleep at 30 us and wake at 60 us (schematic)")
+    for axes in (upper, middle, lower):
+        axes.set_xlim(25, 90)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "wake.png")
+    plt.close(figure)
+
+
 def record():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
@@ -102,6 +128,7 @@ def record():
         "startup.png,plot_startup,tt ss_cold ss_hot ff_cold ff_hot",
         "temperature.png,plot_temp,tt ss_cold ff_cold",
         "supply.png,plot_supply,tt ss_cold ss_hot ff_cold ff_hot",
+        "wake.png,plot_wake,tt ss_hot",
     ]
     RECORDS.mkdir(parents=True, exist_ok=True)
     (RECORDS / "plots.csv").write_text("\n".join(lines) + "\n")
@@ -112,4 +139,5 @@ if __name__ == "__main__":
     startup()
     temperature()
     supply()
+    wake()
     record()
