@@ -86,6 +86,7 @@ if $measure = 3
   let t_on = t_sleep - 2u
   let outputs = v.xcase.xl0.vin#branch + v.xcase.xl1.vin#branch + v.xcase.xl2.vin#branch + v.xcase.xl3.vin#branch
   let idle = -vsupc#branch - outputs
+  meas tran iq_on avg idle from=$&t_on to=$&t_sleep
   meas tran iq_sleep avg idle from=$&t_asleep to=$&t_wake
   let iqua = iq_sleep*1e6
   echo "pd_iq_ua = $&iqua"

@@ -430,3 +430,15 @@ against the budgets.
      - R1 of rppd. R1·C is 1.14 us (ff_hot) to 1.71 us (ss_hot), with
        psrr at least 36.4 dB and RF t95 at most 16.9 us.
      - rows ``psrr``, ``startup_time``
+   * - R13
+     - A power-down pull-down on the filter node or on the RF gate leaks
+       across R1 with en high. About 8 nA at ff_hot from a 0.3/4 um device
+       moves the RF gate 2.5 mV, 1.7 % of its current.
+     - serious
+     - The pull-downs sit on the tap inputs, one in the mirror at each
+       output, so their leakage flows into the tap diodes. tap_offset
+       stays at most 0.040 mV, the RF cells draw at most 0.30 uA with en
+       low (ff_hot) and fall below 1 % within 1.26 us of en falling
+       (ss_hot) (clean-clone CI run, see Design failures, Power-down mode).
+     - rows ``tap_offset``, ``pd_rf``, ``sleep_time``; fault
+       ``tap_pulldown_open``

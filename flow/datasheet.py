@@ -491,6 +491,28 @@ def ports():
     return "\n".join(lines)
 
 
+def modes_table(records, figures):
+    """The two modes per corner, from the mode bench's rows and its log record."""
+    path = records / "modes.csv"
+    comments, rows = read_record(path, ["corner", "iq_on_ma", "rf_on_least_ma", "rf_on_greatest_ma"])
+    run = run_of(path, comments)
+    on = {row["corner"]: row for row in rows}
+    lines = ["| Corner | Supply current, en high | Supply current, en low | RF cell current, en high | RF cell current, en low | Wake time | Sleep time |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        if corner not in on:
+            raise DatasheetError(f"{path}: no row for {corner}")
+        row = on[corner]
+        least, greatest = number(path, row["rf_on_least_ma"]), number(path, row["rf_on_greatest_ma"])
+        current = f"{least:.3f}" if f"{least:.3f}" == f"{greatest:.3f}" else f"{least:.3f} to {greatest:.3f}"
+        cells = [f"{number(path, row['iq_on_ma']):.3f} mA", f"{required(figures, 'pd_iq', corner)['values'][0]:.3g} uA",
+                 f"{current} mA", f"{required(figures, 'pd_rf', corner)['values'][0]:.3g} uA",
+                 f"{required(figures, 'wake_time', corner)['values'][0]:.2f} us",
+                 f"{required(figures, 'sleep_time', corner)['values'][0]:.2f} us"]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines), run
+
+
 def corner_table(corners):
     lines = ["| Corner | Process | Supply | Temperature | Resistors, capacitors |", "|---|---|---|---|---|"]
     for corner in corners:
@@ -549,7 +571,9 @@ def build(records, images):
     trim_comments, trim_rows = load_trim(records)
     trim_text = trim_table(trim_rows)
     plots_run = plots_record(records)
-    for image in ("startup", "temperature", "supply", "replica_layout", "ota_layout"):
+    modes_text, modes_run = modes_table(records, figures)
+    mode_run = required(figures, "wake_time", "tt")["run"]
+    for image in ("startup", "temperature", "supply", "wake", "replica_layout", "ota_layout"):
         if not (images / f"{image}.png").is_file():
             raise DatasheetError(f"{images / image}.png: missing, run make plots")
     typical_current = required(figures, "startup_alive", "tt")["values"][0]
@@ -575,6 +599,18 @@ Every output sources {typical_current:.1f} uA at typical ({paddock_run}, startup
 The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125 C. Every row is judged at the five sign-off corners below.
 
 {corner_table(corners)}
+
+## Power-down
+
+With en low the core, the OTA and the mirror draw no current, and each bias tap's input is pulled to vss, so the RF gates follow through R1 and R2 and the RF cells are off. The pull-downs sit on the tap inputs, where their off-state leakage with en high flows into the diodes and not across R1. The OTA holds the gate line at vdd, and bmcore holds its diode lines, its start-up node, the stop output and with it the whole gate string at their off rails, so the replica is off as well while vcas stays up. No node that reaches a gate or a capacitor is left more than 100 mV from a rail (make headroom, sleep state, at the five corners and the six crossings). When en rises the core restarts through its own start-up kick, as after a supply ramp, and the servo leaves its zero state.
+
+The table gives both modes at each corner. The supply current excludes the outputs. The currents with en low are taken 25 us into a 30 us sleep, the wake time runs from en rising until every RF cell's drain current stays within 5 % of its final value, and the sleep time from en falling until every RF cell's current stays below 1 % of its value before the fall. The rows are pd_iq, pd_rf, wake_time and sleep_time ({mode_run}), and the currents with en high are the same run's averages over the 2 us before the sleep ({modes_run}), all on the schematic with the replica and OTA extracted.
+
+{modes_text}
+
+At the wake the output current overshoots for about 1 us, to 288 uA at tt against 122 uA final, while the core and the servo start. The taps' filters keep that from the RF cells, whose currents rise without overshoot (block deck plot_wake, make plots, schematic, in the plot below). The Verilog-A model has the en input and sets its outputs to zero when en is low, but it does not model the wake and sleep times.
+
+![Sleep and wake at tt and ss_hot](img/wake.png)
 
 ## Figures per corner
 
@@ -620,7 +656,7 @@ The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 
 
 ## Curves
 
-The curves are from the block decks plot_startup, plot_temp and plot_supply ({plots_run}, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
+The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake ({plots_run}, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 

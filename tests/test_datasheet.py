@@ -22,7 +22,7 @@ def records(tmp_path):
     shutil.copytree(CASES, folder)
     images = tmp_path / "img"
     images.mkdir()
-    for image in ("startup", "temperature", "supply", "replica_layout", "ota_layout"):
+    for image in ("startup", "temperature", "supply", "wake", "replica_layout", "ota_layout"):
         (images / f"{image}.png").write_bytes(b"")
     return folder
 
@@ -68,11 +68,12 @@ def test_made_up_records_give_a_datasheet(records):
     assert "| model_gm | tt | at most 3 % | 1 % | +2 % | model |" in text
     assert "0.8 to 1.19 | -0.05 (missed)" in text
     assert "no logic" in text
+    assert "| ss_hot | 0.870 mA | 0.15 uA | 1.400 mA | 0.003 uA | 9.00 us | 1.00 us |" in text
     assert (records.parent / "img" / "trim.png").stat().st_size > 0
 
 
 @pytest.mark.parametrize("name", ["values_paddock.csv", "values_ota.csv", "areas.csv",
-                                  "model_trim.csv", "compare.csv", "plots.csv"])
+                                  "model_trim.csv", "compare.csv", "plots.csv", "modes.csv"])
 def test_missing_record_fails_naming_the_file(records, name):
     (records / name).unlink()
     result, output = generate(records)

@@ -36,12 +36,18 @@ write("values_paddock.csv", "row,where,value,unit,netlist", [
     *[("model_gm", corner, 1.0, "%", "schematic") for corner in CORNERS],
     *[("model_trim", corner, 1.5, "%", "schematic") for corner in CORNERS],
     *[("model_iout", corner, 2.5, "%", "schematic") for corner in CORNERS],
+    *[("pd_iq", corner, 0.05 * (index + 1), "uA", "schematic") for index, corner in enumerate(CORNERS)],
+    *[("pd_rf", corner, 0.001 * (index + 1), "uA", "schematic") for index, corner in enumerate(CORNERS)],
+    *[("wake_time", corner, 7.0 + index, "us", "schematic") for index, corner in enumerate(CORNERS)],
+    *[("sleep_time", corner, 0.8 + 0.1 * index, "us", "schematic") for index, corner in enumerate(CORNERS)],
 ])
 write("values_replica.csv", "row,where,value,unit,netlist",
       [("gm_corners", corner, 1.0, "", "layout") for corner in CORNERS])
 write("values_ota.csv", "row,where,value,unit,netlist",
       [("phase_margin", corner, 80.0, "", "layout") for corner in CORNERS])
 write("plots.csv", "image,deck,corners", [("startup.png", "plot_startup", "tt")])
+write("modes.csv", "corner,iq_on_ma,rf_on_least_ma,rf_on_greatest_ma",
+      [(corner, 0.87, 1.2 + 0.1 * index, 1.2 + 0.1 * index) for index, corner in enumerate(CORNERS)])
 write("areas.csv", "block,area_um2", [("replica", 900.0), ("ota", 6000.0)])
 write("compare.csv", "corner,core_um,gm_ms,gm_rref,id_ma,iout_ua",
       [(corner, length, 11.0 + index, 1.0 + (0.05 if length == 1 else 0.02) * index, 1.25, 104.0)

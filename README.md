@@ -13,14 +13,17 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
    | stop   M1   M2 <-- inj (k*IB)                         bias_tap x4
    +------> string: top - G2 - vc - G1 - bot <-- sbot      diode 1/12, R1, C, R2
             MC (diode) on vc                               --> RF cell gate
+
+ en --> bmcore (pd = not en) --> ota, mirror: with en low every block is off,
+        the gate line sits at vdd and each bias_tap input is pulled to vss
 ```
 
 | Block | Contents |
 |---|---|
-| bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code), and a one-device stop output that a small loop holds to a copy of sbot |
+| bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code), a one-device stop output that a small loop holds to a copy of sbot, and the power-down inverter and hold devices |
 | replica | M1 and M2 (4 single fingers each) with cascodes of 2 fingers on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.933 |
-| ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard |
-| mirror | PC and four outputs without cascodes, PO = PC/2, every drain near vc |
+| ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard, power-down pull-ups |
+| mirror | PC and four outputs without cascodes, PO = PC/2, every drain near vc, a power-down pull-down on each output |
 | bias_tap | diode of 1/12 of the RF cell, R1 of 20 rppd strips (510 kOhm), 2.71 pF cap_cmim to vss, R2 20 kOhm to the RF gate |
 | paddock_bias | top level |
 
@@ -100,6 +103,7 @@ The replica and the OTA are drawn in Magic from the kit's device generators by o
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vcas | input | cascode gate bias of the RF cells, 1.0 V, gates only |
 | trim0, trim1, trim2 | input | static CMOS levels, default 011 |
+| en | input | enable, active high, static CMOS level; low turns the generator and its RF cells off |
 | iout0..iout3 | output | sourced currents, 121.7 uA at typical (clean-clone CI run at 6708b07, 2026-12-25, replica and OTA extracted), each into a bias_tap |
 
 ## Operation
@@ -114,11 +118,19 @@ bmcore's stop output drives the top of the gate string with one wide PMOS in wea
 
 The three guards in the OTA act only outside normal operation. A one-finger copy of M1 at its own gate holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC against a fixed bias limits PC at 69 to 82 IB (block deck `pc_ceiling`, 2026-12-25, schematic), below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt.
 
-`make headroom` prints Vds - Vdsat of every transistor of the loaded generator at the five corners and six crossings into `doc/records/headroom.csv`. Every servo-path device keeps at least 50 mV but those listed in `signoff/pending` under headroom: M2 of the replica at the ss/bcs crossing and sbot's mirror finger and its copy at ff_hot.
+`make headroom` prints Vds - Vdsat of every transistor of the loaded generator at the five corners and six crossings into `doc/records/headroom.csv`. Every servo-path device keeps at least 50 mV but those listed in `signoff/pending` under headroom: M2 of the replica at the ss/bcs crossing, sbot's mirror finger and its copy at ff_hot, and the OTA's bias reference, its cascode and its sink.
+
+## Power-down
+
+With en low the core, the OTA and the mirror draw no current, and each output, which is the input of a bias tap, is pulled to vss, so the RF gates follow through R1 and R2 and the RF cells are off. The pull-downs sit on the tap inputs because their leakage with en high then flows into the tap diodes and not across R1 (Design review, Review of the third revision). bmcore makes pd = not en with one inverter and holds its diode lines, the start-up node, the stop output and with it the gate string at their off rails, and the OTA holds the gate line and its own PMOS gates at vdd. `make headroom` runs the same generator with en low and finds no node more than 100 mV from a rail that reaches a gate or a capacitor (`doc/records/sleep_nets.csv`). When en rises, the core's own start-up kick restarts it as after a supply ramp.
+
+The rows pd_iq, pd_rf, sleep_time, wake_time and wake_alive come from one bench that sleeps 30 us after the ramp and wakes again, and wake_pulse, wake_ramp_late and wake_ramp_early compare the final current after en moves during the start-up with the normal ramp. The datasheet gives both modes at each corner. The Verilog-A model has the en input, with its outputs at zero when en is low, and does not model the wake and sleep times.
+
+![Sleep and wake at tt and ss_hot](doc/img/wake.png)
 
 ## Using it
 
-Two commands do all the set-up and the work on a fresh machine with the tools and the kit installed (ngspice 45, OpenVAF, Magic, KLayout, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
+Two commands do all the set-up and the work on a fresh machine with the tools and the kit installed (ngspice 45, OpenVAF, Magic, KLayout, xschem, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 
 | Command | What it does |
 |---|---|
@@ -131,6 +143,8 @@ While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `ma
 
 `make model` compiles the Verilog-A model (`model/paddock_bias.va`) with OpenVAF into `build/model/`. The model bench of the sign-off fits it at each corner and holds it to the transistors. `make model-trim` runs that bench at the five corners and then the fitted model over every trim code, -40 to 125 C and 1.08 to 1.32 V, into `doc/records/model_trim.csv` (outside CI). `make compare` runs the plain constant-gm reference beside the servo. `make tap-area` sums the kit's Magic generator footprints for one bias_tap's netlist (3273 um2 today) into the bias_tap row of `doc/records/areas.csv`, which stands for the tap until it is drawn. `make records RUN=clone` copies a finished sign-off run's figures into `doc/records/`, and `make datasheet` writes `doc/datasheet.md` from them.
 
+`make xschem` netlists the xschem testbench of the top level (`xschem/paddock_bias_tb.sch`, which places the symbol `xschem/paddock_bias.sym` with one loaded output) in batch into `build/xschem/`, and a unit test checks that the netlist calls `paddock_bias` with its ports in the subcircuit's order. `.ci/run` installs xschem from Debian's packages where it is missing.
+
 `make layout` draws the replica and the OTA into `build/layout/` with Magic, `make rules` measures two kit rules on them with our own KLayout script, and `make layout-plots` redraws their images in `doc/img/`.
 
 The Python packages are numpy, scipy, pytest, scikit-rf, matplotlib and klayout (`requirements.txt`). Magic and KLayout come with the EDA tools.
@@ -140,7 +154,7 @@ The Python packages are numpy, scipy, pytest, scikit-rf, matplotlib and klayout 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block |
-| `benches/` | ngspice decks of the sign-off, named after their figure prefixes; `fixture.spice` loads every output with a bias_tap, an RF cell and its cascode |
+| `benches/` | ngspice decks of the sign-off, named after their figure prefixes; `fixture.spice` loads every output with a bias_tap, an RF cell and its cascode, and `transient.spice` holds the sources and measurements that the start-up, release, wake and sleep decks share |
 | `benches/blocks/` | block benches, run with `flow/blocksim.tcl` |
 | `benches/model.py`, `benches/model/` | the model bench: block runs through the sign-off's netlists, the fit, the compiled model and the whole generator at the same points |
 | `measure/ft.py` | fT from a two-port Touchstone file by the -20 dB/decade line of H21 |
@@ -148,6 +162,8 @@ The Python packages are numpy, scipy, pytest, scikit-rf, matplotlib and klayout 
 | `model/` | the Verilog-A model for OpenVAF |
 | `measure/rules.py` | our own measurement of LU.b and of the space beside wide metal on a drawn block's GDS |
 | `layout/` | one Magic Tcl script a drawn block, placing the kit's device generators |
+| `xschem/` | the top level's symbol and a small testbench schematic |
+| `measure/netlist_ports.py` | the check of a netlist's call of a subcircuit against its port list |
 | `flow/` | make targets' scripts: block benches, mismatch runs, the rppd extraction marker, layout images, plots, records, the model's trim sweep and the datasheet |
 | `tests/` | pytest cases and their inputs (`tests/cases/`), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`paddock.toml` for the generator, `replica.toml` and `ota.toml` for the drawn blocks), the locked limits and the pending list |
