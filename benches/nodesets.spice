@@ -13,3 +13,9 @@
 .nodeset v(xdut.xbias.d1)={vdd-0.18} v(xdut.xbias.d2)={vdd-0.21}
 .nodeset v(xdut.xbias.inj)=0.35 v(xdut.xbias.g1)=0.58
 .nodeset v(xdut.xbias.sbot)=0.58 v(xdut.xbias.stop)=0.73 v(xdut.xbias.iota)=0.36
+
+* Nodes that sit near a rail at every corner: the power-down inverter, the
+* core's start-up node and the servo's start-up and ceiling senses. Without
+* them the fT bench's op fails at ff_cold and ff_hot with the OTA extracted.
+.nodeset v(xdut.xbias.pd)=0 v(xdut.xbias.xcore.su)=0.003 v(xdut.xbias.xamp.sdet)=0.015
+.nodeset v(xdut.xbias.xamp.sdetn)={vdd} v(xdut.xbias.xamp.csen)=0.04

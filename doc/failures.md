@@ -235,7 +235,7 @@ The gm bench and the trim bench took gm as the drain current per volt of the AC 
 ## Power-down mode
 
 - The first run of the mode bench never woke. en came from a B source with `pwl(time, ...)`, which carries its last slope on past the last point, so en rose to kilovolts after the wake edge and the generator stayed in a state no real input gives (`signoff sim signoff/paddock.toml mode --corner tt --schematic`, 2026-12-25). The pwl now ends with a point at 1 s.
-- With the power-down devices in, the operating points of the gm, supply and psrr benches at ff_cold, the startup bench at ss_cold and the fT bench at ff_cold and ff_hot were found only through ngspice's transient fallback, where the same benches before the change found them directly (`signoff run signoff/paddock.toml`, 2026-12-25, against `signoff sim` of the same benches at commit 52cf16c). At ff_cold the fallback left tap_offset at 0.153 mV against 0.032 mV, and at ff_cold and ff_hot the fT bench's own `op` failed. Removing any one group of the new devices brought the gm bench back, so the point was marginal rather than wrong. Newton's iteration limit for the operating point is now 400 (`itl1=400` in both configurations' simulator options), and every one of those benches finds its point directly again. startup_core, whose `.ic` holds the core in its zero state, still needs the fallback at ss_cold, as it did before the change, and now at ff_cold too.
+- With the power-down devices in, the operating points of the gm, supply and psrr benches at ff_cold, the startup bench at ss_cold and the fT bench at ff_cold and ff_hot were found only through ngspice's transient fallback, where the same benches before the change found them directly (`signoff run signoff/paddock.toml`, 2026-12-25, against `signoff sim` of the same benches at commit 52cf16c). At ff_cold the fallback left tap_offset at 0.153 mV against 0.032 mV, and at ff_cold and ff_hot the fT bench's own `op` failed. Removing any one group of the new devices brought the gm bench back, so the point was marginal rather than wrong. Newton's iteration limit for the operating point is now 400 (`itl1=400` in both configurations' simulator options), and with the schematic OTA every one of those benches finds its point directly again. With the OTA extracted the fT bench's op still failed at ff_cold and ff_hot in the clean-clone CI run at 3853d9e, and its transient fallback cannot start through the bias-Ts' 1 F and 100 H, so ft_corners had no value there. Hints on the nodes that sit near a rail at every corner (pd, su, sdet, sdetn and csen) bring it back to a direct op at every corner (17.45 to 20.26 GHz), and the gm bench's too. Hints on the OTA's inner nodes at their typical levels were tried first and sent gm at ss_cold to the fallback with tap_offset at 2.65 mV, so they were dropped. The supply bench at ff_cold needs the fallback as it did before the change. The transient decks' op at t = 0, with the supply at 0 and every node held by leakage alone, needs the fallback at ss_cold with the OTA extracted, where it was found directly before. No hint and no removed group of the new devices changed that, and the state it finds is the expected all-zero one. startup_core, whose `.ic` holds the core in its zero state, needs the fallback at ss_cold, as before the change.
 - `make headroom` skipped seven OTA devices (xbias, xbiascas, xcascode, xload1, xdrive, xsinkcas, xsink), because its netlist reader took the last word of an inline `$` comment as the device's model. It now strips those comments, and its record lists 27 servo-path findings under 50 mV where it listed 8. The new ones are all in the OTA's bias: xbiascas is 76 to 154 mV into triode at ss_hot, tt_hot, ff_hot and ff_hot_lv (19 mV of margin at tt), xbias keeps 14 to 45 mV at nine of the eleven cases and xsink 40 to 48 mV at the cold ones (`make headroom`, 2026-12-25, schematic). The OTA was not changed for them here. They stand in `signoff/pending` under headroom.
 - The model bench stopped at ss_hot with "the loads do not move with vc", after the power-down devices moved the balance point a little. The secant had brought the loads within 2.18 uV of balance, just above its 2 uV stop, and the next step of 0.9 uV printed the same error, so the slope came out zero. A zero slope with the error already under 10 uV is now taken as converged, and the bench gives its figures at ss_hot (model_gm 1.475 %, `signoff sim signoff/paddock.toml model --corner ss_hot --schematic`, 2026-12-25).
 - The planted fault that the power-down rows were meant to catch, the core's start-up kick gated by en with the wrong sense, cannot pass the normal ramp on this core. Its kick is level-sensitive and is what starts the core in the supply ramp as well, so with xsup's gate on en the core stays at zero after the ramp at tt and ff_cold, and starts only at ss_hot by leakage (`signoff sim signoff/paddock.toml startup` and `mode` at tt, ss_hot and ff_cold on a patched copy, 2026-12-25, schematic). We looked for a slip of the power-down path that fails the wake but not the ramp, and ran each of these on a copy at the five corners with the mode and startup benches (2026-12-25, schematic): 14 hold devices removed one at a time (all but those on rd and pc), rd, pc and ng held at the wrong rail, sdet's hold drawn as an NMOS on en (which holds sdet low with en high), the mirror's pd tied to vss, the OTA's en tied to vdd, the pd inverter's NMOS source on its own output, and the cascode-line kick cut or gated by pd. None stopped the wake while the ramp passed. Every one passed every row of the two benches, or failed pd_iq, pd_rf or sleep_time, or, like the inverter slip and xsup on en, failed the ramp too. One, the pg hold removed, stopped the mode bench at tt on a time step too small at the sleep edge. With en and pd static in both cases, a slip can only tell a wake from a ramp through the sleep state, and that state is the core's and the servo's zero state, which their level-sensitive start-ups leave as they do after a ramp. The planted kick fault (`kick_wrong_sense`) is kept, since wake_alive catches it, and its patch says that the ramp fails under it too. The mirror's pd tied to vss (`tap_pulldown_open`) is planted as well, and sleep_time catches it (2.44 to 3.79 us against 2 us).
