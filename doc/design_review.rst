@@ -439,6 +439,7 @@ against the budgets.
        output, so their leakage flows into the tap diodes. tap_offset
        stays at most 0.040 mV, the RF cells draw at most 0.30 uA with en
        low (ff_hot) and fall below 1 % within 1.26 us of en falling
-       (ss_hot) (clean-clone CI run, see Design failures, Power-down mode).
+       (ss_hot) (clean-clone CI run at 688d171, 2026-12-25, schematic
+       with the replica and OTA extracted).
      - rows ``tap_offset``, ``pd_rf``, ``sleep_time``; fault
        ``tap_pulldown_open``

@@ -15,9 +15,12 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
    | stop   M1   M2 <-- inj (k*IB)                         bias_tap x4
    +------> string: top - G2 - vc - G1 - bot <-- sbot      diode 1/12, R1, C, R2
             MC (diode) on vc                               --> RF cell gate
+
+ en --> bmcore (pd = not en) --> ota, mirror: with en low every block is off,
+        the gate line sits at vdd and each bias_tap input is pulled to vss
 ```
 
-Every output sources 121.7 uA at typical (signoff run signoff/paddock.toml, 6708b07, 2026-12-25, startup_alive at tt, schematic with the replica and OTA extracted). The IP has no logic. The trim pins are static levels that select the injection bank, so it needs no logic testbench and no OpenROAD flow.
+Every output sources 121.7 uA at typical (signoff run signoff/paddock.toml, 688d171, 2026-12-25, startup_alive at tt, schematic with the replica and OTA extracted). The IP has no logic. The trim pins are static levels that select the injection bank, so it needs no logic testbench and no OpenROAD flow.
 
 ## Ports
 
@@ -29,6 +32,7 @@ Every output sources 121.7 uA at typical (signoff run signoff/paddock.toml, 6708
 | trim0 | input | trim code bit 0 (LSB), static CMOS level |
 | trim1 | input | trim code bit 1, static CMOS level |
 | trim2 | input | trim code bit 2 (MSB), static CMOS level |
+| en | input | enable, active high, static CMOS level. Low turns the generator and its RF cells off |
 | iout0 | output | sourced bias current into the bias_tap of RF cell 0 |
 | iout1 | output | sourced bias current into the bias_tap of RF cell 1 |
 | iout2 | output | sourced bias current into the bias_tap of RF cell 2 |
@@ -46,145 +50,204 @@ The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ff_hot | ff | 1.32 V | 125 C | bcs |
 
+## Power-down
+
+With en low the core, the OTA and the mirror draw no current, and each bias tap's input is pulled to vss, so the RF gates follow through R1 and R2 and the RF cells are off. The pull-downs sit on the tap inputs, where their off-state leakage with en high flows into the diodes and not across R1. The OTA holds the gate line at vdd, and bmcore holds its diode lines, its start-up node, the stop output and with it the whole gate string at their off rails, so the replica is off as well while vcas stays up. No node that reaches a gate or a capacitor is left more than 100 mV from a rail (make headroom, sleep state, at the five corners and the six crossings). When en rises the core restarts through its own start-up kick, as after a supply ramp, and the servo leaves its zero state.
+
+The table gives both modes at each corner. The supply current excludes the outputs. The currents with en low are taken 25 us into a 30 us sleep, the wake time runs from en rising until every RF cell's drain current stays within 5 % of its final value, and the sleep time from en falling until every RF cell's current stays below 1 % of its value before the fall. The rows are pd_iq, pd_rf, wake_time and sleep_time (signoff run signoff/paddock.toml, 688d171, 2026-12-25), and the currents with en high are the same run's averages over the 2 us before the sleep (signoff run signoff/paddock.toml at commit 688d171, 2026-12-25), all on the schematic with the replica and OTA extracted.
+
+| Corner | Supply current, en high | Supply current, en low | RF cell current, en high | RF cell current, en low | Wake time | Sleep time |
+|---|---|---|---|---|---|---|
+| tt | 0.866 mA | 0.0338 uA | 1.241 mA | 0.0012 uA | 7.24 us | 0.89 us |
+| ss_cold | 0.678 mA | 0.00213 uA | 1.001 mA | 5.76e-05 uA | 9.11 us | 0.73 us |
+| ss_hot | 0.960 mA | 0.669 uA | 1.295 mA | 0.00917 uA | 9.19 us | 1.26 us |
+| ff_cold | 0.877 mA | 0.0319 uA | 1.345 mA | 0.000254 uA | 5.76 us | 0.68 us |
+| ff_hot | 1.226 mA | 4.25 uA | 1.709 mA | 0.296 uA | 6.29 us | 1.25 us |
+
+At the wake the output current overshoots for about 1 us, to 288 uA at tt against 122 uA final, while the core and the servo start. The taps' filters keep that from the RF cells, whose currents rise without overshoot (block deck plot_wake, make plots, schematic, in the plot below). The Verilog-A model has the en input and sets its outputs to zero when en is low, but it does not model the wake and sleep times.
+
+![Sleep and wake at tt and ss_hot](img/wake.png)
+
 ## Figures per corner
 
 The margin is the distance to the nearer limit in the row's unit, positive when the row is met. The Figure column says what netlist made the figure. "schematic, replica and OTA extracted" means the whole generator with the drawn replica and OTA extracted and bmcore, the mirror and the bias taps as schematics. "extracted (replica alone)" rows run that drawn block extracted in the generator, with the other blocks as schematics. Each label is taken from the run's record, which names the netlist of every row and the blocks that its configuration gives a layout. A range in the value column is the mean minus and plus 3 sigma of the mismatch run.
 
 | Row | Corner | Limit | Value | Margin | Figure | Run |
 |---|---|---|---|---|---|---|
-| gm_typical | tt | 0.985 to 1.015 | 0.99748 | +0.0125 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners | tt | 0.94 to 1.06 | 0.99748 | +0.0575 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners | ss_hot | 0.94 to 1.06 | 0.98286 | +0.0429 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners | ff_hot | 0.94 to 1.06 | 0.98494 | +0.0449 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners_stretch | tt | 0.96 to 1.04 | 0.99748 | +0.0375 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners_stretch | ss_cold | 0.96 to 1.04 | 1.0145 | +0.0255 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners_stretch | ss_hot | 0.96 to 1.04 | 0.98286 | +0.0229 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners_stretch | ff_cold | 0.96 to 1.04 | 1.0138 | +0.0262 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners_stretch | ff_hot | 0.96 to 1.04 | 0.98494 | +0.0249 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_mismatch | tt, 3sigma of 30 samples | 0.85 to 1.15 | 0.77188 to 1.2385 | -0.0885 (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| iout_supply | tt | at most 2 % | 1.4003 % | +0.6 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| iout_supply | ss_cold | at most 2 % | 1.3047 % | +0.695 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| iout_supply | ss_hot | at most 2 % | 1.874 % | +0.126 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| iout_supply | ff_cold | at most 2 % | 1.1809 % | +0.819 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| iout_supply | ff_hot | at most 2 % | 1.844 % | +0.156 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| psrr | tt | at least 26 dB | 38.669 dB | +12.7 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| psrr | ss_cold | at least 26 dB | 38.411 dB | +12.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| psrr | ss_hot | at least 26 dB | 36.419 dB | +10.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| psrr | ff_cold | at least 26 dB | 38.313 dB | +12.3 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| psrr | ff_hot | at least 26 dB | 36.557 dB | +10.6 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| iq | tt | at most 1.2 mA | 0.86567 mA | +0.334 mA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_time | tt | at most 20 us | 13.044 us | +6.96 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_time | ss_cold | at most 20 us | 15.769 us | +4.23 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_time | ss_hot | at most 20 us | 16.865 us | +3.13 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_time | ff_cold | at most 20 us | 10.397 us | +9.6 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_time | ff_hot | at most 20 us | 9.9314 us | +10.1 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_alive | tt | at least 50 uA | 121.69 uA | +71.7 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_alive | ss_cold | at least 50 uA | 104.37 uA | +54.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_alive | ss_hot | at least 50 uA | 130.14 uA | +80.1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_alive | ff_cold | at least 50 uA | 127.76 uA | +77.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_alive | ff_hot | at least 50 uA | 154.82 uA | +105 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| phase_margin | tt | at least 55 deg | 70.741 deg | +15.7 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| phase_margin | ss_cold | at least 55 deg | 70.996 deg | +16 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| phase_margin | ss_hot | at least 55 deg | 77.318 deg | +22.3 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| phase_margin | ff_cold | at least 55 deg | 64.75 deg | +9.75 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| phase_margin | ff_hot | at least 55 deg | 72.232 deg | +17.2 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_gm | tt | at most 3 % | 0.897 % | +2.1 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_gm | ss_cold | at most 3 % | 1.472 % | +1.53 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_gm | ss_hot | at most 3 % | 1.472 % | +1.53 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_gm | ff_cold | at most 3 % | 0.6823 % | +2.32 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_gm | ff_hot | at most 3 % | 0.6823 % | +2.32 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| loop_sign | tt | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| loop_sign | ss_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| loop_sign | ss_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| loop_sign | ff_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| loop_sign | ff_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_gnd | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_gnd | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_gnd | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_gnd | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_gnd | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_high | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_high | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_high | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_high | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_high | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_vt | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_vt | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_vt | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_vt | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_vt | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_core | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_core | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_core | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_core | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_core | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| startup_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| vds_match_mv | tt | at most 25 mV | 0.65984 mV | +24.3 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| vds_match_mv | ss_cold | at most 25 mV | 10.101 mV | +14.9 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| vds_match_mv | ss_hot | at most 25 mV | 16.766 mV | +8.23 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| vds_match_mv | ff_cold | at most 25 mV | 14.806 mV | +10.2 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| vds_match_mv | ff_hot | at most 25 mV | 14.789 mV | +10.2 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| stop_ratio_supply | tt | at most 0.2 % | 0.0012954 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| stop_ratio_supply | ss_cold | at most 0.2 % | 0.022611 % | +0.177 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| stop_ratio_supply | ss_hot | at most 0.2 % | 0.0024169 % | +0.198 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| stop_ratio_supply | ff_cold | at most 0.2 % | 0.001411 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| stop_ratio_supply | ff_hot | at most 0.2 % | 0.014281 % | +0.186 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| rf_2g4 | tt | at least 0.8 | 0.97493 | +0.175 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| rf_2g4 | ss_cold | at least 0.8 | 0.97804 | +0.178 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| rf_2g4 | ss_hot | at least 0.8 | 0.97614 | +0.176 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| rf_2g4 | ff_cold | at least 0.8 | 0.97185 | +0.172 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| rf_2g4 | ff_hot | at least 0.8 | 0.97093 | +0.171 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| tap_offset | tt | at most 1 mV | 0.021393 mV | +0.979 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| tap_offset | ss_cold | at most 1 mV | 0.018032 to 0.018032 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| tap_offset | ss_hot | at most 1 mV | 0.018099 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| tap_offset | ff_cold | at most 1 mV | 0.031733 mV | +0.968 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| tap_offset | ff_hot | at most 1 mV | 0.040202 mV | +0.96 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| trim_code0 | tt | at most 0.9 | 0.87284 | +0.0272 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| trim_code7 | tt | at least 1.12 | 1.1635 | +0.0435 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| trim_step6_ss_hot | ss_hot | at least 0.02 | 0.036548 | +0.0165 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| trim_step7_ss_hot | ss_hot | at least 0.02 | 0.034459 | +0.0145 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| ft_typical | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| ft_corners | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| ft_corners | ss_cold | at least 10 GHz | 17.452 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| ft_corners | ss_hot | at least 10 GHz | 17.452 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| ft_corners | ff_cold | at least 10 GHz | 20.12 GHz | +10.1 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| ft_corners | ff_hot | at least 10 GHz | 20.257 GHz | +10.3 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_typical | tt | 0.985 to 1.015 | 1.0021 | +0.0129 | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_trim | tt | at most 3 % | 2.032 % | +0.968 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_trim | ss_cold | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_trim | ss_hot | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_trim | ff_cold | at most 3 % | 1.544 % | +1.46 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_trim | ff_hot | at most 3 % | 1.544 % | +1.46 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_iout | tt | at most 3 % | 4.065 % | -1.07 % (missed) | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_iout | ss_cold | at most 3 % | 4.604 % | -1.6 % (missed) | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_iout | ss_hot | at most 3 % | 4.604 % | -1.6 % (missed) | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_iout | ff_cold | at most 3 % | 2.967 % | +0.033 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| model_iout | ff_hot | at most 3 % | 2.967 % | +0.033 % | model | signoff run signoff/paddock.toml, 6708b07, 2026-12-25 |
-| gm_corners | tt | 0.94 to 1.06 | 0.9975 | +0.0575 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
-| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
-| gm_corners | ss_hot | 0.94 to 1.06 | 0.98287 | +0.0429 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
-| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
-| gm_corners | ff_hot | 0.94 to 1.06 | 0.98495 | +0.045 | extracted (replica alone) | signoff run signoff/replica.toml, 6708b07, 2026-12-25 |
-| phase_margin | tt | at least 55 deg | 70.761 deg | +15.8 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
-| phase_margin | ss_cold | at least 55 deg | 71.012 deg | +16 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
-| phase_margin | ss_hot | at least 55 deg | 77.335 deg | +22.3 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
-| phase_margin | ff_cold | at least 55 deg | 64.765 deg | +9.77 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
-| phase_margin | ff_hot | at least 55 deg | 72.251 deg | +17.3 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 6708b07, 2026-12-25 |
+| gm_typical | tt | 0.985 to 1.015 | 0.99749 | +0.0125 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners | tt | 0.94 to 1.06 | 0.99749 | +0.0575 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners | ss_hot | 0.94 to 1.06 | 0.98287 | +0.0429 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners | ff_hot | 0.94 to 1.06 | 0.98531 | +0.0453 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners_stretch | tt | 0.96 to 1.04 | 0.99749 | +0.0375 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners_stretch | ss_cold | 0.96 to 1.04 | 1.0145 | +0.0255 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners_stretch | ss_hot | 0.96 to 1.04 | 0.98287 | +0.0229 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners_stretch | ff_cold | 0.96 to 1.04 | 1.0138 | +0.0262 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners_stretch | ff_hot | 0.96 to 1.04 | 0.98531 | +0.0253 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_mismatch | tt, 3sigma of 30 samples | 0.85 to 1.15 | 0.82831 to 1.1806 | -0.0306 (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| iout_supply | tt | at most 2 % | 1.4003 % | +0.6 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| iout_supply | ss_cold | at most 2 % | 1.3047 % | +0.695 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| iout_supply | ss_hot | at most 2 % | 1.8741 % | +0.126 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| iout_supply | ff_cold | at most 2 % | 1.1809 % | +0.819 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| iout_supply | ff_hot | at most 2 % | 1.845 % | +0.155 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| psrr | tt | at least 26 dB | 38.667 dB | +12.7 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| psrr | ss_cold | at least 26 dB | 38.409 dB | +12.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| psrr | ss_hot | at least 26 dB | 36.414 dB | +10.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| psrr | ff_cold | at least 26 dB | 38.317 dB | +12.3 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| psrr | ff_hot | at least 26 dB | 36.542 dB | +10.5 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| iq | tt | at most 1.2 mA | 0.86567 mA | +0.334 mA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_time | tt | at most 20 us | 13.051 us | +6.95 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_time | ss_cold | at most 20 us | 15.802 us | +4.2 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_time | ss_hot | at most 20 us | 16.861 us | +3.14 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_time | ff_cold | at most 20 us | 10.415 us | +9.59 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_time | ff_hot | at most 20 us | 9.9933 us | +10 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_alive | tt | at least 50 uA | 121.69 uA | +71.7 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_alive | ss_cold | at least 50 uA | 104.36 uA | +54.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_alive | ss_hot | at least 50 uA | 130.14 uA | +80.1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_alive | ff_cold | at least 50 uA | 127.76 uA | +77.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_alive | ff_hot | at least 50 uA | 154.94 uA | +105 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| phase_margin | tt | at least 55 deg | 70.623 deg | +15.6 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| phase_margin | ss_cold | at least 55 deg | 70.871 deg | +15.9 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| phase_margin | ss_hot | at least 55 deg | 77.23 deg | +22.2 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| phase_margin | ff_cold | at least 55 deg | 64.611 deg | +9.61 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| phase_margin | ff_hot | at least 55 deg | 72.133 deg | +17.1 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_gm | tt | at most 3 % | 0.8966 % | +2.1 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_gm | ss_cold | at most 3 % | 1.471 % | +1.53 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_gm | ss_hot | at most 3 % | 1.471 % | +1.53 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_gm | ff_cold | at most 3 % | 0.6707 % | +2.33 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_gm | ff_hot | at most 3 % | 0.6707 % | +2.33 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| loop_sign | tt | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| loop_sign | ss_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| loop_sign | ss_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| loop_sign | ff_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| loop_sign | ff_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_gnd | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_gnd | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_gnd | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_gnd | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_gnd | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_high | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_high | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_high | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_high | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_high | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_vt | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_vt | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_vt | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_vt | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_vt | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_core | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_core | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_core | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_core | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_core | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| startup_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_iq_tt | tt | at most 1 uA | 0.033765 uA | +0.966 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_iq | tt | at most 10 uA | 0.033765 uA | +9.97 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_iq | ss_cold | at most 10 uA | 0.0021265 uA | +10 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_iq | ss_hot | at most 10 uA | 0.66949 uA | +9.33 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_iq | ff_cold | at most 10 uA | 0.031893 uA | +9.97 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_iq | ff_hot | at most 10 uA | 4.253 uA | +5.75 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_rf | tt | at most 1 uA | 0.0012017 uA | +0.999 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_rf | ss_cold | at most 1 uA | 5.7553e-05 uA | +1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_rf | ss_hot | at most 1 uA | 0.0091733 uA | +0.991 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_rf | ff_cold | at most 1 uA | 0.00025395 uA | +1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| pd_rf | ff_hot | at most 1 uA | 0.29555 uA | +0.704 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| sleep_time | tt | at most 2 us | 0.88591 us | +1.11 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| sleep_time | ss_cold | at most 2 us | 0.72665 us | +1.27 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| sleep_time | ss_hot | at most 2 us | 1.2623 us | +0.738 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| sleep_time | ff_cold | at most 2 us | 0.68062 us | +1.32 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| sleep_time | ff_hot | at most 2 us | 1.2513 us | +0.749 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_time | tt | at most 20 us | 7.2368 us | +12.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_time | ss_cold | at most 20 us | 9.113 us | +10.9 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_time | ss_hot | at most 20 us | 9.1879 us | +10.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_time | ff_cold | at most 20 us | 5.7615 us | +14.2 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_time | ff_hot | at most 20 us | 6.2867 us | +13.7 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_alive | tt | at least 50 uA | 121.69 uA | +71.7 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_alive | ss_cold | at least 50 uA | 104.36 uA | +54.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_alive | ss_hot | at least 50 uA | 130.14 uA | +80.1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_alive | ff_cold | at least 50 uA | 127.76 uA | +77.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_alive | ff_hot | at least 50 uA | 154.94 uA | +105 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_pulse | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_pulse | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_pulse | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_pulse | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_pulse | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| wake_ramp_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| vds_match_mv | tt | at most 25 mV | 0.66063 mV | +24.3 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| vds_match_mv | ss_cold | at most 25 mV | 10.101 mV | +14.9 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| vds_match_mv | ss_hot | at most 25 mV | 16.758 mV | +8.24 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| vds_match_mv | ff_cold | at most 25 mV | 14.807 mV | +10.2 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| vds_match_mv | ff_hot | at most 25 mV | 14.557 mV | +10.4 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| stop_ratio_supply | tt | at most 0.2 % | 0.0012973 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| stop_ratio_supply | ss_cold | at most 0.2 % | 0.022611 % | +0.177 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| stop_ratio_supply | ss_hot | at most 0.2 % | 0.0023957 % | +0.198 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| stop_ratio_supply | ff_cold | at most 0.2 % | 0.0014105 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| stop_ratio_supply | ff_hot | at most 0.2 % | 0.013851 % | +0.186 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| rf_2g4 | tt | at least 0.8 | 0.97493 | +0.175 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| rf_2g4 | ss_cold | at least 0.8 | 0.97804 | +0.178 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| rf_2g4 | ss_hot | at least 0.8 | 0.97614 | +0.176 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| rf_2g4 | ff_cold | at least 0.8 | 0.97185 | +0.172 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| rf_2g4 | ff_hot | at least 0.8 | 0.97093 | +0.171 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| tap_offset | tt | at most 1 mV | 0.021393 mV | +0.979 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| tap_offset | ss_cold | at most 1 mV | 0.018032 to 0.018032 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| tap_offset | ss_hot | at most 1 mV | 0.018099 to 0.018099 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| tap_offset | ff_cold | at most 1 mV | 0.031733 mV | +0.968 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| tap_offset | ff_hot | at most 1 mV | 0.04023 mV | +0.96 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| trim_code0 | tt | at most 0.9 | 0.87284 | +0.0272 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| trim_code7 | tt | at least 1.12 | 1.1635 | +0.0435 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| trim_step6_ss_hot | ss_hot | at least 0.02 | 0.036553 | +0.0166 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| trim_step7_ss_hot | ss_hot | at least 0.02 | 0.034456 | +0.0145 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| ft_typical | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| ft_corners | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| ft_corners | ss_cold | at least 10 GHz | 17.452 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| ft_corners | ss_hot | at least 10 GHz | 17.453 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| ft_corners | ff_cold | at least 10 GHz | 20.12 GHz | +10.1 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| ft_corners | ff_hot | at least 10 GHz | 20.264 GHz | +10.3 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_typical | tt | 0.985 to 1.015 | 1.0021 | +0.0129 | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_trim | tt | at most 3 % | 2.036 % | +0.964 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_trim | ss_cold | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_trim | ss_hot | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_trim | ff_cold | at most 3 % | 1.525 % | +1.48 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_trim | ff_hot | at most 3 % | 1.525 % | +1.48 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_iout | tt | at most 3 % | 4.076 % | -1.08 % (missed) | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_iout | ss_cold | at most 3 % | 4.606 % | -1.61 % (missed) | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_iout | ss_hot | at most 3 % | 4.606 % | -1.61 % (missed) | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_iout | ff_cold | at most 3 % | 2.931 % | +0.069 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| model_iout | ff_hot | at most 3 % | 2.931 % | +0.069 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
+| gm_corners | tt | 0.94 to 1.06 | 0.9975 | +0.0575 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
+| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
+| gm_corners | ss_hot | 0.94 to 1.06 | 0.98288 | +0.0429 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
+| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
+| gm_corners | ff_hot | 0.94 to 1.06 | 0.98533 | +0.0453 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
+| phase_margin | tt | at least 55 deg | 70.643 deg | +15.6 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
+| phase_margin | ss_cold | at least 55 deg | 70.888 deg | +15.9 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
+| phase_margin | ss_hot | at least 55 deg | 77.246 deg | +22.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
+| phase_margin | ff_cold | at least 55 deg | 64.613 deg | +9.61 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
+| phase_margin | ff_hot | at least 55 deg | 72.152 deg | +17.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
 
 ## fT of the loaded RF cell
 
-The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row (signoff run signoff/paddock.toml, 6708b07, 2026-12-25, schematic with the replica and OTA extracted).
+The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row (signoff run signoff/paddock.toml, 688d171, 2026-12-25, schematic with the replica and OTA extracted).
 
 | Corner | fT |
 |---|---|
@@ -196,15 +259,15 @@ The RF cell at output 0 is biased by the generator through its bias_tap, with th
 
 ## Model
 
-The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, at trim codes 000, 011 and 111 (signoff run signoff/paddock.toml, 6708b07, 2026-12-25). The table gives the worst difference over those points at each corner, on the RF cell's gm and on the output current. The other codes were not compared with transistors, so the trim table below is the model's between those three codes.
+The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, at trim codes 000, 011 and 111 (signoff run signoff/paddock.toml, 688d171, 2026-12-25). The table gives the worst difference over those points at each corner, on the RF cell's gm and on the output current. The other codes were not compared with transistors, so the trim table below is the model's between those three codes.
 
 | Corner | gm, code 011 | gm, codes 000, 011 and 111 | output current, codes 000, 011 and 111 |
 |---|---|---|---|
-| tt | 0.90 % | 2.03 % | 4.07 % |
-| ss_cold | 1.47 % | 2.35 % | 4.60 % |
-| ss_hot | 1.47 % | 2.35 % | 4.60 % |
-| ff_cold | 0.68 % | 1.54 % | 2.97 % |
-| ff_hot | 0.68 % | 1.54 % | 2.97 % |
+| tt | 0.90 % | 2.04 % | 4.08 % |
+| ss_cold | 1.47 % | 2.35 % | 4.61 % |
+| ss_hot | 1.47 % | 2.35 % | 4.61 % |
+| ff_cold | 0.67 % | 1.52 % | 2.93 % |
+| ff_hot | 0.67 % | 1.52 % | 2.93 % |
 
 ## Area
 
@@ -212,16 +275,16 @@ The replica and the OTA are drawn. For the other blocks we estimate the area fro
 
 | Block | Instances | Area each | Figure |
 |---|---|---|---|
-| replica | 1 | 920 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 6708b07, 2026-12-25) |
-| ota | 1 | 7261 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 6708b07, 2026-12-25) |
-| bmcore | 1 | 30449 to 113895 um2 | estimate, not drawn |
-| mirror | 1 | 2114 to 8940 um2 | estimate, not drawn |
+| replica | 1 | 920 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 688d171, 2026-12-25) |
+| ota | 1 | 7261 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 688d171, 2026-12-25) |
+| bmcore | 1 | 30454 to 113711 um2 | estimate, not drawn |
+| mirror | 1 | 2116 to 8930 um2 | estimate, not drawn |
 | bias_tap | 4 | 3273 um2 | the kit's generator footprints from the netlist (flow/tap_area.py), not drawn |
-| total with four bias_tap | | 53839 to 144110 um2 | estimate |
+| total with four bias_tap | | 53845 to 143916 um2 | estimate |
 
 ## Against a plain constant-gm reference
 
-The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd (generated by make compare at commit c9d6d0c with local changes on 2026-12-25, schematic), beside our own gm_corners figures (signoff run signoff/paddock.toml, 6708b07, 2026-12-25, schematic with the replica and OTA extracted). Its core pair is drawn once at 1 um, where the devices are nearest the square law that the reference rests on, and once at the RF cell's own 0.13 um, each with Rset set for the same gm at typical. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: 34.8 % for the 1 um core, 25.2 % for the 0.13 um core and 3.2 % for paddock-bias.
+The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd (generated by make compare at commit c9d6d0c with local changes on 2026-12-25, schematic), beside our own gm_corners figures (signoff run signoff/paddock.toml, 688d171, 2026-12-25, schematic with the replica and OTA extracted). Its core pair is drawn once at 1 um, where the devices are nearest the square law that the reference rests on, and once at the RF cell's own 0.13 um, each with Rset set for the same gm at typical. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: 34.8 % for the 1 um core, 25.2 % for the 0.13 um core and 3.2 % for paddock-bias.
 
 | Corner | 1 um core, gm | 1 um core, gm x Rref | 0.13 um core, gm | 0.13 um core, gm x Rref | paddock-bias, gm x Rref |
 |---|---|---|---|---|---|
@@ -229,7 +292,7 @@ The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference
 | ss_cold | 8.24 mS | 0.819 | 8.47 mS | 0.842 | 1.0145 |
 | ss_hot | 10.07 mS | 1.030 | 8.71 mS | 0.891 | 0.9829 |
 | ff_cold | 11.87 mS | 0.967 | 13.41 mS | 1.094 | 1.0138 |
-| ff_hot | 13.92 mS | 1.167 | 12.97 mS | 1.088 | 0.9849 |
+| ff_hot | 13.92 mS | 1.167 | 12.97 mS | 1.088 | 0.9853 |
 
 ## Trim
 
@@ -249,12 +312,12 @@ The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 
 
 | Item | Best figure | Reason |
 |---|---|---|
-| gm_mismatch (0.85 to 1.15) | 0.77188 to 1.2385 | 3 sigma of 30 fixed-seed samples at typical spans 0.771 to 1.239 with the replica and OTA extracted (limit 0.85 to 1.15, signoff run signoff/paddock.toml of 2026-12-25 on the repaired design). Over 300 samples the repaired design gives sigma 6.13 +/- 0.25 % (pair 4.51, tap diode 3.14, rest 1.87, MC 1.84, RF cell 1.18 %), against at most 4.9 % that the row allows with its mean of 0.9996 (make mismatch-study, built, 2026-12-25, schematic). The stop output's loop raised the rest from 1.13 to 1.87 %. The steps of 1.25 and 1.33 times lose vds_match_mv at ss_hot (44 and 53 mV against 25), so no larger step is kept. Attempts and the analysis are in Design failures, Mismatch of gm x Rref |
+| gm_mismatch (0.85 to 1.15) | 0.82831 to 1.1806 | tool: signoff reads each out_of_reach record of the lock as the name of a file ("there is no file attempt 7 of Design failures, Mismatch of gm x Rref: ..."), while the records cite the document by title and section, so the row ends as an error and not as out of reach. The row itself is unmet: 3 sigma of 30 fixed-seed samples at typical spans 0.771 to 1.239 with the replica and OTA extracted (limit 0.85 to 1.15, signoff run signoff/paddock.toml of 2026-12-25 on the repaired design). Over 300 samples the repaired design gives sigma 6.13 +/- 0.25 % (pair 4.51, tap diode 3.14, rest 1.87, MC 1.84, RF cell 1.18 %), against at most 4.9 % that the row allows with its mean of 0.9996 (make mismatch-study, built, 2026-12-25, schematic). The stop output's loop raised the rest from 1.13 to 1.87 %. The steps of 1.25 and 1.33 times lose vds_match_mv at ss_hot (44 and 53 mV against 25), so no larger step is kept. Attempts and the analysis are in Design failures, Mismatch of gm x Rref |
 | nominal gm of 18 mS | see the reason | the specification's nominal 18 mS is out of reach of the cascoded RF cell, which gives about 11 mS at 1.25 mA at typical (gm bench, signoff sim signoff/paddock.toml gm --corner tt of 2026-12-25, replica and OTA extracted); its highest gm with the cascode gate at 1.0 V is 16.1 mS at tt, 14.5 at ss_cold, 12.0 at ss_hot, 19.4 at ff_cold and 15.7 at ff_hot (make blocks, rfcell_peak, schematic). The cell stays at 1.25 mA because at 1.5 mA the +12 % code at ss_hot would ask more than its 12.0 mS peak |
 
 ## Curves
 
-The curves are from the block decks plot_startup, plot_temp and plot_supply (make plots at commit d539f8d, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
+The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake (make plots at commit 1b3c222, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 
