@@ -124,12 +124,14 @@ mismatch-study:
 
 # the top level's xschem testbench, netlisted in batch (no X display) into
 # build/xschem. The old netlist goes first, because a failed run writes none
-# and a stale one would pass.
+# and a stale one would pass. Debian's xschem 3.4.4 writes a netlist and
+# exits 0 for a missing schematic, so the schematic is checked first.
 XSCHEM ?= xschem
 XSCHEM_SRC ?= xschem
 XSCHEM_OUT ?= build/xschem
 xschem:
 	command -v $(XSCHEM) >/dev/null || { echo "missing tool: $(XSCHEM)" >&2; exit 1; }
+	test -f $(XSCHEM_SRC)/paddock_bias_tb.sch || { echo "missing schematic: $(XSCHEM_SRC)/paddock_bias_tb.sch" >&2; exit 1; }
 	mkdir -p $(XSCHEM_OUT)
 	rm -f $(XSCHEM_OUT)/paddock_bias_tb.spice
 	$(XSCHEM) -n -s -q -x -r --rcfile $(XSCHEM_SRC)/xschemrc -o $(XSCHEM_OUT) \
