@@ -85,7 +85,7 @@ headroom:
 # generators, into the bias_tap row of doc/records/areas.csv (until the tap
 # is drawn)
 tap-area:
-	$(PYTHON) flow/tap_area.py --record doc/records/areas.csv
+	$(PYTHON) flow/footprint.py --record doc/records/areas.csv
 
 lock:
 	signoff lock

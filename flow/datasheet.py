@@ -366,7 +366,7 @@ def areas(records):
         if block == "bias_tap" and footprint is not None:
             total_low += count * footprint
             total_high += count * footprint
-            lines.append(f"| {block} | {count} | {footprint:.0f} um2 | the kit's generator footprints from the netlist (flow/tap_area.py), not drawn |")
+            lines.append(f"| {block} | {count} | {footprint:.0f} um2 | the kit's generator footprints from the netlist (flow/footprint.py), not drawn |")
             continue
         mos, cap = device_area(subcircuits, block)
         estimate_low = CAP_OVERHEAD * cap + low * mos

@@ -44,6 +44,13 @@ set variants {
 }
 set budget_ma 1.12
 
+# Area estimate of an undrawn block: the kit's generator footprints of its
+# transistors and resistors times the packing that the drawn replica and OTA
+# reached (2.49 and 2.42 times their bare footprints), with the MIM caps
+# placed over the devices. Budgets from the architecture's fourth revision.
+set packing 2.45
+set area_budget {bmcore 35000 mirror 4000}
+
 # The edits are identities for the built design, but they still check that
 # every pattern is found, so a variant never goes stale.
 proc variant {copy name {outer {}}} {
@@ -355,6 +362,26 @@ say "  output current change over the supply (iout_change_pct, worst output) by 
 # the gm bench may no longer print the string top
 set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
 if {$top ne ""} { say "  string top at ss_hot $top V" }
+
+foreach {cell budget} $area_budget {
+    set netlist [file join $copy cells $cell.spice]
+    if {[catch {exec python3 [file join $root flow footprint.py] --cell $cell --netlist $netlist 2>@1} text]} {
+        puts stderr "footprint of $cell failed: $text"
+        exit 1
+    }
+    set bare {}
+    foreach kind {mos rppd cap_cmim} {
+        if {![regexp -line "^${cell}_${kind}_um2 = (\\S+)\$" $text -> area]} {
+            if {$kind eq "mos"} { puts stderr "footprint of $cell gave no MOS area: $text"; exit 1 }
+            set area 0
+        }
+        dict set bare $kind $area
+    }
+    set estimate [expr {$packing * ([dict get $bare mos] + [dict get $bare rppd])}]
+    say [format "  %s area estimate %.0f um2 (%.2f x MOS %.0f and rppd %.0f um2, MIM %.0f um2 over them), %s the budget of %d um2" \
+        $cell $estimate $packing [dict get $bare mos] [dict get $bare rppd] [dict get $bare cap_cmim] \
+        [expr {$estimate <= $budget ? "within" : "over"}] $budget]
+}
 say "  stop ratio over the supply (stop_ratio_change_pct), worst corner: $stop_change %"
 
 # a row that gave no value (a solver stop, say) is told apart from a miss

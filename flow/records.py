@@ -115,7 +115,7 @@ def values(run):
             sys.exit(f"records: build/signoff/{block}/report.json has no {block}.area_um2")
     report = run / "build" / "signoff" / "replica" / "report.json"
 
-    # keep the bias_tap row that flow/tap_area.py writes
+    # keep the bias_tap row that flow/footprint.py writes
     kept_note, kept_row = [], []
     if (RECORDS / "areas.csv").is_file():
         for line in (RECORDS / "areas.csv").read_text().splitlines():
