@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+PROCESSES = {"tt": ["tt"], "ss": ["ss_cold", "ss_hot"], "ff": ["ff_cold", "ff_hot"]}
 TRIM_TEMPERATURES = [-40, 27, 125]
 
 PORTS = {
@@ -396,9 +397,21 @@ def span(values, pattern):
     return low if low == high else f"{low} to {high}"
 
 
+def by_process(figures):
+    """One line per process whose corners give the same figures, else one per corner."""
+    lines = []
+    for process, corners in PROCESSES.items():
+        own = [figures[corner] for corner in corners]
+        if all(figure == own[0] for figure in own):
+            lines.append((process, own[0]))
+        else:
+            lines += [(corner, figures[corner]) for corner in corners]
+    return lines
+
+
 def trim_table(rows):
     """Least and greatest gm x Rref of three codes over each corner's conditions."""
-    lines = ["| Corner | Conditions | Code 000 | Code 011 | Code 111 |", "|---|---|---|---|---|"]
+    figures = {}
     for corner in CORNERS:
         own = [row for row in rows if row["corner"] == corner]
         if not own:
@@ -411,8 +424,25 @@ def trim_table(rows):
             cells.append(f"{min(values):.3f} to {max(values):.3f}")
         temperatures = sorted({row["temp_c"] for row in own})
         supplies = sorted({row["vdd"] for row in own})
-        conditions = f"{span(temperatures, '{:g}')} C, {span(supplies, '{:.2f}')} V"
-        lines.append(f"| {corner} | {conditions} | {' | '.join(cells)} |")
+        cells.insert(0, f"{span(temperatures, '{:g}')} C, {span(supplies, '{:.2f}')} V")
+        points = sorted((row["code"], row["temp_c"], row["vdd"], row["gm_rref"], row["iout_ua"]) for row in own)
+        figures[corner] = (tuple(cells), points)
+    lines = ["| Process | Conditions | Code 000 | Code 011 | Code 111 |", "|---|---|---|---|---|"]
+    for name, (cells, _) in by_process(figures):
+        lines.append(f"| {name} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
+def trim_ends(rows, figures):
+    """The model's end codes at tt, 27 C and 1.2 V against the transistor trim bench."""
+    lines = ["| Code | Model | Trim bench | Difference |", "|---|---|---|---|"]
+    for code, name in ((0, "trim_code0"), (7, "trim_code7")):
+        model = [row["gm_rref"] for row in rows
+                 if row["corner"] == "tt" and row["code"] == code and row["temp_c"] == 27 and abs(row["vdd"] - 1.2) < 1e-6]
+        if len(model) != 1:
+            raise DatasheetError(f"model_trim.csv: no single tt row of code {code:03b} at 27 C and 1.2 V")
+        bench = required(figures, name, "tt")["values"][0]
+        lines.append(f"| {code:03b} | {model[0]:.4f} | {bench:.4f} | {100 * (model[0] / bench - 1):+.2f} % |")
     return "\n".join(lines)
 
 
@@ -528,13 +558,36 @@ def ft_table(figures):
     return "\n".join(lines)
 
 
+MODEL_ROWS = ("model_gm", "model_trim", "model_heldout", "model_iout")
+
+
 def model_table(figures):
-    lines = ["| Corner | gm, code 011 | gm, codes 000, 011 and 111 | output current, codes 000, 011 and 111 |",
-             "|---|---|---|---|"]
-    for corner in CORNERS:
-        errors = [required(figures, name, corner)["values"][0] for name in ("model_gm", "model_trim", "model_iout")]
-        lines.append(f"| {corner} | " + " | ".join(f"{error:.2f} %" for error in errors) + " |")
+    errors = {corner: tuple(required(figures, name, corner)["values"][0] for name in MODEL_ROWS)
+              for corner in CORNERS}
+    lines = ["| Process | gm, code 011 | gm, codes 000, 011 and 111 | gm, held-out points | output current |",
+             "|---|---|---|---|---|"]
+    for name, values in by_process(errors):
+        lines.append(f"| {name} | " + " | ".join(f"{value:.2f} %" for value in values) + " |")
     return "\n".join(lines)
+
+
+def model_grid():
+    """The fitted and held-out points of the model bench."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+
+    def listed(values, pattern, unit):
+        words = [pattern.format(value) for value in values]
+        return ", ".join(words[:-1]) + f" and {words[-1]} {unit}"
+
+    fitted = (f"{listed(bench.TEMPS, '{:g}', 'C')}, supplies of {listed(bench.SUPPLIES, '{:g}', 'V')}, and trim "
+              f"codes {listed(bench.CODES, '{:03b}', '')}").rstrip()
+    heldout = (f"{listed(bench.HELDOUT_TEMPS, '{:g}', 'C')}, supplies of {listed(bench.HELDOUT_SUPPLIES, '{:g}', 'V')}, "
+               f"and trim codes {listed(bench.HELDOUT_CODES, '{:03b}', '')}").rstrip()
+    return fitted, heldout, len(bench.HELDOUT_POINTS), bench.RESOLVE_TOLERANCE_PCT
 
 
 def unmet(figures, pending):
@@ -570,6 +623,8 @@ def build(records, images):
     compare_text, spreads, compare_comments, compare_run = compare_table(records, figures)
     trim_comments, trim_rows = load_trim(records)
     trim_text = trim_table(trim_rows)
+    trim_ends_text = trim_ends(trim_rows, figures)
+    fitted_points, heldout_points, heldout_count, resolve_tolerance = model_grid()
     plots_run = plots_record(records)
     modes_text, modes_run = modes_table(records, figures)
     mode_run = required(figures, "wake_time", "tt")["run"]
@@ -626,7 +681,7 @@ The RF cell at output 0 is biased by the generator through its bias_tap, with th
 
 ## Model
 
-The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, at trim codes 000, 011 and 111 ({model_run}). The table gives the worst difference over those points at each corner, on the RF cell's gm and on the output current. The other codes were not compared with transistors, so the trim table below is the model's between those three codes.
+The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. M2's drain voltage falls by 60 to 85 mV from code 000 to 111 and rises with the supply, which the pair's law, taken at one drain voltage, does not see, so k IB carries a factor fitted against code, supply and temperature where the transistors balance. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted). These fits use {fitted_points} alone. The bench then compares the compiled model with the whole generator on transistors at those points and at {heldout_count} held-out points that no fit sees ({heldout_points}, every combination), so the held-out column shows how the model does between the points it was fitted to ({model_run}). Each figure is the worst difference of the RF cell's gm (or of the output current, over the fitted points) at any point and output. An operating point that needed ngspice's transient fallback is solved again from a neighbouring point's solution, and the bench fails unless that second solve converges without the fallback and moves no figure by more than {resolve_tolerance:g} %. The bench sweeps temperature and supply itself, so the two corners of one process give the same figures, and where they do the table names the process once.
 
 {model_table(figures)}
 
@@ -644,9 +699,13 @@ The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference
 
 ## Trim
 
-The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the least and greatest figure of the model over the supplies and temperatures it was run at, for the lowest, the default and the highest code ({'; '.join(trim_comments)}).
+The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the least and greatest figure of the model over the supplies and temperatures it was run at, for the lowest, the default and the highest code ({'; '.join(trim_comments)}). As above, a process is named once where its corners agree.
 
 {trim_text}
+
+At tt, 27 C and 1.2 V the model's end codes compare with the transistor trim bench (trim_code0 and trim_code7) as follows. At the other corners the difference at codes 000 and 111 is bounded by the model table's second column.
+
+{trim_ends_text}
 
 ![gm x Rref against trim code](img/trim.png)
 

@@ -264,13 +264,65 @@ def chord_vc(law, temp_c, step, current):
     return brentq(error, -0.5, 1.5, xtol=1e-9)
 
 
-def servo_vc(params, temp_c, vdd, code):
-    """vc where the pair around it carries k IB more on its upper gate."""
+def servo_terms(params, temp_c, vdd, code):
+    """IB, k IB and the gate step of the fitted core."""
     dt, ds = temp_c - TNOM, vdd - VNOM
     ib = params["ib"] * (1 + params["ib_tc1"] * dt + params["ib_tc2"] * dt**2) * (1 + params["ib_supply"] * ds)
     k = params["k_unit"] * (params["k_fixed"] + code) * (1 + params["k_supply"] * ds)
     rin = params["r_inner"] * (1 + params["r_inner_tc1"] * dt + params["r_inner_tc2"] * dt**2)
-    return chord_vc(law_of(params, "pair"), temp_c, ib * rin, k * ib), ib
+    return ib, k * ib, ib * rin
+
+
+def chord_factor(params, temp_c, vdd, code):
+    dt, ds = temp_c - TNOM, vdd - VNOM
+    return (params["chord_scale"] * (1 + params["chord_code"] * code) * (1 + params["chord_supply"] * ds)
+            * (1 + params["chord_tc1"] * dt + params["chord_tc2"] * dt**2))
+
+
+def fit_chord(params, balanced):
+    """Factor on k IB that puts the servo's vc where the transistors balance.
+
+    M2's drain sits at inj, which falls by 60 to 85 mV from code 000 to 111
+    and rises with the supply, while the pair's law comes from one drain
+    voltage per temperature. The law's chord at each balanced vc, against
+    the fitted core's k IB, gives the factor the servo needs there.
+
+    balanced: {(temp, vdd, code): vc} at three temperatures, two supplies
+    and two codes or more.
+    """
+    if not balanced:
+        raise FitError("chord: no data")
+    keys = sorted(balanced)
+    temp, vdd, code = (np.array([key[n] for key in keys], dtype=float) for n in range(3))
+    vc = np.array([balanced[key] for key in keys], dtype=float)
+    _check("chord", temp, vdd, code, vc)
+    if len(set(temp.tolist())) < 3 or len(set(vdd.tolist())) < 2 or len(set(code.tolist())) < 2:
+        raise FitError("chord: needs three temperatures, two supplies and two codes")
+    law = law_of(params, "pair")
+    ratio = []
+    for t, v, c, x in zip(temp, vdd, code, vc):
+        _, kib, step = servo_terms(params, t, v, c)
+        chord = drain_current(law, x + step / 2, t) - drain_current(law, x - step / 2, t)
+        # a factor this far from 1 means the law or the balance is broken
+        if not 0.5 < chord / kib < 2:
+            raise FitError(f"chord: the law's chord is {chord / kib:.3g} times k IB at {t} C, {v} V, code {c:g}")
+        ratio.append(chord / kib)
+    ratio = np.array(ratio)
+    dt, ds = temp - TNOM, vdd - VNOM
+
+    def factor(p):
+        return p[0] * (1 + p[1] * code) * (1 + p[2] * ds) * (1 + p[3] * dt + p[4] * dt**2)
+
+    fit = least_squares(lambda p: np.log(factor(p) / ratio), [1, 0, 0, 0, 0], x_scale="jac")
+    if not fit.success:
+        raise FitError(f"chord: fit did not converge ({fit.message})")
+    return dict(zip(("chord_scale", "chord_code", "chord_supply", "chord_tc1", "chord_tc2"), fit.x))
+
+
+def servo_vc(params, temp_c, vdd, code):
+    """vc where the pair around it carries k IB more on its upper gate, with the chord factor."""
+    ib, kib, step = servo_terms(params, temp_c, vdd, code)
+    return chord_vc(law_of(params, "pair"), temp_c, step, kib * chord_factor(params, temp_c, vdd, code)), ib
 
 
 def law_of(params, prefix):

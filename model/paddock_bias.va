@@ -22,6 +22,11 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, en, iout0, iout1, iout2, iout
     parameter real k_unit = 1.2 from (0:inf);
     parameter real k_fixed = 22 from (0:inf);
     parameter real k_supply = 0;
+    parameter real chord_scale = 1 from (0:inf);
+    parameter real chord_code = 0;
+    parameter real chord_supply = 0;
+    parameter real chord_tc1 = 0;
+    parameter real chord_tc2 = 0;
 
     // gate string: inner units carry dV, the reference string sets Rref
     parameter real r_inner = 15k from (0:inf);
@@ -129,6 +134,11 @@ module paddock_bias(vdd, vss, trim0, trim1, trim2, en, iout0, iout1, iout2, iout
         // core, injection and gate step
         ib_t = ib * (1 + ib_tc1 * dt + ib_tc2 * dt * dt) * (1 + ib_supply * dvsupply);
         k = k_unit * (k_fixed + code) * (1 + k_supply * dvsupply);
+
+        // M2's drain voltage moves with code and supply, which the pair's
+        // law does not see, so the servo's k IB carries a fitted factor
+        k = k * chord_scale * (1 + chord_code * code) * (1 + chord_supply * dvsupply)
+              * (1 + chord_tc1 * dt + chord_tc2 * dt * dt);
         rin_t = r_inner * (1 + r_inner_tc1 * dt + r_inner_tc2 * dt * dt);
         rref_t = rref * (1 + rref_tc1 * dt + rref_tc2 * dt * dt);
         dv = ib_t * rin_t;

@@ -72,6 +72,39 @@ def test_made_up_records_give_a_datasheet(records):
     assert (records.parent / "img" / "trim.png").stat().st_size > 0
 
 
+def test_model_tables_name_a_process_whose_corners_agree(records):
+    result, output = generate(records)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "| ss | 1.00 % | 1.50 % | 1.25 % | 2.50 % |" in text
+    assert "| ff | 1.00 % | 1.50 % | 1.20 % | 2.50 % |" in text
+    assert "| ss | -40 to 125 C, 1.08 to 1.20 V |" in text
+    assert "| ss_cold | 1.00 %" not in text
+    assert "| 000 | 0.8800 | 0.8731 | +0.79 % |" in text
+    assert "| 111 | 1.1600 | 1.1725 | -1.07 % |" in text
+
+
+def test_model_tables_list_corners_that_differ(records):
+    path = records / "values_paddock.csv"
+    path.write_text(path.read_text().replace("model_heldout,ss_hot,1.25,%", "model_heldout,ss_hot,2.5,%"))
+    result, output = generate(records)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "| ss_cold | 1.00 % | 1.50 % | 1.25 % | 2.50 % |" in text
+    assert "| ss_hot | 1.00 % | 1.50 % | 2.50 % | 2.50 % |" in text
+    assert "| ss | -40 to 125 C, 1.08 to 1.20 V |" in text
+
+
+def test_missing_held_out_row_fails(records):
+    path = records / "values_paddock.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("model_heldout,ff_hot")))
+    result, output = generate(records)
+    assert result.returncode != 0
+    assert "model_heldout" in result.stderr
+    assert not output.exists()
+
+
 @pytest.mark.parametrize("name", ["values_paddock.csv", "values_ota.csv", "areas.csv",
                                   "model_trim.csv", "compare.csv", "plots.csv", "modes.csv"])
 def test_missing_record_fails_naming_the_file(records, name):

@@ -192,3 +192,133 @@ def test_chords_must_match_a_sweep():
         model_fit.fit_law("pair", TEMPS, volts, currents, 40e-6, 480e-6, [(27, 0.65, 0.15, -1e-4)])
     with pytest.raises(model_fit.FitError):
         model_fit.fit_law("pair", TEMPS, volts, currents, 40e-6, 480e-6, [(27, np.nan, 0.15, 1e-4)])
+
+
+def test_held_out_points_share_no_axis_value_with_the_fit():
+    bench = bench_module()
+    assert len(bench.HELDOUT_POINTS) == 8
+    assert not set(bench.HELDOUT_TEMPS) & set(bench.TEMPS)
+    assert not set(bench.HELDOUT_SUPPLIES) & set(bench.SUPPLIES)
+    assert not set(bench.HELDOUT_CODES) & set(bench.CODES)
+    assert not set(bench.HELDOUT_POINTS) & set(bench.FIT_POINTS)
+
+
+RAW = """Title: * generator
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xdut.xbias.vc)\tvoltage
+\t2\tv(n.xdut.xbias.xamp.x0.nsg13_lv_pmos#gp)\tvoltage
+\t3\tv(xdut.xl0.tap)\tvoltage
+\t4\ti(vsup)\tcurrent
+Values:
+ 0\t1.2
+\t0.6512
+\t1.04
+\t-0.5e-1
+\t-1.5e-3
+"""
+
+
+def test_rawfile_gives_node_voltages_by_name(tmp_path):
+    bench = bench_module()
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert bench.read_raw(path) == {"vdd": 1.2, "xdut.xbias.vc": 0.6512, "xdut.xl0.tap": -0.05}
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("\t-1.5e-3\n", ""),
+    lambda text: text.replace("0.6512", "0.65x2"),
+    lambda text: text.replace("No. Variables: 5", "No. Variables: 6"),
+    lambda text: text.replace("Values:", "Value"),
+    lambda text: "",
+])
+def test_garbled_rawfile_fails(tmp_path, garble):
+    bench = bench_module()
+    path = tmp_path / "op.raw"
+    path.write_text(garble(RAW))
+    with pytest.raises(SystemExit):
+        bench.read_raw(path)
+    with pytest.raises(SystemExit):
+        bench.read_raw(tmp_path / "missing.raw")
+
+
+def test_neighbours_nearest_first_on_scaled_axes():
+    bench = bench_module()
+    candidates = [(27, 1.2, 3), (125, 1.32, 0), (125, 1.2, 3), (125, 1.32, 7), (-40, 1.32, 3), (125, 1.32, 3)]
+    assert bench.neighbours((125, 1.32, 3), candidates) == [
+        (125, 1.32, 0), (125, 1.2, 3), (125, 1.32, 7), (-40, 1.32, 3), (27, 1.2, 3)]
+    assert bench.neighbours((125, 1.32, 3), [(125, 1.32, 3)]) == []
+
+
+def test_generator_rows_must_name_their_point():
+    bench = bench_module()
+    text = ("row generator_op 85 1.26 6 92.9 1e-4 1e-4 1e-4 1e-4\n"
+            "row generator_ac 85 1.26 6 0.011 0.011 0.011 0.012\n")
+    assert bench.generator_figures(text, (85, 1.26, 6)) == [92.9, 1e-4, 1e-4, 1e-4, 1e-4, 0.011, 0.011, 0.011, 0.012]
+    with pytest.raises(SystemExit):
+        bench.generator_figures(text, (85, 1.26, 1))
+    with pytest.raises(SystemExit):
+        bench.generator_figures(text.splitlines()[0], (85, 1.26, 6))
+    with pytest.raises(SystemExit):
+        bench.generator_figures(text + text, (85, 1.26, 6))
+
+
+def chord_params(factor):
+    """A fitted core and pair law, and the vc where a given chord factor balances them."""
+    params = {"ib": 8e-6, "ib_tc1": 3e-3, "ib_tc2": 0.0, "ib_supply": 0.01, "k_unit": 1.2, "k_fixed": 22.0,
+              "k_supply": 0.0, "r_inner": 15e3, "r_inner_tc1": 1.7e-4, "r_inner_tc2": 0.0}
+    params.update({f"pair_{key}": value for key, value in TRUE_LAW.items()})
+    balanced = {}
+    for temp in TEMPS:
+        for vdd in (1.08, 1.2, 1.32):
+            for code in (0, 3, 7):
+                _, kib, step = model_fit.servo_terms(params, temp, vdd, code)
+                balanced[(temp, vdd, code)] = model_fit.chord_vc(
+                    TRUE_LAW, temp, step, kib * factor(temp, vdd, code))
+    return params, balanced
+
+
+def test_chord_fit_known_answer():
+    params, balanced = chord_params(lambda temp, vdd, code: 0.99 * (1 + 0.003 * code) * (1 - 0.03 * (vdd - 1.2)))
+    fitted = model_fit.fit_chord(params, balanced)
+    assert fitted["chord_scale"] == pytest.approx(0.99, rel=1e-4)
+    assert fitted["chord_code"] == pytest.approx(0.003, rel=1e-3)
+    assert fitted["chord_supply"] == pytest.approx(-0.03, rel=1e-3)
+    assert abs(fitted["chord_tc1"]) < 1e-7
+    params.update(fitted)
+    for (temp, vdd, code), vc in balanced.items():
+        assert model_fit.servo_vc(params, temp, vdd, code)[0] == pytest.approx(vc, abs=1e-6)
+
+
+def test_chord_fit_follows_a_larger_injection_and_refuses_a_far_larger_one():
+    params, balanced = chord_params(lambda temp, vdd, code: 1.5)
+    fitted = model_fit.fit_chord(params, balanced)
+    assert fitted["chord_scale"] == pytest.approx(1.5, rel=1e-4)
+    assert abs(fitted["chord_code"]) < 1e-6 and abs(fitted["chord_supply"]) < 1e-6
+    params, balanced = chord_params(lambda temp, vdd, code: 2.5)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_chord(params, balanced)
+
+
+def test_chord_fit_refuses_bad_points():
+    params, balanced = chord_params(lambda temp, vdd, code: 1.0)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_chord(params, {})
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_chord(params, {key: vc for key, vc in balanced.items() if key[2] == 3})
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_chord(params, {key: vc for key, vc in balanced.items() if key[0] != 125})
+    garbled = dict(balanced)
+    garbled[(27, 1.2, 3)] = float("nan")
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_chord(params, garbled)
+    # a vc far below threshold gives no chord to fit
+    garbled = dict(balanced)
+    garbled[(27, 1.2, 3)] = -5.0
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_chord(params, garbled)

@@ -36,6 +36,9 @@ write("values_paddock.csv", "row,where,value,unit,netlist", [
     *[("model_gm", corner, 1.0, "%", "schematic") for corner in CORNERS],
     *[("model_trim", corner, 1.5, "%", "schematic") for corner in CORNERS],
     *[("model_iout", corner, 2.5, "%", "schematic") for corner in CORNERS],
+    *[("model_heldout", corner, 1.2 if corner.startswith("ff") else 1.25, "%", "schematic") for corner in CORNERS],
+    ("trim_code0", "tt", 0.8731, "", "schematic"),
+    ("trim_code7", "tt", 1.1725, "", "schematic"),
     *[("pd_iq", corner, 0.05 * (index + 1), "uA", "schematic") for index, corner in enumerate(CORNERS)],
     *[("pd_rf", corner, 0.001 * (index + 1), "uA", "schematic") for index, corner in enumerate(CORNERS)],
     *[("wake_time", corner, 7.0 + index, "us", "schematic") for index, corner in enumerate(CORNERS)],
@@ -53,10 +56,11 @@ write("compare.csv", "corner,core_um,gm_ms,gm_rref,id_ma,iout_ua",
       [(corner, length, 11.0 + index, 1.0 + (0.05 if length == 1 else 0.02) * index, 1.25, 104.0)
        for index, corner in enumerate(CORNERS) for length in (1, 0.13)])
 
-# 0.88 + 0.04 code about the default code 3, a little lower when hot
+# 0.88 + 0.04 code about the default code 3, a little lower when hot; the
+# model bench sweeps temperature itself, so both ss corners share their rows
 trim = []
 for corner, (own_temp, own_vdd) in CORNERS.items():
-    for temp, vdd in sorted({(own_temp, own_vdd), (-40, 1.2), (27, 1.2), (125, 1.2)}):
+    for temp, vdd in sorted({(-40, own_vdd), (-40, 1.2), (27, 1.2), (125, 1.2)}):
         for code in range(8):
             gm_rref = (0.88 + 0.04 * code) / 1.0 - 0.0001 * (temp - 27)
             trim.append((corner, code, temp, vdd, round(gm_rref, 5), round(120 * gm_rref, 3)))
