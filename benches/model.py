@@ -28,6 +28,7 @@ HELDOUT_SUPPLIES = [1.14, 1.26]
 HELDOUT_CODES = [1, 6]
 HELDOUT_POINTS = [(temp, vdd, code) for temp in HELDOUT_TEMPS for vdd in HELDOUT_SUPPLIES for code in HELDOUT_CODES]
 
+# ngspice runs at once; set MODEL_WORKERS=1 when corners run side by side
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 
 # largest change of any generator figure between a fallback solution and
