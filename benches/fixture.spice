@@ -40,16 +40,16 @@ vrbot rbot vss dc 0.55
 * lives here because the replica's extracted netlist is flat and keeps no
 * subcircuit of its own.
 .subckt reference_string top g2 vc g1 bot vss
-xo2  top g2  vss rppd w=2u l=4.14u
-xu21 g2  u21 vss rppd w=2u l=11.57u
-xu22 u21 u22 vss rppd w=2u l=11.57u
-xu23 u22 u23 vss rppd w=2u l=11.57u
-xu24 u23 u24 vss rppd w=2u l=11.57u
-xu25 u24 vc  vss rppd w=2u l=11.57u
-xu11 vc  u11 vss rppd w=2u l=11.57u
-xu12 u11 u12 vss rppd w=2u l=11.57u
-xu13 u12 u13 vss rppd w=2u l=11.57u
-xu14 u13 u14 vss rppd w=2u l=11.57u
-xu15 u14 g1  vss rppd w=2u l=11.57u
-xo1  g1  bot vss rppd w=2u l=4.14u
+xo2  top g2  vss rppd w=2u l=5.80u
+xu21 g2  u21 vss rppd w=2u l=13.88u
+xu22 u21 u22 vss rppd w=2u l=13.88u
+xu23 u22 u23 vss rppd w=2u l=13.88u
+xu24 u23 u24 vss rppd w=2u l=13.88u
+xu25 u24 vc  vss rppd w=2u l=13.88u
+xu11 vc  u11 vss rppd w=2u l=13.88u
+xu12 u11 u12 vss rppd w=2u l=13.88u
+xu13 u12 u13 vss rppd w=2u l=13.88u
+xu14 u13 u14 vss rppd w=2u l=13.88u
+xu15 u14 g1  vss rppd w=2u l=13.88u
+xo1  g1  bot vss rppd w=2u l=5.80u
 .ends reference_string

@@ -9,10 +9,10 @@
 .nodeset v(xdut.xbias.xcore.pc)={vdd-0.80} v(xdut.xbias.xcore.nc)=0.60
 .nodeset v(xdut.xbias.xcore.boost)=0.55 v(xdut.xbias.xcore.nd)=0.33
 .nodeset v(xdut.xbias.xcore.sg)={vdd-0.36} v(xdut.xbias.xcore.rd)=0.73
-.nodeset v(xdut.xbias.gate)={vdd-0.44} v(xdut.xbias.vc)=0.65
-.nodeset v(xdut.xbias.d1)={vdd-0.18} v(xdut.xbias.d2)={vdd-0.21}
-.nodeset v(xdut.xbias.inj)=0.35 v(xdut.xbias.g1)=0.58
-.nodeset v(xdut.xbias.sbot)=0.58 v(xdut.xbias.stop)=0.73 v(xdut.xbias.iota)=0.36
+.nodeset v(xdut.xbias.gate)={vdd-0.44} v(xdut.xbias.vc)=0.64
+.nodeset v(xdut.xbias.d1)={vdd-0.10} v(xdut.xbias.d2)={vdd-0.13}
+.nodeset v(xdut.xbias.inj)=0.36 v(xdut.xbias.g1)=0.56
+.nodeset v(xdut.xbias.sbot)=0.56 v(xdut.xbias.stop)=0.72 v(xdut.xbias.iota)=0.36
 
 * Nodes that sit near a rail at every corner: the power-down inverter, the
 * core's start-up node and the servo's start-up and ceiling senses. Without

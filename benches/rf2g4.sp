@@ -24,10 +24,10 @@ xcc srcr rfg cap_cmim w=58u l=58u
 .nodeset v(xbias.xcore.pc)={vdd-0.80} v(xbias.xcore.nc)=0.60
 .nodeset v(xbias.xcore.boost)=0.55 v(xbias.xcore.nd)=0.33
 .nodeset v(xbias.xcore.sg)={vdd-0.36} v(xbias.xcore.rd)=0.73
-.nodeset v(xbias.gate)={vdd-0.44} v(xbias.vc)=0.65
-.nodeset v(xbias.d1)={vdd-0.18} v(xbias.d2)={vdd-0.21}
-.nodeset v(xbias.inj)=0.38 v(xbias.g1)=0.58
-.nodeset v(xbias.sbot)=0.58 v(xbias.stop)=0.73 v(xbias.iota)=0.36
+.nodeset v(xbias.gate)={vdd-0.44} v(xbias.vc)=0.64
+.nodeset v(xbias.d1)={vdd-0.10} v(xbias.d2)={vdd-0.13}
+.nodeset v(xbias.inj)=0.36 v(xbias.g1)=0.56
+.nodeset v(xbias.sbot)=0.56 v(xbias.stop)=0.72 v(xbias.iota)=0.36
 
 .control
 set num_threads=1

@@ -5,18 +5,18 @@
 * (g2 to g1) carry the gate step dV = IB * Rinner; the outer units only scale
 * the whole string, which is the Rref resistor (Rref = RS / (6 k)). The
 * benches' reference string repeats it unit for unit.
-xo2  stop g2  vss rppd w=2u l=4.14u
-xu21 g2  u21 vss rppd w=2u l=11.57u
-xu22 u21 u22 vss rppd w=2u l=11.57u
-xu23 u22 u23 vss rppd w=2u l=11.57u
-xu24 u23 u24 vss rppd w=2u l=11.57u
-xu25 u24 vc  vss rppd w=2u l=11.57u
-xu11 vc  u11 vss rppd w=2u l=11.57u
-xu12 u11 u12 vss rppd w=2u l=11.57u
-xu13 u12 u13 vss rppd w=2u l=11.57u
-xu14 u13 u14 vss rppd w=2u l=11.57u
-xu15 u14 g1  vss rppd w=2u l=11.57u
-xo1  g1  sbot vss rppd w=2u l=4.14u
+xo2  stop g2  vss rppd w=2u l=5.80u
+xu21 g2  u21 vss rppd w=2u l=13.88u
+xu22 u21 u22 vss rppd w=2u l=13.88u
+xu23 u22 u23 vss rppd w=2u l=13.88u
+xu24 u23 u24 vss rppd w=2u l=13.88u
+xu25 u24 vc  vss rppd w=2u l=13.88u
+xu11 vc  u11 vss rppd w=2u l=13.88u
+xu12 u11 u12 vss rppd w=2u l=13.88u
+xu13 u12 u13 vss rppd w=2u l=13.88u
+xu14 u13 u14 vss rppd w=2u l=13.88u
+xu15 u14 g1  vss rppd w=2u l=13.88u
+xo1  g1  sbot vss rppd w=2u l=5.80u
 
 * Loads, 2 kOhm. The drop of 0.2 to 0.3 V stays inside the OTA's input
 * range and keeps both cascodes saturated, and against 1 kOhm it halves
@@ -24,14 +24,16 @@ xo1  g1  sbot vss rppd w=2u l=4.14u
 xrl1 vdd d1 vss rppd w=2u l=15.3u
 xrl2 vdd d2 vss rppd w=2u l=15.3u
 
-* Cascodes on vcas, 2 single fingers each. I1 is about two fingers' worth
-* of the RF cascode's current, so they run near its density and hold the
-* pair near the RF cell's Vds. k*IB enters at inj, between M2 and its
-* cascode, so both cascodes carry I1 at balance and the pair shares one Vds.
-xc1a d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xc1b d1 vcas x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xc2a d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
-xc2b d2 vcas inj vss sg13_lv_nmos w=2u l=0.13u ng=1
+* Cascodes on vcas, 2 single fingers each. With the longer string I1 is
+* a smaller share of the RF current, so the fingers are 1.5 um wide to run
+* near the RF cascode's density and hold the pair near the RF cell's Vds.
+* That share still falls at hot corners, so the width centres the spread.
+* k*IB enters at inj, between M2 and its cascode, so both cascodes carry I1
+* at balance and the pair shares one Vds.
+xc1a d1 vcas x1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xc1b d1 vcas x1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xc2a d2 vcas inj vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xc2b d2 vcas inj vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * Pair, one sixth of the RF cell each, as single fingers so that the
 * kit draws mismatch per finger as it will per drawn device

@@ -21,26 +21,36 @@ set groups {
 }
 set files [concat [glob -directory $root -tails cells/*.spice] benches/fixture.spice]
 set benches {gm supply psrr iq startup loop startup_gnd startup_high startup_vt
-    startup_core startup_late startup_early rf2g4 trim ft}
+    startup_core startup_late startup_early rf2g4 trim trim_supply ft}
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
 # Variants
 
-# name, then bank fingers per unit, inner and outer string unit lengths (um)
-# and MC fingers. k is the bank's finger count at the default code over 5
-# (6 fingers a unit, k = 30 as built). The inner units grow with k, so IB
-# stays and the gate step grows by k / 30. The outer units are set by
-# `centre`, which brings gm x Rref at typical back to 1. MC's size leaves
-# that figure as it is, so an MC variant keeps the outer units of its step.
-# A unit of 7.5 fingers gets a trim unit of 8, so dv125 has k = 37.6 and
-# trim steps of 8 and 7 fingers.
+# name, then bank fingers per unit, inner and outer string unit lengths (um),
+# MC fingers and the replica cascodes' finger width (um). k is the bank's
+# finger count at the default code over 5 (6 fingers a unit, k = 30 as
+# built). The dv variants grow the inner units with k, so IB stays and the
+# gate step grows by k / 30. The s variants lengthen the whole string at the
+# same k, which lowers the target gm by about s and raises the step by s.
+# The outer units are set by `centre`, which brings gm x Rref at typical back
+# to 1. MC's size leaves that figure as it is, so an MC variant keeps the
+# outer units of its step. A unit of 7.5 fingers gets a trim unit of 8, so
+# dv125 has k = 37.6 and trim steps of 8 and 7 fingers.
 set variants {
-    built     {6   11.57 4.14 4}
-    mc6       {6   11.57 4.14 6}
-    dv125     {7.5 14.50 6.41 4}
-    dv125_mc6 {7.5 14.50 6.41 6}
-    dv133     {8   15.43 7.23 4}
-    dv133_mc6 {8   15.43 7.23 6}
+    built     {6   13.88 5.80 4 1.5}
+    mc6       {6   13.88 5.80 6 1.5}
+    s100      {6   11.57 4.14 4 2}
+    dv125     {7.5 14.50 6.41 4 2}
+    dv125_mc6 {7.5 14.50 6.41 6 2}
+    dv133     {8   15.43 7.23 4 2}
+    dv133_mc6 {8   15.43 7.23 6 2}
+    s110      {6   12.73 5.49 4 2}
+    s115      {6   13.31 6.18 4 2}
+    s120      {6   13.88 6.94 4 2}
+    s125      {6   14.46 7.80 4 2}
+    s115_c16  {6   13.31 5.35 4 1.6}
+    s120_c155 {6   13.88 5.99 4 1.55}
+    s125_c15  {6   14.46 6.71 4 1.5}
 }
 set budget_ma 1.12
 
@@ -49,11 +59,11 @@ set budget_ma 1.12
 proc variant {copy name {outer {}}} {
     global variants
     if {![dict exists $variants $name]} { puts stderr "unknown variant $name"; exit 2 }
-    lassign [dict get $variants $name] fingers inner drawn_outer mc
+    lassign [dict get $variants $name] fingers inner drawn_outer mc width
     if {$outer eq ""} { set outer $drawn_outer }
     bank $copy $fingers $inner $outer
     centre_diode $copy $mc
-    cascodes $copy
+    cascodes $copy $width
 }
 
 # bank fingers of the fixed 22 units and of the trim units 1, 2 and 4
@@ -96,9 +106,11 @@ proc bank {copy fingers inner outer} {
         t1 [expr {2 * $u1}]u t2 [expr {8 * $u1}]u u1 $u1 \
         t3 [expr {2 * $u2}]u t4 [expr {8 * $u2}]u u2 $u2 \
         t5 [expr {2 * $u4}]u t6 [expr {8 * $u4}]u u4 $u4]
+    global variants
+    lassign [dict get $variants built] - built_inner built_outer
     foreach path {cells/replica.spice benches/fixture.spice} {
-        substitute $copy $path {rppd w=2u l=11.57u} "rppd w=2u l=${inner}u" 10
-        substitute $copy $path {rppd w=2u l=4.14u} "rppd w=2u l=${outer}u" 2
+        substitute $copy $path "rppd w=2u l=${built_inner}u" "rppd w=2u l=${inner}u" 10
+        substitute $copy $path "rppd w=2u l=${built_outer}u" "rppd w=2u l=${outer}u" 2
     }
     set k [bank_k $fingers]
     foreach path {benches/gm.sp benches/trim.sp} {
@@ -107,12 +119,16 @@ proc bank {copy fingers inner outer} {
 }
 
 # Replica cascodes, 2 fingers a side at every step. A larger step lowers I1
-# and so their density, which the nominal run's vds_match_mv shows.
-proc cascodes {copy} {
+# and so their density, which the nominal run's vds_match_mv shows, and a
+# narrower finger brings it back toward the RF cascode's.
+proc cascodes {copy width} {
+    global variants
+    set built [lindex [dict get $variants built] 4]
     foreach {side source} {1 x1 2 inj} {
         foreach letter {a b} {
-            set line "xc$side$letter d$side vcas $source vss sg13_lv_nmos w=2u l=0.13u ng=1\n"
-            substitute $copy cells/replica.spice $line $line 1
+            set line "xc$side$letter d$side vcas $source vss sg13_lv_nmos w=${built}u l=0.13u ng=1\n"
+            set to "xc$side$letter d$side vcas $source vss sg13_lv_nmos w=${width}u l=0.13u ng=1\n"
+            substitute $copy cells/replica.spice $line $to 1
         }
     }
 }
@@ -312,8 +328,8 @@ prepare $copy
 variant $copy $name
 set output [run $copy build/check {*}$benches --samples 0]
 set spec [file join $copy build/check/spec]
-lassign [dict get $variants $name] fingers inner outer mc
-say "variant $name: bank $fingers fingers a unit (k = [format %g [bank_k $fingers]]), inner units ${inner} um, outer ${outer} um, MC $mc fingers (schematic, signoff sim --schematic)"
+lassign [dict get $variants $name] fingers inner outer mc width
+say "variant $name: bank $fingers fingers a unit (k = [format %g [bank_k $fingers]]), inner units ${inner} um, outer ${outer} um, MC $mc fingers, cascode fingers ${width} um (schematic, signoff sim --schematic)"
 
 set iq [lindex [figures $spec/iq/tt/run.log iq_ma] 0]
 set stop_change {}

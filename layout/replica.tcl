@@ -2,13 +2,17 @@
 
 # gate string, unit sizes in um (a design variant may change them)
 set string_width 2
-set string_outer_length 4.14
-set string_inner_length 11.57
+set string_outer_length 5.80
+set string_inner_length 13.88
 set string_inner_units 10
 
 # loads, two adjacent strips
 set load_width 2
 set load_length 15.3
+
+# finger widths in um; the cascodes run narrower to match the RF cascode's density
+set finger_width 2
+set cascode_width 1.5
 
 # transistor grid
 set pitch 1.2
@@ -89,25 +93,27 @@ proc drop {x from name} {
     via via2 $x $y
 }
 
-# one finger, placed by its channel centre. The generator's cell is 0.81 by
-# 2.55 um, with the channel 0.095 um off its centre away from the gate contact.
-proc finger {name x y side} {
+# one finger, placed by its channel centre. The generator's cell is 0.81 um
+# wide and 0.55 um taller than the finger, with the channel 0.095 um off its
+# centre away from the gate contact.
+proc finger {name x y side width} {
+    set half [expr {$width / 2.0 + 0.275}]
     if {$side eq "top"} {
         set params {topc 1 botc 0}
-        set lower [expr {$y - 1.275 + 0.095}]
+        set lower [expr {$y - $half + 0.095}]
     } else {
         set params {topc 0 botc 1}
-        set lower [expr {$y - 1.275 - 0.095}]
+        set lower [expr {$y - $half - 0.095}]
     }
     box [um [expr {$x - 0.405}]] [um $lower] [um [expr {$x - 0.405}]] [um $lower]
-    magic::gencell sg13g2::sg13_lv_nmos $name w 2 l 0.13 nf 1 {*}$params
+    magic::gencell sg13g2::sg13_lv_nmos $name w $width l 0.13 nf 1 {*}$params
 }
 
 # gate stub from the contact pad away from the device to a rail. The pad
 # alone is under the metal2 minimum area, so every stub is at least 0.35 um.
-proc gate {x y side name} {
+proc gate {x y side name width} {
     set sign [expr {$side eq "top" ? 1 : -1}]
-    set pad [expr {$y + $sign * 1.22}]
+    set pad [expr {$y + $sign * ($width / 2.0 + 0.22)}]
     set target $::rail($name)
     set near [expr {$pad + $sign * 0.145}]
     if {$side eq "top"} {
@@ -139,8 +145,9 @@ snap internal
 # One row of single fingers on the grid. Each device's gate, left and right
 # terminals come from the first pattern in nets that matches its name, and
 # the terminals drop to rails on the side away from the gates.
-proc device_row {names y side dummy nets} {
-    set end [expr {$side eq "bottom" ? $y + 0.865 : $y - 0.865}]
+proc device_row {names y side dummy nets width} {
+    set inset [expr {$width / 2.0 - 0.135}]
+    set end [expr {$side eq "bottom" ? $y + $inset : $y - $inset}]
     foreach name $names index {0 1 2 3 4 5 6 7 8 9} {
         if {$name eq ""} continue
         set x [column $index]
@@ -151,8 +158,8 @@ proc device_row {names y side dummy nets} {
         }
         if {$terminals eq ""} { error "no nets for $name" }
         lassign $terminals gate left right
-        finger $name $x $y $side
-        gate $x $y $side $gate
+        finger $name $x $y $side $width
+        gate $x $y $side $gate $width
         drop [expr {$x - 0.255}] $end $left
         drop [expr {$x + 0.255}] $end $right
     }
@@ -163,7 +170,7 @@ device_row $pair_row $pair_y bottom xd {
     xd*  {pair_dummy_gate pair_source pair_source}
     xm1* {g1 x1 pair_source}
     xm2* {g2 inj pair_source}
-}
+} $finger_width
 
 # cascode row: gates at the top, drains and sources down to the shared
 # rails. The dummies stand over M2 fingers, whose drains rise to inj, so
@@ -172,13 +179,13 @@ device_row $cascode_row $cascode_y top xe {
     xe*  {gate_dummy cascode_dummy cascode_dummy}
     xc1* {vcas d1 x1}
     xc2* {vcas d2 inj}
-}
+} $cascode_width
 
 # MC row: diode fingers, gates at the top, drains and sources down
 device_row $mc_row $mc_y top xf {
     xf*  {mc_dummy_gate mc_source mc_source}
     xmc* {mc_gate mc mc_source}
-}
+} $finger_width
 
 # MC drain rail up to its gate rail in metal4
 set strap [column 8]
