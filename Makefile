@@ -76,8 +76,9 @@ crossings:
 	mkdir -p build
 	for deck in benches/blocks/*.sp $(GENERATOR); do tclsh flow/blocksim.tcl $$deck $(CROSSINGS); done | tee build/crossings.log
 
-# Vds - Vdsat of every transistor at the corners and crossings, schematic,
-# into doc/records/headroom.csv (not part of CI); fails on a finding
+# Vds - Vdsat of every transistor at the corners and crossings and at trim
+# codes 000, 011 and 111, schematic, into doc/records/headroom.csv (not part
+# of CI); fails on a finding
 headroom:
 	tclsh flow/headroom.tcl
 
