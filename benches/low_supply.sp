@@ -1,0 +1,77 @@
+* low_supply: RF drain current below the supply range against its value at 1.08 V
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodesets.spice
+
+* The RF drains share the generator's supply. The transient starts at
+* 1.08 V, falls to 0.5 V in 100 us and climbs back to 1.32 V.
+vsup vdd 0 dc 1.08 pwl(0 1.08 2u 1.08 102u 0.5 202u 1.32 210u 1.32)
+vcasq vcasq 0 {vcas}
+rcas vcasq vcas 1k
+xdut vdd 0 vcas vdd vdd vdd 0 vdd dut
+
+.control
+set num_threads=1
+save v(vdd) v.xdut.xl0.vd#branch v.xdut.xl1.vd#branch v.xdut.xl2.vd#branch v.xdut.xl3.vd#branch
+
+* normal state at 1.08 V, the sum of the four drain currents
+op
+let normal = v.xdut.xl0.vd#branch + v.xdut.xl1.vd#branch + v.xdut.xl2.vd#branch + v.xdut.xl3.vd#branch
+set normal = "$&normal"
+set worst = 0
+set parts = 0
+
+* Each part's reference is its own current at 1.08 V. The four together
+* must agree with the operating point within 1 %, or the part prints
+* nothing and the deck prints no figure.
+foreach part 1 2 3
+  if $part = 1
+    dc vsup 0 1.32 0.01
+  end
+  if $part = 2
+    dc vsup 1.32 0 -0.01
+  end
+  if $part = 3
+    tran 50n 210u 0 50n
+  end
+  let peak = 0
+  let total = 0
+  foreach n 0 1 2 3
+    let idrain = v.xdut.xl{$n}.vd#branch
+    if $part = 3
+      meas tran ref_$n find idrain at=1.5u
+    else
+      meas dc ref_$n find idrain at=1.08
+    end
+    let total = total + ref_$n
+    let ratio = vecmax(idrain)/ref_$n
+    if ratio > peak
+      let peak = ratio
+    end
+  end
+  let error = abs(total/$normal - 1)
+  if error > 0.01
+    echo "low_supply: part $part is not in the normal state at 1.08 V"
+  else
+    if $part = 1
+      echo "peak_up = $&peak"
+    end
+    if $part = 2
+      echo "peak_down = $&peak"
+    end
+    if $part = 3
+      echo "peak_ramp = $&peak"
+    end
+    let worst = $worst
+    if peak > worst
+      let worst = peak
+    end
+    set worst = "$&worst"
+    let parts = $parts + 1
+    set parts = "$&parts"
+  end
+end
+if $parts = 3
+  echo "low_supply_peak = $worst"
+end
+.endc
+.end
