@@ -20,6 +20,13 @@ set normal = "$&normal"
 set worst = 0
 set parts = 0
 
+* Each RF cell draws 1 to 2 mA in the normal state, so an operating point
+* below 0.3 mA a cell is some other state and no part is judged.
+if normal < 1.2e-3
+  echo "low_supply: the operating point at 1.08 V is not the normal state"
+  set parts = -3
+end
+
 * Each part's reference is its own current at 1.08 V. The four together
 * must agree with the operating point within 1 %, or the part prints
 * nothing and the deck prints no figure.

@@ -306,87 +306,93 @@ proc say {line} {
 # Nominal rows
 
 # Every bench at every corner of its rows, so the variant is judged against
-# every row the built design meets
-set copy [file join $base nominal]
-prepare $copy
-variant $copy $name
-set output [run $copy build/check {*}$benches --samples 0]
-set spec [file join $copy build/check/spec]
-lassign [dict get $variants $name] fingers inner outer mc
-say "variant $name: bank $fingers fingers a unit (k = [format %g [bank_k $fingers]]), inner units ${inner} um, outer ${outer} um, MC $mc fingers (schematic, signoff sim --schematic)"
+# every row the built design meets. STUDY_NOMINAL=0 leaves them out when only
+# a group's sigma is wanted, since they take far longer than the samples.
+set nominal [expr {![info exists ::env(STUDY_NOMINAL)] || $::env(STUDY_NOMINAL)}]
+if {$nominal} {
+    set copy [file join $base nominal]
+    prepare $copy
+    variant $copy $name
+    set output [run $copy build/check {*}$benches --samples 0]
+    set spec [file join $copy build/check/spec]
+    lassign [dict get $variants $name] fingers inner outer mc
+    say "variant $name: bank $fingers fingers a unit (k = [format %g [bank_k $fingers]]), inner units ${inner} um, outer ${outer} um, MC $mc fingers (schematic, signoff sim --schematic)"
 
-set iq [lindex [figures $spec/iq/tt/run.log iq_ma] 0]
-set stop_change {}
-foreach corner $corners {
-    lappend stop_change {*}[figures $spec/supply/$corner/run.log stop_ratio_change_pct]
-}
-set stop_change [expr {$stop_change eq "" ? "none" : [format %.3f [tcl::mathfunc::max {*}$stop_change]]}]
-set worst {}
-set spread {}
-set match {}
-foreach corner $corners {
-    set value [lindex [figures $spec/gm/$corner/run.log vds_match_mv] 0]
-    if {$value ne ""} { set value [format %.1f $value] } else { set value none }
-    lappend match "$corner $value"
-    set values [figures $spec/gm/$corner/run.log gm_rref]
-    if {$values eq ""} { puts stderr "gm gave no figure at $corner"; exit 1 }
-    foreach value $values {
-        if {$worst eq "" || abs($value - 1) > abs([lindex $worst 0] - 1)} {
-            set worst [list $value $corner]
+    set iq [lindex [figures $spec/iq/tt/run.log iq_ma] 0]
+    set stop_change {}
+    foreach corner $corners {
+        lappend stop_change {*}[figures $spec/supply/$corner/run.log stop_ratio_change_pct]
+    }
+    set stop_change [expr {$stop_change eq "" ? "none" : [format %.3f [tcl::mathfunc::max {*}$stop_change]]}]
+    set worst {}
+    set spread {}
+    set match {}
+    foreach corner $corners {
+        set value [lindex [figures $spec/gm/$corner/run.log vds_match_mv] 0]
+        if {$value ne ""} { set value [format %.1f $value] } else { set value none }
+        lappend match "$corner $value"
+        set values [figures $spec/gm/$corner/run.log gm_rref]
+        if {$values eq ""} { puts stderr "gm gave no figure at $corner"; exit 1 }
+        foreach value $values {
+            if {$worst eq "" || abs($value - 1) > abs([lindex $worst 0] - 1)} {
+                set worst [list $value $corner]
+            }
+        }
+        lappend spread "$corner [format %.4f [tcl::mathfunc::min {*}$values]]..[format %.4f [tcl::mathfunc::max {*}$values]]"
+    }
+    say "  gm x Rref at tt [format %.5f [lindex [figures $spec/gm/tt/run.log gm_rref0] 0]], worst corner [format %.4f [lindex $worst 0]] at [lindex $worst 1]"
+    say "  gm x Rref by corner: [join $spread {, }]"
+    if {$iq eq ""} { puts stderr "iq gave no figure at tt"; exit 1 }
+    say "  supply current at tt $iq mA, [expr {$iq <= $budget_ma ? "within" : "over"}] the budget of $budget_ma mA"
+    say "  pair against RF cell Vds (vds_match_mv) by corner: [join $match {, }]"
+
+    set supply {}
+    foreach corner $corners {
+        set values [figures $spec/supply/$corner/run.log iout_change_pct]
+        set value none
+        if {$values ne ""} { set value [format %.2f [tcl::mathfunc::max {*}$values]] }
+        lappend supply "$corner $value"
+    }
+    say "  output current change over the supply (iout_change_pct, worst output) by corner: [join $supply {, }]"
+
+    # the gm bench may no longer print the string top
+    set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
+    if {$top ne ""} { say "  string top at ss_hot $top V" }
+    say "  stop ratio over the supply (stop_ratio_change_pct), worst corner: $stop_change %"
+
+    # a row that gave no value (a solver stop, say) is told apart from a miss
+    set rows [open [file join $base rows.txt] w]
+    set states {}
+    foreach line [split $output \n] {
+        if {[regexp {^row ([^,]+), (met|missed|not measured)} $line -> row state]} {
+            set state [string map {"not measured" unmeasured} $state]
+            dict set states $row $state
+            puts $rows "$row $state"
         }
     }
-    lappend spread "$corner [format %.4f [tcl::mathfunc::min {*}$values]]..[format %.4f [tcl::mathfunc::max {*}$values]]"
-}
-say "  gm x Rref at tt [format %.5f [lindex [figures $spec/gm/tt/run.log gm_rref0] 0]], worst corner [format %.4f [lindex $worst 0]] at [lindex $worst 1]"
-say "  gm x Rref by corner: [join $spread {, }]"
-if {$iq eq ""} { puts stderr "iq gave no figure at tt"; exit 1 }
-say "  supply current at tt $iq mA, [expr {$iq <= $budget_ma ? "within" : "over"}] the budget of $budget_ma mA"
-say "  pair against RF cell Vds (vds_match_mv) by corner: [join $match {, }]"
-
-set supply {}
-foreach corner $corners {
-    set values [figures $spec/supply/$corner/run.log iout_change_pct]
-    set value none
-    if {$values ne ""} { set value [format %.2f [tcl::mathfunc::max {*}$values]] }
-    lappend supply "$corner $value"
-}
-say "  output current change over the supply (iout_change_pct, worst output) by corner: [join $supply {, }]"
-
-# the gm bench may no longer print the string top
-set top [lindex [figures $spec/gm/ss_hot/run.log string_top_v] 0]
-if {$top ne ""} { say "  string top at ss_hot $top V" }
-say "  stop ratio over the supply (stop_ratio_change_pct), worst corner: $stop_change %"
-
-# a row that gave no value (a solver stop, say) is told apart from a miss
-set rows [open [file join $base rows.txt] w]
-set states {}
-foreach line [split $output \n] {
-    if {[regexp {^row ([^,]+), (met|missed|not measured)} $line -> row state]} {
-        set state [string map {"not measured" unmeasured} $state]
-        dict set states $row $state
-        puts $rows "$row $state"
-    }
-}
-close $rows
-set reference [file join $root build study built rows.txt]
-set compared [expr {$name ne "built" && [file exists $reference]}]
-set lost {}
-if {$compared} {
-    foreach line [split [read [set f [open $reference]]][close $f] \n] {
-        lassign $line row state
-        if {$state ne "met" || ![dict exists $states $row]} continue
-        switch -- [dict get $states $row] {
-            missed { lappend lost $row }
-            unmeasured { lappend lost "$row (no value)" }
+    close $rows
+    set reference [file join $root build study built rows.txt]
+    set compared [expr {$name ne "built" && [file exists $reference]}]
+    set lost {}
+    if {$compared} {
+        foreach line [split [read [set f [open $reference]]][close $f] \n] {
+            lassign $line row state
+            if {$state ne "met" || ![dict exists $states $row]} continue
+            switch -- [dict get $states $row] {
+                missed { lappend lost $row }
+                unmeasured { lappend lost "$row (no value)" }
+            }
         }
+        say "  rows met as built and lost here: [expr {$lost eq "" ? "none" : [join $lost {, }]}]"
     }
-    say "  rows met as built and lost here: [expr {$lost eq "" ? "none" : [join $lost {, }]}]"
+    set missed {}
+    dict for {row state} $states {
+        if {$state ne "met" && $row ni $lost && "$row (no value)" ni $lost} { lappend missed "$row ($state)" }
+    }
+    say "  [expr {$compared ? "other rows not met" : "rows not met"}]: [expr {$missed eq "" ? "none" : [join $missed {, }]}]"
+} else {
+    say "variant $name: nominal rows left out (STUDY_NOMINAL=0)"
 }
-set missed {}
-dict for {row state} $states {
-    if {$state ne "met" && $row ni $lost && "$row (no value)" ni $lost} { lappend missed "$row ($state)" }
-}
-say "  [expr {$compared ? "other rows not met" : "rows not met"}]: [expr {$missed eq "" ? "none" : [join $missed {, }]}]"
 
 # Mismatch by group
 
