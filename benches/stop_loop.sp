@@ -43,8 +43,7 @@ xw7 sbot vss cparasitic c=10f
 xswa  sa   vss  vdd  vdd  sg13_lv_pmos w=10u l=0.13u ng=5
 xpa   pa   pg   sa   vdd  sg13_lv_pmos w=40u l=2u ng=5
 xpac  ng   pc   pa   vdd  sg13_lv_pmos w=80u l=1u ng=5
-xna1  ng   ng   na   vss  sg13_lv_nmos w=40u l=2u ng=10
-xna2  na   ng   vss  vss  sg13_lv_nmos w=40u l=2u ng=10
+xna   ng   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xswb  sb   vss  vdd  vdd  sg13_lv_pmos w=10u l=0.13u ng=5
 xpb   pg   pg   sb   vdd  sg13_lv_pmos w=40u l=2u ng=5
 xnbc  pg   boost nd  vss  sg13_lv_nmos w=160u l=2u ng=40
@@ -59,8 +58,7 @@ xnp   pc   ny   vss  vss  sg13_lv_nmos w=4u l=2u ng=1
 xswc  sc   vss  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 xpcb  nc   pg   sc   vdd  sg13_lv_pmos w=8u l=2u ng=1
 xncy  nc   nc   ny   vss  sg13_lv_nmos w=4u l=2u ng=1
-xncx1 ny   ny   nx   vss  sg13_lv_nmos w=8u l=2u ng=2
-xncx2 nx   ny   vss  vss  sg13_lv_nmos w=8u l=2u ng=2
+xncx  ny   ny   vss  vss  sg13_lv_nmos w=4u l=2u ng=1
 xsup  su   pd   vdd  vdd  sg13_lv_pmos w=0.3u l=20u ng=1
 xsen  su   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xkick pg   su   vss  vss  sg13_lv_nmos w=0.3u l=4u ng=1
@@ -70,8 +68,7 @@ xpi   pi   pg   si   vdd  sg13_lv_pmos w=40u l=2u ng=5
 xpic  iota pc   pi   vdd  sg13_lv_pmos w=80u l=1u ng=5
 xps   stop sgx   vdd  vdd  sg13_lv_pmos w=160u l=2u ng=20
 xpr   rd   sgx   vdd  vdd  sg13_lv_pmos w=160u l=2u ng=20
-xnrb1 rb   ng   rs   vss  sg13_lv_nmos w=40u l=2u ng=10
-xnrb2 rs   ng   vss  vss  sg13_lv_nmos w=40u l=2u ng=10
+xnrb  rb   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xnrbc rd   nc   rb   vss  sg13_lv_nmos w=20u l=2u ng=5
 xsa   sg   sf   st   vss  sg13_lv_nmos w=10u l=4u ng=5
 xsb   sy   rd   st   vss  sg13_lv_nmos w=10u l=4u ng=5
@@ -83,8 +80,7 @@ xcs2  rd   vss  cap_cmim w=30u l=30u
 xrf   stop sf   vss  rppd w=0.5u l=769u
 xcf1  sf   vss  cap_cmim w=30u l=30u
 xcf2  sf   vss  cap_cmim w=30u l=30u
-xnsb1 nb   ng   ns   vss  sg13_lv_nmos w=40u l=2u ng=10
-xnsb2 ns   ng   vss  vss  sg13_lv_nmos w=40u l=2u ng=10
+xnsb  nb   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xnsbc sbot nc   nb   vss  sg13_lv_nmos w=20u l=2u ng=5
 xsw0  s0   vss  vdd  vdd  sg13_lv_pmos w=264u l=0.13u ng=132
 xp0   p0   pg   s0   vdd  sg13_lv_pmos w=1056u l=2u ng=132

@@ -12,8 +12,7 @@
 xswa  sa   vss  vdd  vdd  sg13_lv_pmos w=10u l=0.13u ng=5
 xpa   pa   pg   sa   vdd  sg13_lv_pmos w=40u l=2u ng=5
 xpac  ng   pc   pa   vdd  sg13_lv_pmos w=80u l=1u ng=5
-xna1  ng   ng   na   vss  sg13_lv_nmos w=40u l=2u ng=10
-xna2  na   ng   vss  vss  sg13_lv_nmos w=40u l=2u ng=10
+xna   ng   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 
 * core, PMOS diode branch
 * The NMOS pair runs in weak inversion, so IB*R follows the thermal voltage
@@ -52,8 +51,7 @@ xnp   pc   ny   vss  vss  sg13_lv_nmos w=4u l=2u ng=1
 xswc  sc   vss  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 xpcb  nc   pg   sc   vdd  sg13_lv_pmos w=8u l=2u ng=1
 xncy  nc   nc   ny   vss  sg13_lv_nmos w=4u l=2u ng=1
-xncx1 ny   ny   nx   vss  sg13_lv_nmos w=8u l=2u ng=2
-xncx2 nx   ny   vss  vss  sg13_lv_nmos w=8u l=2u ng=2
+xncx  ny   ny   vss  vss  sg13_lv_nmos w=4u l=2u ng=1
 
 * start-up
 * The long pull-up holds su high only while the diode line is dead. Once ng
@@ -77,8 +75,7 @@ xpic  iota pc   pi   vdd  sg13_lv_pmos w=80u l=1u ng=5
 * carry the copy's current at the same Vsd whatever the supply.
 xps   stop sg   vdd  vdd  sg13_lv_pmos w=160u l=2u ng=20
 xpr   rd   sg   vdd  vdd  sg13_lv_pmos w=160u l=2u ng=20
-xnrb1 rb   ng   rs   vss  sg13_lv_nmos w=40u l=2u ng=10
-xnrb2 rs   ng   vss  vss  sg13_lv_nmos w=40u l=2u ng=10
+xnrb  rb   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xnrbc rd   nc   rb   vss  sg13_lv_nmos w=20u l=2u ng=5
 
 * stop amplifier
@@ -100,8 +97,7 @@ xcf1  sf   vss  cap_cmim w=30u l=30u
 xcf2  sf   vss  cap_cmim w=30u l=30u
 
 * sbot
-xnsb1 nb   ng   ns   vss  sg13_lv_nmos w=40u l=2u ng=10
-xnsb2 ns   ng   vss  vss  sg13_lv_nmos w=40u l=2u ng=10
+xnsb  nb   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xnsbc sbot nc   nb   vss  sg13_lv_nmos w=20u l=2u ng=5
 
 * injection, fixed 22 units of 6 fingers
