@@ -2,9 +2,9 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/nodesets.spice
 
-* The RF drains share the generator's supply. The transient starts at
-* 1.08 V, falls to 0.5 V in 100 us and climbs back to 1.32 V.
-vsup vdd 0 dc 1.08 pwl(0 1.08 2u 1.08 102u 0.5 202u 1.32 210u 1.32)
+* The RF drains share the generator's supply. The transient starts at the
+* corner's supply, falls to 0.5 V in 100 us and climbs back to 1.32 V.
+vsup vdd 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 102u 0.5 202u 1.32 210u 1.32)
 vcasq vcasq 0 {vcas}
 rcas vcasq vcas 1k
 xdut vdd 0 vcas vdd vdd vdd 0 vdd dut
@@ -14,11 +14,24 @@ set num_threads=1
 save v(vdd) v.xdut.xl0.vd#branch v.xdut.xl1.vd#branch v.xdut.xl2.vd#branch v.xdut.xl3.vd#branch
 
 * normal state at 1.08 V, the sum of the four drain currents
+* The hints of the operating point hold at the corner's own supply, so the
+* operating point is solved there and followed down to 1.08 V. Solved
+* directly at 1.08 V from hints meant for 1.32 V, it needed ngspice's
+* transient fallback at ss_cold_hv and left the taps unsettled.
 op
-let normal = v.xdut.xl0.vd#branch + v.xdut.xl1.vd#branch + v.xdut.xl2.vd#branch + v.xdut.xl3.vd#branch
+let vstart = v(vdd)
+dc vsup $&vstart 1.0799 -0.01
+let total = v.xdut.xl0.vd#branch + v.xdut.xl1.vd#branch + v.xdut.xl2.vd#branch + v.xdut.xl3.vd#branch
+let last = length(total) - 1
+let normal = total[last]
+let vlast = v(vdd)[last]
 set normal = "$&normal"
 set worst = 0
 set parts = 0
+if abs(vlast - 1.08) > 1e-3
+  echo "low_supply: the continuation did not end at 1.08 V"
+  set parts = -3
+end
 
 * Each RF cell draws 1 to 2 mA in the normal state, so an operating point
 * below 0.3 mA a cell is some other state and no part is judged.
@@ -45,7 +58,7 @@ foreach part 1 2 3
   foreach n 0 1 2 3
     let idrain = v.xdut.xl{$n}.vd#branch
     if $part = 3
-      meas tran ref_$n find idrain at=1.5u
+      meas tran ref_$n find idrain when v(vdd)=1.0799 fall=1
     else
       meas dc ref_$n find idrain at=1.08
     end
