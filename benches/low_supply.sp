@@ -19,7 +19,7 @@ save v(vdd) v.xdut.xl0.vd#branch v.xdut.xl1.vd#branch v.xdut.xl2.vd#branch v.xdu
 * directly at 1.08 V from hints meant for 1.32 V, it needed ngspice's
 * transient fallback at ss_cold_hv and left the taps unsettled.
 op
-let vstart = v(vdd)
+let vstart = v(vdd) + 0.01
 dc vsup $&vstart 1.0799 -0.01
 let total = v.xdut.xl0.vd#branch + v.xdut.xl1.vd#branch + v.xdut.xl2.vd#branch + v.xdut.xl3.vd#branch
 let last = length(total) - 1
@@ -28,21 +28,23 @@ let vlast = v(vdd)[last]
 set normal = "$&normal"
 set worst = 0
 set parts = 0
-if abs(vlast - 1.08) > 1e-3
-  echo "low_supply: the continuation did not end at 1.08 V"
-  set parts = -3
-end
 
-* Each RF cell draws 1 to 2 mA in the normal state, so an operating point
-* below 0.3 mA a cell is some other state and no part is judged.
-if normal < 1.2e-3
-  echo "low_supply: the operating point at 1.08 V is not the normal state"
-  set parts = -3
+* Each RF cell draws 1 to 2 mA in the normal state, so a total below
+* 1.2 mA is some other state. Every check is written so that a value that
+* ngspice cannot evaluate leaves the figure unprinted.
+set judged = 0
+if normal > 1.2e-3
+  if abs(vlast - 1.08) < 1e-3
+    set judged = 1
+  end
+end
+if $judged = 0
+  echo "low_supply: no normal state at 1.08 V, nothing is judged"
 end
 
 * Each part's reference is its own current at 1.08 V. The four together
-* must agree with the operating point within 1 %, or the part prints
-* nothing and the deck prints no figure.
+* must agree with the normal state within 1 %, or the part prints nothing
+* and the deck prints no figure.
 foreach part 1 2 3
   if $part = 1
     dc vsup 0 1.32 0.01
@@ -69,7 +71,11 @@ foreach part 1 2 3
     end
   end
   let error = abs(total/$normal - 1)
-  if error > 0.01
+  set agree = 0
+  if error < 0.01
+    set agree = $judged
+  end
+  if $agree = 0
     echo "low_supply: part $part is not in the normal state at 1.08 V"
   else
     if $part = 1
