@@ -62,7 +62,11 @@ xclift first csen vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 * D1 guard
 * Conducts only while D1 is below vcas - Vt, where the replica cascode
 * leaves saturation; it then pulls first down and lifts the gate line.
-xd1g first vcas inp vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The diode blocks the reverse path: below about 1 V of supply first
+* falls under vcas - Vt, and without it the guard fed D1's current into
+* first, an offset that raised the output current as the supply fell.
+xd1d first first d1s vss sg13_lv_nmos w=1u l=2u ng=1
+xd1g d1s vcas inp vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * power-down
 * The bias is pulled to vss in bmcore. These hold the PMOS gates at vdd,
