@@ -96,6 +96,23 @@ xrf   stop sf   vss  rppd w=0.5u l=769u
 xcf1  sf   vss  cap_cmim w=30u l=30u
 xcf2  sf   vss  cap_cmim w=30u l=30u
 
+* stop headroom clamp
+* Below the supply range xps runs out of Vsd first, the gate step collapses
+* and the servo would raise the output current to keep its chord. xhs
+* compares rd, the twin of stop, with sg. Both are PMOS gate voltages, so
+* the thresholds cancel and xhs conducts once vdd - rd falls to a few
+* thermal voltages. Above the sink's 1/160 IB its current flows in xhd,
+* and xhm takes 320 times that out of inj, so the servo's demand falls with
+* the headroom and the output current falls with the supply. With a
+* threshold of 1/40 IB the servo rang at ss_cold near 0.73 V and peaked at
+* 1.16 times its 1.08 V current. xhm leaks about 1 % of k IB at ff_hot, and
+* the footer cuts that path when en is low.
+xhs   hf   sg   rd   vdd  sg13_lv_pmos w=160u l=2u ng=20
+xhth  hf   ng   vss  vss  sg13_lv_nmos w=0.5u l=8u ng=1
+xhd   hf   hf   vss  vss  sg13_lv_nmos w=1u l=4u ng=1
+xhm   inj  hf   hs   vss  sg13_lv_nmos w=160u l=2u ng=40
+xhon  hs   en   vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
+
 * sbot
 xnsb  nb   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xnsbc sbot nc   nb   vss  sg13_lv_nmos w=20u l=2u ng=5
@@ -147,6 +164,7 @@ xoffbo boost pd  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 xoffst stop pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 xoffrd rd   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 xoffio iota pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffhf hf   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire loads
 * The gate-line loads are tied to vdd so that the lines ride the supply.
