@@ -188,7 +188,7 @@ set pmos_bottom [expr {$bottom - 0.3}]
 
 # Input pair: each self-cascode's upper device as four 2-finger pieces in
 # ABBA order on both sides of the two lower devices, dummies at the ends.
-set bottom [row [expr {$bottom - 0.4}] vss {inp inn vcas sense sdet} {mid1 mid2 tail first mirror inp sdet sdetn} {
+set bottom [row [expr {$bottom - 0.4}] vss {inp inn vcas sense sdet first} {mid1 mid2 tail first mirror inp sdet sdetn d1s} {
     {xdummy1 2 0.13 1 vss vss vss}
     {xupper1a 2 0.13 2 first inp mid1}
     {xupper2a 2 0.13 2 mirror inn mid2}
@@ -202,7 +202,8 @@ set bottom [row [expr {$bottom - 0.4}] vss {inp inn vcas sense sdet} {mid1 mid2 
     {xupper1d 2 0.13 2 first inp mid1}
     {xdummy2 2 0.13 1 vss vss vss}
     {gap 0.6}
-    {xd1g 2 0.13 1 first vcas inp}
+    {xd1d 1 2 1 first first d1s}
+    {xd1g 2 0.13 1 d1s vcas inp}
     {xsdsen 2 0.13 1 sdet sense vss}
     {xsdinn 0.5 0.13 1 sdetn sdet vss}
 }]
