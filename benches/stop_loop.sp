@@ -80,6 +80,11 @@ xcs2  rd   vss  cap_cmim w=30u l=30u
 xrf   stop sf   vss  rppd w=0.5u l=769u
 xcf1  sf   vss  cap_cmim w=30u l=30u
 xcf2  sf   vss  cap_cmim w=30u l=30u
+xhs   hf   sg   rd   vdd  sg13_lv_pmos w=160u l=2u ng=20
+xhth  hf   ng   vss  vss  sg13_lv_nmos w=0.5u l=8u ng=1
+xhd   hf   hf   vss  vss  sg13_lv_nmos w=1u l=4u ng=1
+xhm   inj  hf   hs   vss  sg13_lv_nmos w=160u l=2u ng=40
+xhon  hs   en   vss  vss  sg13_lv_nmos w=80u l=0.13u ng=16
 xnsb  nb   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
 xnsbc sbot nc   nb   vss  sg13_lv_nmos w=20u l=2u ng=5
 xsw0  s0   vss  vdd  vdd  sg13_lv_pmos w=264u l=0.13u ng=132
@@ -111,6 +116,7 @@ xoffbo boost pd  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 xoffst stop pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 xoffrd rd   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 xoffio iota pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+xoffhf hf   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 xwpg  pg   vdd  cparasitic c=20f
 xwpc  pc   vdd  cparasitic c=20f
 xwng  ng   vss  cparasitic c=10f

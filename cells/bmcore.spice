@@ -111,7 +111,7 @@ xhs   hf   sg   rd   vdd  sg13_lv_pmos w=160u l=2u ng=20
 xhth  hf   ng   vss  vss  sg13_lv_nmos w=0.5u l=8u ng=1
 xhd   hf   hf   vss  vss  sg13_lv_nmos w=1u l=4u ng=1
 xhm   inj  hf   hs   vss  sg13_lv_nmos w=160u l=2u ng=40
-xhon  hs   en   vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
+xhon  hs   en   vss  vss  sg13_lv_nmos w=80u l=0.13u ng=16
 
 * sbot
 xnsb  nb   ng   vss  vss  sg13_lv_nmos w=20u l=2u ng=5
