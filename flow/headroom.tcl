@@ -22,6 +22,12 @@ set excluded {
     {*.xamp.xsdsw}    "servo start-up switch, off"
     {*.xamp.xclift}   "ceiling lift, off below the ceiling"
     {*.xamp.xd1g}     "D1 guard, off in normal operation"
+    {*.xamp.xd1d}     "D1 guard's blocking diode, off in normal operation"
+    {*.xcore.xhm}     "stop-headroom clamp sink, off in the supply range and carrying only its leakage"
+    {*.xcore.xhon}    "stop-headroom clamp footer, a switch in triode"
+    {*.xcore.xhd}     "stop-headroom clamp diode, off in the supply range"
+    {*.xcore.xhs}     "stop-headroom clamp sense, off in the supply range"
+    {*.xcore.xhth}    "stop-headroom clamp threshold sink, in triode holding hf at vss"
     {*.xamp.xlower?}  "lower device of a self-cascode pair, in triode by design"
     {*.xamp.xcref}    "ceiling reference, in triode below the ceiling"
 }
