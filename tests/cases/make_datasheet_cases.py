@@ -43,6 +43,10 @@ write("values_paddock.csv", "row,where,value,unit,netlist", [
     *[("pd_rf", corner, 0.001 * (index + 1), "uA", "schematic") for index, corner in enumerate(CORNERS)],
     *[("wake_time", corner, 7.0 + index, "us", "schematic") for index, corner in enumerate(CORNERS)],
     *[("sleep_time", corner, 0.8 + 0.1 * index, "us", "schematic") for index, corner in enumerate(CORNERS)],
+    *[("low_supply_peak", corner, 1.001 + 0.002 * index, "", "schematic") for index, corner in enumerate(CORNERS)],
+    *[("stop_loop_pm", corner, 62.0 + 2 * index, "deg", "schematic") for index, corner in enumerate(CORNERS)],
+    *[("psrr_drain", corner, 25.0 + 0.5 * index, "dB", "schematic") for index, corner in enumerate(CORNERS)],
+    *[("vcas_rejection", corner, 3.0 + 0.3 * index, "dB", "schematic") for index, corner in enumerate(CORNERS)],
 ])
 write("values_replica.csv", "row,where,value,unit,netlist",
       [("gm_corners", corner, 1.0, "", "layout") for corner in CORNERS])
