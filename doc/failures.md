@@ -92,6 +92,7 @@ The row holds mean +/- 3 sigma of 30 fixed-seed samples at typical within 0.85 t
 | 11 | the repaired design as merged | 300 | 6.13 +/- 0.25 % | 0.816 to 1.183 | 4.51 | 1.84 | 3.14 | 1.18 | 1.87 | 0.866 mA | reference |
 | 12 | attempt 11 with MC of 6 | 300 | 6.04 +/- 0.25 % | 0.819 to 1.181 | 4.51 | 1.52 | 3.14 | 1.18 | 1.86 | 0.987 mA | costs 121 uA for no real gain |
 | 13 | attempt 11, steps 1.25 and 1.33 by k | nominal only | | | | | | | | 0.913 and 0.922 mA | vds_match_mv 44 and 53 mV at ss_hot |
+| 14 | NMOS diode, sbot's finger, the stop sink and the cascode bias replica each as two stacked 2 um devices | nominal only | | | | | | | | | gm bench's op at ss_cold needed the fallback (tap_offset 2.6 mV, gm x Rref 2 % low), IB 3 to 10 % higher |
 
 Attempts 1 to 4 are single `signoff sim ... gm` runs with 30 samples. Attempts 5 to 8 and 11 to 13 come from `make mismatch-study` or `tclsh flow/mismatch_study.tcl 300 VARIANT` on the schematic, and attempts 9 and 10 from `signoff sim ... gm --samples 300 --schematic` and the study's group procedure. The architecture's fourth revision (Mismatch) adds two runs of the repaired design with one-finger replica cascodes and MC of 6, centred at typical: step 1.67 gave 5.46 % and step 2 gave 5.42 % (pair 3.05 %, rest 2.33 %), and lost iout_supply at ff_hot (2.13 and 2.06 %), vds_match_mv at ss_hot (36 and 80 mV) and supply current (1.09 and 1.13 mA). We did not run those two.
 
@@ -105,6 +106,25 @@ What the table shows:
 ## Output current over the supply
 
 The first whole-circuit run gave 2.42 % at ss_hot. Holding IB flat changed it only to 2.32 %, while the replica loads on a fixed rail gave 0.61 %, so the main cause is the pair's drains following vdd through the short cascodes. The 2 kOhm loads and the regulated core cascode brought it to 1.90 %.
+
+## Trimmed range
+
+A die with wcs passives is trimmed up, and at ss_hot code 111 asked 93 % of the RF cell's 12.0 mS peak (1.78 mA, M2 4 mV into triode), so the output current changed 2.26, 2.61 and 3.17 % over the supply at codes 101, 110 and 111. A current ceiling that bites only at the top codes when hot was not tried, because the PC ceiling already sits at 69 to 82 IB and a second one would have to track the trim code. We lengthened the whole gate string 1.2 times instead, which lowers the target gm by the same factor and raises the gate step. The RF cell now runs at 9.06 mS and 0.92 mA at tt, and code 111 asks 9.35 mS at 1.23 mA at ss_hot, 78 % of the peak (gm bench with the trim pins tied to vdd). trim_supply reads 1.20 to 1.82 % (`signoff sim signoff/paddock.toml trim_supply`, schematic). The replica cascodes were narrowed to 1.5 um fingers with it, so they keep the RF cascode's current density at the lower current (vds_match_mv 23.0 mV at ss_hot).
+
+## Below the supply range
+
+- In a DC sweep of vdd down to 0.5 V the RF current first rose at every corner near 1 V, before the stop output lost its headroom. The D1 guard's NMOS has vcas on its gate and the replica's D1 on one side, and once the supply falls under about vcas + 0.1 V the first stage's output sits below vcas - Vt, so the guard conducts backwards and feeds D1's current into the first stage. That offset reached 23 mV at 0.92 V at tt and raised the current 10 %. It also moved the output current over the supply range (1.0 mV of offset at ff_hot and 1.08 V against 0.2 mV at 1.32 V). A diode in series blocks the reverse path, and the rise now starts only where the stop output runs out of Vsd (0.81 V at ss_cold, 0.84 V at ss_hot, 0.90 V at the ss/bcs crossing). The diode also took the guard's unintended help out of the supply ramp, so startup_time grew from 16.5 to 18.1 us at ss_hot.
+- The stop-headroom clamp compares the stop output's twin with its gate and sinks current out of inj. Its first cut, with a threshold of 1/40 IB and a mirror of 320, held the DC sweeps within 1.06, but on the rising ramp at ss_cold the servo rang near 0.73 V (period about 2.5 us), as the OTA's tail ran out of headroom each time the clamp let the current rise, and peaked at 1.16. A mirror of 80 gave 1.55 there and a 2 pF cap on the clamp's node 1.40. A threshold of 1/160 IB moves the clamp in earlier and gave 1.009. A smaller sink of 20u/2u over a diode of 0.5u/16u, chosen to cut its leakage, lost its ratio when hot (1.41 at ss_hot and 1.51 at ff_hot), since the two lengths differ.
+- The clamp's sink leaks from inj with its gate at vss, about 1 % of k IB at ff_hot, which lowers gm x Rref there from 0.982 to 0.971, and with en low it raised pd_iq at ff_hot from 4.3 to 9.4 uA. A footer switch on en cuts the path in power-down (4.5 uA). At 20 um the footer's drop, in weak inversion, halved the sink at ss_cold and the ramp there peaked at 1.06. At 80 um it is 1.009 again.
+- The ramp at ss_cold still rings for about 4 us near 0.72 V on the way up, with the RF current between 0.7 and 0.9 times its 1.08 V value.
+
+## Stop loop
+
+No bench opened the stop loop. The loop-break bench injects at the gates of the stop output and its twin from both sides (voltage and current), as the servo's loop bench does, and gives 62.2 to 71.0 deg at 2.0 to 3.3 MHz over the five corners. A stacked NMOS diode chain, tried to cut the rest term of the mismatch, made the gm bench's op at ss_cold need the transient fallback (tap_offset 2.6 mV, gm x Rref 2 % low) and raised IB 3 to 10 %, so it was backed out (attempt 14).
+
+## Model at held-out points
+
+The pair law was fitted to the balanced chords at the same 27 points where the model is compared, so the comparison was in-sample. The bench now also compares at 0 and 85 C, 1.14 and 1.26 V and codes 001 and 110, which no fit sees. Two operating points at ss needed the fallback, and each is solved again from a neighbour's `.nodeset`, which moved no figure by more than 0.014 %. A chord factor on k IB, fitted against code, supply and temperature, brought model_iout within 3 %.
 
 ## Crossings
 
