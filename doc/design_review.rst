@@ -443,3 +443,171 @@ against the budgets.
        with the replica and OTA extracted).
      - rows ``tap_offset``, ``pd_rf``, ``sleep_time``; fault
        ``tap_pulldown_open``
+
+Review of the repaired design
+-----------------------------
+
+After the headroom repairs, three reviewers read the design as built, each
+for one concern: the circuit at the slow corners, the crossings, the trim
+codes and below the supply range; the drawn views and what drawing the rest
+will cost; and the figures and the matching budget. Figures in the Fix
+column are from single-bench ``signoff sim signoff/paddock.toml BENCH
+--schematic`` runs of 2026-12-25 on the current circuit unless another run
+is named; the datasheet gives the clean-clone figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The mismatch record dismissed the larger gate steps on figures from
+       the core before the stop loop. Our own 300-sample runs of centred
+       larger steps then gave 5.46 and 5.42 %, still above the 4.9 % that
+       the row needs, and lost iout_supply, vds_match_mv and supply current.
+     - serious
+     - The row stays recorded out of reach. The design takes the longest
+       string that keeps the trim clear of the gm peak (1.2 times, see J2)
+       with 1.5 um cascode fingers. Every variant of the study is an
+       attempt in Design failures, Mismatch of gm x Rref.
+     - ``make mismatch-study``; row ``gm_mismatch`` with its pending
+       figures
+   * - J2
+     - A die with wcs passives is trimmed up, and at ss_hot code 111 asked
+       93 % of the RF cell's 12.0 mS peak. The output current then changed
+       2.26 to 3.17 % over the supply at codes 101 to 111, while the trim
+       rows ran at tt only.
+     - serious
+     - The gate string is 1.2 times longer, so the cell runs at 9.06 mS
+       and 0.92 mA at tt, and code 111 at ss_hot asks 78 % of the peak.
+       trim_supply reads 1.20 to 1.82 % over the five corners.
+       ``make headroom`` runs at codes 000, 011 and 111 and lists its
+       findings under headroom in ``signoff/pending``.
+     - row ``trim_supply``, every corner; ``make headroom``
+   * - J3
+     - Below the supply range the RF current rose to 1.6 to 1.8 times its
+       1.08 V value.
+     - serious
+     - Two causes, both fixed. The D1 guard conducted backwards once the
+       first stage's output fell below vcas - Vt (near 1 V of supply); a
+       diode in series blocks that. Then the stop output runs out of Vsd
+       and the step collapses; a clamp in bmcore compares the stop
+       output's twin with its gate and takes the servo's demand down with
+       the headroom. low_supply_peak reads 1.001 to 1.009 at the five
+       corners and 1.0002 at the ss/bcs crossing.
+     - row ``low_supply_peak``, every corner; fault
+       ``clamp_footer_wrong_sense``
+   * - J4
+     - The psrr bench keeps vcas and the RF drains quiet. With the drains
+       on vdd the figure is lower, and with vcas on a divider from vdd it
+       falls to a few dB.
+     - moderate
+     - The ports table and the datasheet state that vcas must be quiet and
+       that the RF drains sit on their own supply. With the drains on vdd
+       the rejection is 24.4 to 27.8 dB, ripple on vcas alone is rejected
+       by only 2.9 to 4.5 dB, and a vcas divided from vdd gives 2.8 to
+       4.3 dB. All three are stretch rows, unmet where below 26 dB.
+     - stretch rows ``psrr_drain``, ``vcas_rejection``,
+       ``psrr_vcas_divider``
+   * - J5
+     - No bench opened the stop loop.
+     - moderate
+     - A loop break at the gates of the stop output and its twin, by
+       double injection, gives 62.2 to 71.0 deg at 2.0 to 3.3 MHz.
+     - rows ``stop_loop_pm`` and ``stop_loop_sign``, every corner
+   * - J6
+     - bmcore cannot be drawn in the old core budget at the packing the
+       drawn blocks reached.
+     - serious
+     - The budgets are now 35,000 um2 for bmcore, 4,000 for the mirror and
+       70,000 for the core. The study's estimate puts bmcore at about
+       34,400 um2 before the clamp. The drawn areas come with the drawing
+       of the remaining blocks.
+     - pending rows of the undrawn blocks and the area
+   * - J7
+     - Per-finger extraction slows the whole-generator benches 2.4 to 3.2
+       times.
+     - moderate
+     - Comes with the drawing of the remaining blocks, where the
+       clean-clone CI time is measured.
+     - the clean-clone CI time
+   * - J8
+     - The model was compared only at the points it was fitted to, and
+       the bench counted fallback operating points instead of failing.
+     - serious
+     - The bench compares at 0 and 85 C, 1.14 and 1.26 V and codes 001
+       and 110, which no fit sees, and solves every fallback point again
+       from a neighbour's solution. model_heldout reads 0.56 to 2.21 %
+       (``make model-trim`` of 2026-12-25). The model tables name a process
+       once where its corners agree.
+     - row ``model_heldout``, every corner
+   * - J9
+     - The pending list cited old figures and named neither the area nor
+       the undrawn blocks.
+     - moderate
+     - One pending row for each undrawn block and one for the area, with
+       today's figures.
+     - ``signoff/pending``
+
+Review of the fourth revision
+-----------------------------
+
+One more reviewer read the plan for those fixes, by hand calculation and
+short schematic runs, for what breaks at the worst corner, at mode changes
+and against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A supply-good detector would have to fall above about 0.91 V and
+       rise below 1.08 V at every corner, while thresholds built on device
+       thresholds spread from 0.59 to 0.95 V.
+     - serious
+     - No detector. The clamp senses the cause, the stop output's own
+       headroom, against a PMOS gate voltage, so its threshold follows the
+       corner. At the ss/bcs crossing, where the stop output has least
+       room, it lowers the RF current at 1.08 V by 0.4 % and gm x Rref by
+       0.2 %, with its sink's leakage (gm deck at that crossing, with and
+       without the clamp).
+     - row ``low_supply_peak``; the crossing run above
+   * - K2
+     - A DC sweep starts from its last point, so a hold with hysteresis
+       shows one threshold only.
+     - serious
+     - The row takes the worst of a sweep up, a sweep down and a 100 us
+       ramp down to 0.5 V and back. The clamp has no hysteresis, and the
+       ramp reads at most 0.002 above the sweeps.
+     - row ``low_supply_peak``
+   * - K3
+     - Larger steps lose vds_match_mv, iout_supply and supply current, and
+       one-finger cascodes hold the RF density only at some corners.
+     - serious
+     - The step grows by the string's length at the same k, so I1 and the
+       supply current fall with it (0.71 mA at tt), and 1.5 um cascode
+       fingers keep vds_match_mv at 23.0 mV at ss_hot.
+     - rows ``vds_match_mv``, ``iout_supply``, ``iq``
+   * - K4
+     - The bank grows with k, so a larger k puts bmcore over its budget.
+     - serious
+     - k stays at 30. The study prints each variant's area estimate
+       against the budgets.
+     - ``make mismatch-study``; drawn areas later
+   * - K5
+     - vcas is fixed, so the cell gets no more Vds, and dropping code 111
+       fails trim_code7. Code 111 must stay near 82 % of the peak at
+       ss_hot.
+     - serious
+     - The lower nominal current (J2): 78 % of the peak at code 111 at
+       ss_hot, trim_code7 1.172 and fT at ss_hot 14.7 GHz.
+     - rows ``trim_supply``, ``trim_code7``, ``ft_corners``

@@ -778,7 +778,7 @@ At tt, 27 C and 1.2 V the model's end codes compare with the transistor trim ben
 
 ## Curves
 
-The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake ({plots_run}, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
+The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake ({plots_run}, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 % (tt) to 150 % (ss_cold) for about 1 us, because the PC ceiling of the wide mirror sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. The taps' filters take it out, and no RF cell's drain current rises above its final value in the start-up run at any corner (the start-up deck with the peaks of iout0 and of its RF cell's drain current, schematic).
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 
