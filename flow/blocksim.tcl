@@ -51,11 +51,19 @@ proc header {name} {
 }
 
 # The header already includes every cell, so an included bench file
-# comes in without its own cell includes.
+# comes in without its own cell includes, and its own bench includes are
+# inlined in turn (the start-up decks include the shared transient file,
+# which includes the fixture).
 proc inline {path} {
+    global root
     set lines {}
     foreach line [split [read [set f [open $path]]][close $f] \n] {
-        if {![regexp {^\.include\s+\$ROOT/cells/} $line]} { lappend lines $line }
+        if {[regexp {^\.include\s+\$ROOT/cells/} $line]} continue
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> included]} {
+            lappend lines [inline $root/$included]
+        } else {
+            lappend lines $line
+        }
     }
     return [join $lines \n]
 }

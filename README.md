@@ -20,9 +20,9 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 | Block | Contents |
 |---|---|
-| bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code), a one-device stop output that a small loop holds to a copy of sbot, and the power-down inverter and hold devices |
-| replica | M1 and M2 (4 single fingers each) with cascodes of 2 fingers on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.933 |
-| ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard, power-down pull-ups |
+| bmcore | beta multiplier on rppd with one Vgs per branch and its start-up branch, PMOS bank for IB and k*IB with k = 30 (0.88 + 0.04 code), a one-device stop output that a small loop holds to a copy of sbot, a clamp that takes the servo's demand down when the stop output runs out of headroom below the supply range, and the power-down inverter and hold devices |
+| replica | M1 and M2 (4 single fingers each) with cascodes of two 1.5 um fingers on vcas, MC (diode), loads RL, the gate string with taps at the fraction f = 0.923 |
+| ota | two-stage Miller OTA referenced to vdd, servo start-up, PC current ceiling, D1 guard with a blocking diode, power-down pull-ups |
 | mirror | PC and four outputs without cascodes, PO = PC/2, every drain near vc, a power-down pull-down on each output |
 | bias_tap | diode of 1/12 of the RF cell, R1 of 20 rppd strips (510 kOhm), 2.71 pF cap_cmim to vss, R2 20 kOhm to the RF gate |
 | paddock_bias | top level |
@@ -78,65 +78,6 @@ The table is taken from the datasheet (`doc/datasheet.md`, `python3 flow/datashe
 
 The datasheet gives every row at every corner with its margin, both power modes at each corner, fT at the five corners, the area, the model's agreement and trim range, and the comparison with a plain constant-gm reference.
 
-## Plots
-
-The trim plot is from the model (`make model-trim` and `make datasheet`). The others are made by `make plots` (`flow/plots.py`, the plot decks in `benches/blocks/`, schematic), whose run is named in `doc/records/plots.csv`: start-up at the five corners, gm x Rref and iout0 against temperature at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives) with the five sign-off corners marked, and iout0 against supply at each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 to 85 % for about 1 us at ss_cold, ss_hot and ff_cold, because the PC ceiling of the wide mirror now sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. The tap's filter smooths it on the way to the RF cells, which settle within the start-up row, but the overshoot is a known difference from the cascoded mirror, whose ceiling held it below the final current.
-
-![Start-up from a 10 us supply ramp](doc/img/startup.png)
-
-![gm x Rref and output current against temperature](doc/img/temperature.png)
-
-![Output current against supply](doc/img/supply.png)
-
-![gm x Rref against trim code](doc/img/trim.png)
-
-## Layout
-
-The replica and the OTA are drawn in Magic from the kit's device generators by one short Tcl script each (`layout/replica.tcl`, `layout/ota.tcl`), and the generator's rows run on their extracted netlists. bmcore, the mirror and the bias taps stay schematic. Each drawn block has its own sign-off configuration, which checks DRC and LVS and runs its own row on the extracted block. Figures are from `signoff run signoff/replica.toml` and `signoff run signoff/ota.toml` of 2026-12-25, extracted.
-
-| Block | Area | Row on the extracted block | Matching |
-|---|---|---|---|
-| replica | 920 um2 | gm x Rref 0.985 to 1.017 over the five corners | pair as 8 single fingers in ABBAABBA order with a dummy at each end, the cascodes above its centre as 4 single fingers in ABBA order with a dummy at each end, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
-| ota | 7261 um2 | phase margin 64.8 to 77.3 deg | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 14 x 22 um cap_cmim units with the nulling rppd beside it |
-
-`make rules` measures the largest distance from N+ diffusion outside an nwell to a substrate tie (LU.b, 20 um at most) and the least space beside wide metal on every metal layer, on both blocks. The worst LU.b distance is 6.8 um on the replica and 7.3 um on the OTA, and every wide-metal space that is drawn keeps its rule (`make rules`, 2026-12-25).
-
-![Replica layout](doc/img/replica_layout.png)
-
-![OTA layout](doc/img/ota_layout.png)
-
-## Ports
-
-| Pin | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| vcas | input | cascode gate bias of the RF cells, 1.0 V, gates only |
-| trim0, trim1, trim2 | input | static CMOS levels, default 011 |
-| en | input | enable, active high, static CMOS level; low turns the generator and its RF cells off |
-| iout0..iout3 | output | sourced currents, 121.7 uA at typical (clean-clone CI run at 688d171, 2026-12-25, replica and OTA extracted), each into a bias_tap |
-
-## Operation
-
-The servo compares the drains of the two replica stacks. Both cascodes carry I1 at balance, because k*IB enters between M2 and its cascode, so the replicas share one Vds and the OTA balances when I2 - I1 = k*IB. With 2 fingers each, the cascodes carry I1 near the RF cascode's current a finger, which holds the pair within 16 mV of the RF cell's Vds at every corner (row vds_match_mv). The OTA's output is the gate line of the mirror, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter. Rref is the whole string over 6k and is measured on a second instance of the string, so gm x Rref = (1 + eps)/f, where eps (about -7 % at typical, from gm x Rref = 0.99964 and f = 0.933 in `signoff sim signoff/paddock.toml gm` of 2026-12-25, replica and OTA extracted) is the chord error of the replica and its difference from the cascoded RF cell. f was set from the typical run by moving length between the outer and inner string units at the same total, so Rref stays.
-
-The specification lists a cascoded mirror, but the mirror has no cascodes. vdd less one tap Vgs leaves only 0.42 V at ss_hot and 1.08 V, too little for two PMOS, and the cascoded mirror sat 20 mV into triode there (Design review, Review of the drawn core, H3). Each PC and output unit is instead one wide device at 0.5 um (24 fingers of 10 um an output), and its drain sits near vc, because PC feeds MC and every output feeds a tap diode at MC's density. The ratio then holds without a cascode, and every mirror device keeps at least 0.18 V of Vds - Vdsat at the slow corners and crossings (`tclsh flow/headroom.tcl`, 2026-12-25, schematic).
-
-The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck `rfcell_peak`, a DC sweep of the cell's gate at the five corners, 2026-12-24, schematic), so the 18 mS nominal of the specification cannot be reached with the cascode gate at 1.0 V. The cell runs at 1.25 mA instead, which gives gm = 10.92 mS (Rref = 91.3 Ohm) at typical in the clean-clone CI run at 6708b07 (2026-12-25, replica and OTA extracted). At 1.5 mA the +12 % trim code at ss_hot would ask more than the cell's peak there. Every row is a ratio to Rref and is unaffected.
-
-bmcore's stop output drives the top of the gate string with one wide PMOS in weak inversion, because the string top leaves it only about 0.25 V at ss with bcs passives, 125 C and 1.08 V. A twin of it feeds a copy of sbot, and a small amplifier holds the twin's drain at the stop voltage, so the stop current follows sbot's whatever the supply (row stop_ratio_supply, at most 0.03 % over 1.08 to 1.32 V). The amplifier sees stop through a low-pass, so the stop current does not answer the string top's own movement inside the servo's bandwidth.
-
-The three guards in the OTA act only outside normal operation. A one-finger copy of M1 at its own gate holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC against a fixed bias limits PC at 69 to 82 IB (block deck `pc_ceiling`, 2026-12-25, schematic), below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt.
-
-`make headroom` prints Vds - Vdsat of every transistor of the loaded generator at the five corners and six crossings into `doc/records/headroom.csv`. Every servo-path device keeps at least 50 mV but those listed in `signoff/pending` under headroom: M2 of the replica at the ss/bcs crossing, sbot's mirror finger and its copy at ff_hot, and the OTA's bias reference, its cascode and its sink.
-
-## Power-down
-
-With en low the core, the OTA and the mirror draw no current, and each output, which is the input of a bias tap, is pulled to vss, so the RF gates follow through R1 and R2 and the RF cells are off. The pull-downs sit on the tap inputs because their leakage with en high then flows into the tap diodes and not across R1 (Design review, Review of the third revision). bmcore makes pd = not en with one inverter and holds its diode lines, the start-up node, the stop output and with it the gate string at their off rails, and the OTA holds the gate line and its own PMOS gates at vdd. `make headroom` runs the same generator with en low and finds no node more than 100 mV from a rail that reaches a gate or a capacitor (`doc/records/sleep_nets.csv`). When en rises, the core's own start-up kick restarts it as after a supply ramp.
-
-The rows pd_iq, pd_rf, sleep_time, wake_time and wake_alive come from one bench that sleeps 30 us after the ramp and wakes again, and wake_pulse, wake_ramp_late and wake_ramp_early compare the final current after en moves during the start-up with the normal ramp. The datasheet gives both modes at each corner. The Verilog-A model has the en input, with its outputs at zero when en is low, and does not model the wake and sleep times.
-
-![Sleep and wake at tt and ss_hot](doc/img/wake.png)
-
 ## Using it
 
 Two commands do all the set-up and the work on a fresh machine with the tools and the kit installed (ngspice 45, OpenVAF, Magic, KLayout, xschem, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
@@ -148,32 +89,4 @@ Two commands do all the set-up and the work on a fresh machine with the tools an
 
 `signoff` is a tool the project needs and does not contain. It runs the benches of `signoff/paddock.toml` at every corner, with the fixed-seed mismatch run and the planted faults, and judges them against the limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which `make test` prints first.
 
-While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make crossings` at the crossings, and `make headroom` prints every transistor's margin to triode. `make mismatch-study` runs 300 samples of gm x Rref for each design variant, with the breakdown by device group (outside CI, on the schematic).
-
-`make model` compiles the Verilog-A model (`model/paddock_bias.va`) with OpenVAF into `build/model/`. The model bench of the sign-off fits it at each corner and holds it to the transistors. `make model-trim` runs that bench at the five corners and then the fitted model over every trim code, -40 to 125 C and 1.08 to 1.32 V, into `doc/records/model_trim.csv` (outside CI). `make compare` runs the plain constant-gm reference beside the servo. `make tap-area` sums the kit's Magic generator footprints for one bias_tap's netlist (3273 um2 today) into the bias_tap row of `doc/records/areas.csv`, which stands for the tap until it is drawn. `make records RUN=clone` copies a finished sign-off run's figures into `doc/records/`, and `make datasheet` writes `doc/datasheet.md` from them.
-
-`make xschem` netlists the xschem testbench of the top level (`xschem/paddock_bias_tb.sch`, which places the symbol `xschem/paddock_bias.sym` with one loaded output) in batch into `build/xschem/`, and a unit test checks that the netlist calls `paddock_bias` with its ports in the subcircuit's order. `.ci/run` installs xschem from Debian's packages where it is missing.
-
-`make layout` draws the replica and the OTA into `build/layout/` with Magic, `make rules` measures two kit rules on them with our own KLayout script, and `make layout-plots` redraws their images in `doc/img/`.
-
-The Python packages are numpy, scipy, pytest, scikit-rf, matplotlib and klayout (`requirements.txt`). Magic and KLayout come with the EDA tools.
-
-## Files
-
-| Path | Contents |
-|---|---|
-| `cells/` | one hand-written SPICE subcircuit a block |
-| `benches/` | ngspice decks of the sign-off, named after their figure prefixes; `fixture.spice` loads every output with a bias_tap, an RF cell and its cascode, and `transient.spice` holds the sources and measurements that the start-up, release, wake and sleep decks share |
-| `benches/blocks/` | block benches, run with `flow/blocksim.tcl` |
-| `benches/model.py`, `benches/model/` | the model bench: block runs through the sign-off's netlists, the fit, the compiled model and the whole generator at the same points |
-| `measure/ft.py` | fT from a two-port Touchstone file by the -20 dB/decade line of H21 |
-| `measure/model_fit.py` | the model's equations in numpy and the fits of its parameters to block runs |
-| `model/` | the Verilog-A model for OpenVAF |
-| `measure/rules.py` | our own measurement of LU.b and of the space beside wide metal on a drawn block's GDS |
-| `layout/` | one Magic Tcl script a drawn block, placing the kit's device generators |
-| `xschem/` | the top level's symbol and a small testbench schematic |
-| `measure/netlist_ports.py` | the check of a netlist's call of a subcircuit against its port list |
-| `flow/` | make targets' scripts: block benches, mismatch runs, the rppd extraction marker, layout images, plots, records, the model's trim sweep and the datasheet |
-| `tests/` | pytest cases and their inputs (`tests/cases/`), planted faults (`tests/faults/`) |
-| `signoff/` | the sign-off configurations (`paddock.toml` for the generator, `replica.toml` and `ota.toml` for the drawn blocks), the locked limits and the pending list |
-| `doc/` | datasheet (generated), its records (`doc/records/`), design review and design failures |
+The Python packages are numpy, scipy, pytest, scikit-rf, matplotlib and klayout (`requirements.txt`). The datasheet (`doc/datasheet.md`) describes the operation, the power-down mode, the curves, the layout, the area and the design files with the other make targets. The design review (`doc/design_review.rst`) keeps every review finding with its fix and row, and the design failures (`doc/failures.md`) what failed while designing.
