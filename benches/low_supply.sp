@@ -11,6 +11,12 @@ xdut vdd 0 vcas vdd vdd vdd 0 vdd dut
 
 .control
 set num_threads=1
+
+* With the replica and OTA extracted, the sweep up from 0 V at ss_cold
+* failed gmin and source stepping at every point below the range, and each
+* point's transient fallback took the run past 30 minutes. More iterations
+* a point and a 1 GOhm shunt on every node (0.5 nA at 0.5 V) converge it.
+option itl2=200 rshunt=1e9
 save v(vdd) v.xdut.xl0.vd#branch v.xdut.xl1.vd#branch v.xdut.xl2.vd#branch v.xdut.xl3.vd#branch
 
 * normal state at 1.08 V, the sum of the four drain currents
