@@ -185,8 +185,11 @@ proc edit {copy path rules values} {
 
 # Group selection
 
-# A device outside the group gets mm_ok=0, which still consumes its random
-# draws, so every group sees the same draw for its own devices.
+# A device outside the group gets mm_ok=0. Such a device takes no random
+# draws, so a group's samples are not the same draws as the run with every
+# device drawing (their correlation with it was near zero in the built
+# variant). Each group's sigma is an estimate of its own, and the power sum
+# is not a paired comparison with the whole run.
 proc quiet {copy path group} {
     global groups
     set file [file join $copy $path]
