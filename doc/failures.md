@@ -74,7 +74,7 @@ Newton's method did not reach the generator's op at ss_cold, and the transient f
 
 ## Mismatch of gm x Rref
 
-The row holds mean +/- 3 sigma of 30 fixed-seed samples at typical within 0.85 to 1.15, so it needs sigma at most about 4.9 %. The kit draws Vt per instance, so layout matching does not enter. A 30-sample sigma has 13 % standard error, so attempts from 5 on use 300 samples (standard error sigma/sqrt(2(n-1)), about 4 %), with the group breakdown from `flow/mismatch_study.tcl`: one group's devices draw while the rest get mm_ok=0 and keep their draws. The groups are the pair, MC, the tap diodes, the RF cells with their cascodes, and the rest.
+The row holds mean +/- 3 sigma of 30 fixed-seed samples at typical within 0.85 to 1.15, so it needs sigma at most about 4.9 %. The kit draws Vt per instance, so layout matching does not enter. A 30-sample sigma has 13 % standard error, so attempts from 5 on use 300 samples (standard error sigma/sqrt(2(n-1)), about 4 %), with the group breakdown from `flow/mismatch_study.tcl`: one group's devices draw while the rest get mm_ok=0. Devices with mm_ok=0 take no draws, so a group run does not share its samples with the whole run, and each group's sigma is an estimate of its own. The groups are the pair, MC, the tap diodes, the RF cells with their cascodes, and the rest.
 
 | Attempt | Change | Samples | Sigma | 3 sigma band | Pair | MC | Tap | RF cell | Rest | Supply current | Kept, and why |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -93,11 +93,16 @@ The row holds mean +/- 3 sigma of 30 fixed-seed samples at typical within 0.85 t
 | 12 | attempt 11 with MC of 6 | 300 | 6.04 +/- 0.25 % | 0.819 to 1.181 | 4.51 | 1.52 | 3.14 | 1.18 | 1.86 | 0.987 mA | costs 121 uA for no real gain |
 | 13 | attempt 11, steps 1.25 and 1.33 by k | nominal only | | | | | | | | 0.913 and 0.922 mA | vds_match_mv 44 and 53 mV at ss_hot |
 | 14 | NMOS diode, sbot's finger, the stop sink and the cascode bias replica each as two stacked 2 um devices | nominal only | | | | | | | | | gm bench's op at ss_cold needed the fallback (tap_offset 2.6 mV, gm x Rref 2 % low), IB 3 to 10 % higher |
+| 15 | the design as built: string 1.2 times, cascodes of 1.5 um fingers, the stop-headroom clamp | 300 | 6.30 +/- 0.26 % | 0.818 to 1.199 | 4.21 | 2.21 | 3.77 | 1.51 | 2.11 | 0.710 mA | reference |
+| 16 | attempt 15 with MC of 6 | 300 | 5.83 +/- 0.24 % | 0.829 to 1.181 | 4.21 | 1.83 | 3.77 | 1.51 | 2.10 | 0.799 mA | mirror estimate 4,025 um2, over its 4,000 um2 budget |
+| 17 | string 1.25 times, cascodes of 1.5 um fingers | 300 | 6.39 +/- 0.26 % | 0.816 to 1.203 | 4.16 | 2.29 | 3.92 | 1.59 | 2.15 | 0.681 mA | vds_match_mv 31.5 mV at ss_hot and 29.6 at ff_hot |
 
-Attempts 1 to 4 are single `signoff sim ... gm` runs with 30 samples. Attempts 5 to 8 and 11 to 13 come from `make mismatch-study` or `tclsh flow/mismatch_study.tcl 300 VARIANT` on the schematic, and attempts 9 and 10 from `signoff sim ... gm --samples 300 --schematic` and the study's group procedure. The architecture's fourth revision (Mismatch) adds two runs of the repaired design with one-finger replica cascodes and MC of 6, centred at typical: step 1.67 gave 5.46 % and step 2 gave 5.42 % (pair 3.05 %, rest 2.33 %), and lost iout_supply at ff_hot (2.13 and 2.06 %), vds_match_mv at ss_hot (36 and 80 mV) and supply current (1.09 and 1.13 mA). We did not run those two.
+Attempts 15 to 17 come from `JOBS=2 tclsh flow/mismatch_study.tcl 300 VARIANT` (built, mc6, s125_c15) on the schematic, with the nominal rows at the five corners; bmcore's estimate is 36,633 um2 in all three, over its 35,000 um2 budget since the clamp. Attempts 1 to 4 are single `signoff sim ... gm` runs with 30 samples. Attempts 5 to 8 and 11 to 13 come from `make mismatch-study` or `tclsh flow/mismatch_study.tcl 300 VARIANT` on the schematic, and attempts 9 and 10 from `signoff sim ... gm --samples 300 --schematic` and the study's group procedure. The architecture's fourth revision (Mismatch) adds two runs of the repaired design with one-finger replica cascodes and MC of 6, centred at typical: step 1.67 gave 5.46 % and step 2 gave 5.42 % (pair 3.05 %, rest 2.33 %), and lost iout_supply at ff_hot (2.13 and 2.06 %), vds_match_mv at ss_hot (36 and 80 mV) and supply current (1.09 and 1.13 mA). We did not run those two.
 
 What the table shows:
 
+- The longer string that bounds the trimmed range lowered the pair's term only a little (4.51 to 4.21 %), while the tap diode and MC, now at a lower current and so a higher gm/Id, grew (3.14 to 3.77 % and 1.84 to 2.21 %). The whole went from 6.13 to 6.30 %, within its error. A 1.25 times string continued the trend (attempt 17).
+- MC of 6 is the one lever left that helps here: paired on the same draws it lowers sigma by 0.47 +/- 0.27 % (bootstrap), but the mirror's PC grows with it and its estimate passes the budget.
 - Only the pair's term follows the gate step, roughly a^2 + b^2/s^2 with a near 2.1 %. The tap diode (3.1 %), the RF cell (1.2 %) and the pair's size are fixed by the specification, so the terms without the pair leave about 4.0 to 4.3 % and the row is out of reach on this cell, as the lock records.
 - The rest grew from 1.13 to 1.87 % with the stop loop, since the stop current now follows sbot's chain through the NMOS diode and moves both halves of the step. Making the three NMOS devices four times larger at L = 4 um lowered the diode's Vgs 12 mV at ff_hot and left sbot's finger 18 mV of margin, so it was not kept.
 - A larger step through k lowers I1, so the replica cascodes fall below the RF cascode's density and the pair rises above the RF cell's Vds when hot (attempt 13). It also raises the string top toward where the stop output stops holding its ratio.
@@ -110,6 +115,10 @@ The first whole-circuit run gave 2.42 % at ss_hot. Holding IB flat changed it on
 ## Trimmed range
 
 A die with wcs passives is trimmed up, and at ss_hot code 111 asked 93 % of the RF cell's 12.0 mS peak (1.78 mA, M2 4 mV into triode), so the output current changed 2.26, 2.61 and 3.17 % over the supply at codes 101, 110 and 111. A current ceiling that bites only at the top codes when hot was not tried, because the PC ceiling already sits at 69 to 82 IB and a second one would have to track the trim code. We lengthened the whole gate string 1.2 times instead, which lowers the target gm by the same factor and raises the gate step. The RF cell now runs at 9.06 mS and 0.92 mA at tt, and code 111 asks 9.35 mS at 1.23 mA at ss_hot, 78 % of the peak (gm bench with the trim pins tied to vdd). trim_supply reads 1.20 to 1.82 % (`signoff sim signoff/paddock.toml trim_supply`, schematic). The replica cascodes were narrowed to 1.5 um fingers with it, so they keep the RF cascode's current density at the lower current (vds_match_mv 23.0 mV at ss_hot).
+
+## fT bench at ff_hot on the schematic
+
+Since the D1 guard's diode and the clamp came in, the fT bench's operating point at ff_hot fails on the schematic netlist (gmin and source stepping fail and the transient op ends on 'timestep too small'), where before the diode it gave 17.07 GHz and with the diode alone a fallback op gave a wrong 24.92 GHz. Hints on the new nodes (hf, hs, d1s), a footer tied to vdd and an initial gate line did not bring it back. With the replica and OTA extracted, as the sign-off runs it, the op converges and ft_corners is met, so the fault is a marginal operating point of the schematic netlist, not a state of the circuit. The mismatch study's nominal rows, which run on the schematic, list ft_corners as unmeasured for that reason.
 
 ## Below the supply range
 
