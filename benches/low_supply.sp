@@ -16,6 +16,9 @@ set num_threads=1
 * failed gmin and source stepping at every point below the range, and each
 * point's transient fallback took the run past 30 minutes. More iterations
 * a point and a 1 GOhm shunt on every node (0.5 nA at 0.5 V) converge it.
+* The sweep down takes 20 mV steps, since at ff_cold one point of the 10 mV
+* sweep failed even its transient fallback. The sweep up keeps 10 mV,
+* because at 20 mV it reached 1.08 V at ss_cold in another state.
 option itl2=200 rshunt=1e9
 save v(vdd) v.xdut.xl0.vd#branch v.xdut.xl1.vd#branch v.xdut.xl2.vd#branch v.xdut.xl3.vd#branch
 
@@ -56,7 +59,7 @@ foreach part 1 2 3
     dc vsup 0 1.32 0.01
   end
   if $part = 2
-    dc vsup 1.32 0 -0.01
+    dc vsup 1.32 0 -0.02
   end
   if $part = 3
     tran 50n 210u 0 50n
