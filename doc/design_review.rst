@@ -587,7 +587,8 @@ and against the budgets.
      - serious
      - The row takes the worst of a sweep up, a sweep down and a 100 us
        ramp down to 0.5 V and back. The clamp has no hysteresis, and the
-       ramp reads at most 0.002 above the sweeps.
+       ramp reads at most 0.004 above the sweeps, on the schematic and
+       in the clean-clone run.
      - row ``low_supply_peak``
    * - K3
      - Larger steps lose vds_match_mv, iout_supply and supply current, and

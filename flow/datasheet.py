@@ -716,7 +716,7 @@ When the supply falls below 1.08 V the stop output runs out of Vsd first, the ga
 
 {low_supply_text}
 
-On the rising ramp at ss_cold the servo rings for about 4 us near 0.72 V, where the OTA's tail runs out of headroom, with the RF current between 0.7 and 0.9 times its 1.08 V value. The clamp's sink leaks about 1 % of k IB at ff_hot, which lowers gm x Rref there by about 1 %. A footer switch on en cuts that path in power-down.
+On the rising ramp at ss_cold the servo rings for about 5 us between 0.71 and 0.76 V, where the OTA's tail runs out of headroom, with the RF current between 0.70 and 0.96 times its 1.08 V value (the ramp of the low-supply deck with its inner nodes saved, schematic). The clamp's sink leaks about 1 % of k IB at ff_hot, which lowers gm x Rref there by about 1 %. A footer switch on en cuts that path in power-down.
 
 ## Power-down
 

@@ -20,7 +20,7 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
         the gate line sits at vdd and each bias_tap input is pulled to vss
 ```
 
-Every output sources 121.7 uA at typical (signoff run signoff/paddock.toml, 688d171, 2026-12-25, startup_alive at tt, schematic with the replica and OTA extracted). The IP has no logic. The trim pins are static levels that select the injection bank, so it needs no logic testbench and no OpenROAD flow.
+Every output sources 88.8 uA at typical (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, startup_alive at tt, schematic with the replica and OTA extracted). The IP has no logic. The trim pins are static levels that select the injection bank, so it needs no logic testbench and no OpenROAD flow.
 
 ## Ports
 
@@ -28,7 +28,7 @@ Every output sources 121.7 uA at typical (signoff run signoff/paddock.toml, 688d
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
-| vcas | input | cascode gate bias of the RF cells, 1.0 V, drives gates only |
+| vcas | input | cascode gate bias of the RF cells and the replica, 1.0 V from a quiet source, drives gates only |
 | trim0 | input | trim code bit 0 (LSB), static CMOS level |
 | trim1 | input | trim code bit 1, static CMOS level |
 | trim2 | input | trim code bit 2 (MSB), static CMOS level |
@@ -50,19 +50,49 @@ The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ff_hot | ff | 1.32 V | 125 C | bcs |
 
+## Operation
+
+The servo compares the drains of the two replica stacks. k IB enters between M2 and its cascode, so both cascodes carry I1 at balance, the replicas share one Vds, and the OTA settles where I2 - I1 = k IB. Each replica cascode is two fingers of 1.5 um, which keeps it near the RF cascode's current density and the pair within 25 mV of the RF cell's Vds at every corner (row vds_match_mv). The OTA drives the mirror's gate line, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter.
+
+Rref is the whole gate string over 6k, measured on a second copy of the string, so gm x Rref = (1 + eps)/f. The inner units make up f = 0.923 of the string, and eps, the chord error of the replica and its difference from the cascoded RF cell, is -7.8 % at typical (from gm_typical = 0.99914, signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, schematic, replica and OTA extracted). f was set at typical by moving length between the outer and inner units at the same total, so Rref did not move.
+
+The nominal gm is set by the hot slow corner and not by typical. A die with wcs passives is trimmed up, and the higher codes then drive the RF cell toward its gm peak, where the current needed grows quickly and any supply dependence of the target is multiplied into the current. The cascoded RF cell peaks at 16.1 mS at typical and 12.0 mS at ss_hot (block deck rfcell_peak, a DC sweep of the cell's gate, schematic), and vcas is fixed at 1.0 V, so the cell gets no more Vds. The gate string is therefore 1.2 times the length that gave 10.9 mS, which sets Rref to 110.3 Ohm, and the RF cell runs at 9.06 mS and 0.92 mA at typical. At ss_hot code 011 gives 7.95 mS (0.93 mA) and code 111 asks 9.35 mS at 1.23 mA, 78 % of the peak (gm bench with the trim pins tied to vdd or left at 011, schematic). Row trim_supply then holds the output current within 2 % over the supply at codes 110 and 111 at every corner. The 18 mS nominal of the specification cannot be reached with this cell, and every row is a ratio to Rref, so none depends on the nominal value.
+
+The mirror has no cascodes. vdd less one tap Vgs leaves only 0.42 V at ss_hot and 1.08 V, too little for two PMOS, so each PC and output unit is one wide device at 0.5 um whose drain sits near vc, because PC feeds MC and every output feeds a tap diode at MC's density.
+
+bmcore's stop output drives the top of the gate string with one wide PMOS in weak inversion, because the string top leaves it only about 0.27 V at ss with bcs passives, 125 C and 1.08 V. A twin of it feeds a copy of sbot, and a small amplifier holds the twin's drain at the stop voltage, so the stop current follows sbot's whatever the supply (row stop_ratio_supply). The amplifier sees stop through a low-pass, so it does not answer the string top's own movement inside the servo's bandwidth. Broken at the gates of the stop output and its twin, the stop loop has 61.5 to 70.2 deg of phase margin over the five corners (row stop_loop_pm, signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25).
+
+The OTA's three guards act only outside normal operation. A one-finger copy of M1 holds the first stage's output high while the replica carries under a tenth of its current, which releases the servo from its zero state. A twelfth of PC against a fixed bias limits PC, below the state where the replicas saturate and the error reverses. A device on vcas pulls the first stage down while D1 is below vcas - Vt, and a diode in series keeps it from feeding D1's current into the first stage once the supply falls below about 1 V.
+
+The RF cells' drains are not a port of the generator. The psrr row holds them and vcas on quiet sources. With the drains on the rippled vdd the rejection is 24.6 to 28.0 dB (row psrr_drain), and ripple on vcas reaches the RF current with only 2.9 to 4.5 dB of rejection (row vcas_rejection), because the RF cascode and the replica cascodes share it. vcas must come from a quiet source, and taken from vdd by a divider it leaves the supply rejection near that figure (row psrr_vcas_divider).
+
+## Below the supply range
+
+When the supply falls below 1.08 V the stop output runs out of Vsd first, the gate step collapses, and a servo that kept its chord would raise the RF current to twice its value. bmcore compares the stop output's twin with its gate. Both are PMOS gate voltages, so the thresholds cancel, and the comparison conducts once the twin has only a few thermal voltages of Vsd left. Above a small threshold that current is multiplied into a sink on inj, so the servo's demand falls with the headroom and the output current falls with the supply. The row low_supply_peak takes the greatest RF drain current against its value at 1.08 V, with the RF drains on vdd, over a DC sweep up from 0 V, a sweep down from 1.32 V and a 100 us ramp to 0.5 V and back (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, schematic, replica and OTA extracted).
+
+| Corner | low_supply_peak |
+|---|---|
+| tt | 1.009 |
+| ss_cold | 1.018 |
+| ss_hot | 1.002 |
+| ff_cold | 1.014 |
+| ff_hot | 1.005 |
+
+On the rising ramp at ss_cold the servo rings for about 5 us between 0.71 and 0.76 V, where the OTA's tail runs out of headroom, with the RF current between 0.70 and 0.96 times its 1.08 V value (the ramp of the low-supply deck with its inner nodes saved, schematic). The clamp's sink leaks about 1 % of k IB at ff_hot, which lowers gm x Rref there by about 1 %. A footer switch on en cuts that path in power-down.
+
 ## Power-down
 
 With en low the core, the OTA and the mirror draw no current, and each bias tap's input is pulled to vss, so the RF gates follow through R1 and R2 and the RF cells are off. The pull-downs sit on the tap inputs, where their off-state leakage with en high flows into the diodes and not across R1. The OTA holds the gate line at vdd, and bmcore holds its diode lines, its start-up node, the stop output and with it the whole gate string at their off rails, so the replica is off as well while vcas stays up. No node that reaches a gate or a capacitor is left more than 100 mV from a rail (make headroom, sleep state, at the five corners and the six crossings). When en rises the core restarts through its own start-up kick, as after a supply ramp, and the servo leaves its zero state.
 
-The table gives both modes at each corner. The supply current excludes the outputs. The currents with en low are taken 25 us into a 30 us sleep, the wake time runs from en rising until every RF cell's drain current stays within 5 % of its final value, and the sleep time from en falling until every RF cell's current stays below 1 % of its value before the fall. The rows are pd_iq, pd_rf, wake_time and sleep_time (signoff run signoff/paddock.toml, 688d171, 2026-12-25), and the currents with en high are the same run's averages over the 2 us before the sleep (signoff run signoff/paddock.toml at commit 688d171, 2026-12-25), all on the schematic with the replica and OTA extracted.
+The table gives both modes at each corner. The supply current excludes the outputs. The currents with en low are taken 25 us into a 30 us sleep, the wake time runs from en rising until every RF cell's drain current stays within 5 % of its final value, and the sleep time from en falling until every RF cell's current stays below 1 % of its value before the fall. The rows are pd_iq, pd_rf, wake_time and sleep_time (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25), and the currents with en high are the same run's averages over the 2 us before the sleep (signoff run signoff/paddock.toml at commit 9b8beeb, 2026-12-25), all on the schematic with the replica and OTA extracted.
 
 | Corner | Supply current, en high | Supply current, en low | RF cell current, en high | RF cell current, en low | Wake time | Sleep time |
 |---|---|---|---|---|---|---|
-| tt | 0.866 mA | 0.0338 uA | 1.241 mA | 0.0012 uA | 7.24 us | 0.89 us |
-| ss_cold | 0.678 mA | 0.00213 uA | 1.001 mA | 5.76e-05 uA | 9.11 us | 0.73 us |
-| ss_hot | 0.960 mA | 0.669 uA | 1.295 mA | 0.00917 uA | 9.19 us | 1.26 us |
-| ff_cold | 0.877 mA | 0.0319 uA | 1.345 mA | 0.000254 uA | 5.76 us | 0.68 us |
-| ff_hot | 1.226 mA | 4.25 uA | 1.709 mA | 0.296 uA | 6.29 us | 1.25 us |
+| tt | 0.710 mA | 0.0353 uA | 0.923 mA | 0.0012 uA | 7.24 us | 0.86 us |
+| ss_cold | 0.545 mA | 0.000222 uA | 0.745 mA | 5.7e-05 uA | 9.16 us | 0.69 us |
+| ss_hot | 0.789 mA | 0.711 uA | 0.928 mA | 0.00917 uA | 9.20 us | 1.23 us |
+| ff_cold | 0.708 mA | 0.0267 uA | 1.012 mA | 0.000254 uA | 5.77 us | 0.66 us |
+| ff_hot | 1.006 mA | 4.53 uA | 1.224 mA | 0.296 uA | 6.19 us | 1.26 us |
 
 At the wake the output current overshoots for about 1 us, to 288 uA at tt against 122 uA final, while the core and the servo start. The taps' filters keep that from the RF cells, whose currents rise without overshoot (block deck plot_wake, make plots, schematic, in the plot below). The Verilog-A model has the en input and sets its outputs to zero when en is low, but it does not model the wake and sleep times.
 
@@ -74,237 +104,280 @@ The margin is the distance to the nearer limit in the row's unit, positive when 
 
 | Row | Corner | Limit | Value | Margin | Figure | Run |
 |---|---|---|---|---|---|---|
-| gm_typical | tt | 0.985 to 1.015 | 0.99749 | +0.0125 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners | tt | 0.94 to 1.06 | 0.99749 | +0.0575 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners | ss_hot | 0.94 to 1.06 | 0.98287 | +0.0429 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners | ff_hot | 0.94 to 1.06 | 0.98531 | +0.0453 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners_stretch | tt | 0.96 to 1.04 | 0.99749 | +0.0375 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners_stretch | ss_cold | 0.96 to 1.04 | 1.0145 | +0.0255 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners_stretch | ss_hot | 0.96 to 1.04 | 0.98287 | +0.0229 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners_stretch | ff_cold | 0.96 to 1.04 | 1.0138 | +0.0262 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners_stretch | ff_hot | 0.96 to 1.04 | 0.98531 | +0.0253 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_mismatch | tt, 3sigma of 30 samples | 0.85 to 1.15 | 0.82831 to 1.1806 | -0.0306 (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| iout_supply | tt | at most 2 % | 1.4003 % | +0.6 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| iout_supply | ss_cold | at most 2 % | 1.3047 % | +0.695 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| iout_supply | ss_hot | at most 2 % | 1.8741 % | +0.126 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| iout_supply | ff_cold | at most 2 % | 1.1809 % | +0.819 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| iout_supply | ff_hot | at most 2 % | 1.845 % | +0.155 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| psrr | tt | at least 26 dB | 38.667 dB | +12.7 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| psrr | ss_cold | at least 26 dB | 38.409 dB | +12.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| psrr | ss_hot | at least 26 dB | 36.414 dB | +10.4 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| psrr | ff_cold | at least 26 dB | 38.317 dB | +12.3 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| psrr | ff_hot | at least 26 dB | 36.542 dB | +10.5 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| iq | tt | at most 1.2 mA | 0.86567 mA | +0.334 mA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_time | tt | at most 20 us | 13.051 us | +6.95 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_time | ss_cold | at most 20 us | 15.802 us | +4.2 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_time | ss_hot | at most 20 us | 16.861 us | +3.14 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_time | ff_cold | at most 20 us | 10.415 us | +9.59 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_time | ff_hot | at most 20 us | 9.9933 us | +10 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_alive | tt | at least 50 uA | 121.69 uA | +71.7 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_alive | ss_cold | at least 50 uA | 104.36 uA | +54.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_alive | ss_hot | at least 50 uA | 130.14 uA | +80.1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_alive | ff_cold | at least 50 uA | 127.76 uA | +77.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_alive | ff_hot | at least 50 uA | 154.94 uA | +105 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| phase_margin | tt | at least 55 deg | 70.623 deg | +15.6 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| phase_margin | ss_cold | at least 55 deg | 70.871 deg | +15.9 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| phase_margin | ss_hot | at least 55 deg | 77.23 deg | +22.2 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| phase_margin | ff_cold | at least 55 deg | 64.611 deg | +9.61 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| phase_margin | ff_hot | at least 55 deg | 72.133 deg | +17.1 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_gm | tt | at most 3 % | 0.8966 % | +2.1 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_gm | ss_cold | at most 3 % | 1.471 % | +1.53 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_gm | ss_hot | at most 3 % | 1.471 % | +1.53 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_gm | ff_cold | at most 3 % | 0.6707 % | +2.33 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_gm | ff_hot | at most 3 % | 0.6707 % | +2.33 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| loop_sign | tt | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| loop_sign | ss_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| loop_sign | ss_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| loop_sign | ff_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| loop_sign | ff_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_gnd | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_gnd | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_gnd | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_gnd | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_gnd | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_high | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_high | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_high | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_high | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_high | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_vt | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_vt | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_vt | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_vt | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_vt | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_core | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_core | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_core | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_core | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_core | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| startup_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_iq_tt | tt | at most 1 uA | 0.033765 uA | +0.966 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_iq | tt | at most 10 uA | 0.033765 uA | +9.97 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_iq | ss_cold | at most 10 uA | 0.0021265 uA | +10 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_iq | ss_hot | at most 10 uA | 0.66949 uA | +9.33 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_iq | ff_cold | at most 10 uA | 0.031893 uA | +9.97 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_iq | ff_hot | at most 10 uA | 4.253 uA | +5.75 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_rf | tt | at most 1 uA | 0.0012017 uA | +0.999 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_rf | ss_cold | at most 1 uA | 5.7553e-05 uA | +1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_rf | ss_hot | at most 1 uA | 0.0091733 uA | +0.991 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_rf | ff_cold | at most 1 uA | 0.00025395 uA | +1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| pd_rf | ff_hot | at most 1 uA | 0.29555 uA | +0.704 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| sleep_time | tt | at most 2 us | 0.88591 us | +1.11 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| sleep_time | ss_cold | at most 2 us | 0.72665 us | +1.27 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| sleep_time | ss_hot | at most 2 us | 1.2623 us | +0.738 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| sleep_time | ff_cold | at most 2 us | 0.68062 us | +1.32 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| sleep_time | ff_hot | at most 2 us | 1.2513 us | +0.749 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_time | tt | at most 20 us | 7.2368 us | +12.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_time | ss_cold | at most 20 us | 9.113 us | +10.9 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_time | ss_hot | at most 20 us | 9.1879 us | +10.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_time | ff_cold | at most 20 us | 5.7615 us | +14.2 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_time | ff_hot | at most 20 us | 6.2867 us | +13.7 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_alive | tt | at least 50 uA | 121.69 uA | +71.7 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_alive | ss_cold | at least 50 uA | 104.36 uA | +54.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_alive | ss_hot | at least 50 uA | 130.14 uA | +80.1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_alive | ff_cold | at least 50 uA | 127.76 uA | +77.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_alive | ff_hot | at least 50 uA | 154.94 uA | +105 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_pulse | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_pulse | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_pulse | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_pulse | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_pulse | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| wake_ramp_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| vds_match_mv | tt | at most 25 mV | 0.66063 mV | +24.3 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| vds_match_mv | ss_cold | at most 25 mV | 10.101 mV | +14.9 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| vds_match_mv | ss_hot | at most 25 mV | 16.758 mV | +8.24 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| vds_match_mv | ff_cold | at most 25 mV | 14.807 mV | +10.2 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| vds_match_mv | ff_hot | at most 25 mV | 14.557 mV | +10.4 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| stop_ratio_supply | tt | at most 0.2 % | 0.0012973 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| stop_ratio_supply | ss_cold | at most 0.2 % | 0.022611 % | +0.177 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| stop_ratio_supply | ss_hot | at most 0.2 % | 0.0023957 % | +0.198 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| stop_ratio_supply | ff_cold | at most 0.2 % | 0.0014105 % | +0.199 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| stop_ratio_supply | ff_hot | at most 0.2 % | 0.013851 % | +0.186 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| rf_2g4 | tt | at least 0.8 | 0.97493 | +0.175 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| rf_2g4 | ss_cold | at least 0.8 | 0.97804 | +0.178 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| rf_2g4 | ss_hot | at least 0.8 | 0.97614 | +0.176 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| rf_2g4 | ff_cold | at least 0.8 | 0.97185 | +0.172 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| rf_2g4 | ff_hot | at least 0.8 | 0.97093 | +0.171 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| tap_offset | tt | at most 1 mV | 0.021393 mV | +0.979 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| tap_offset | ss_cold | at most 1 mV | 0.018032 to 0.018032 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| tap_offset | ss_hot | at most 1 mV | 0.018099 to 0.018099 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| tap_offset | ff_cold | at most 1 mV | 0.031733 mV | +0.968 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| tap_offset | ff_hot | at most 1 mV | 0.04023 mV | +0.96 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| trim_code0 | tt | at most 0.9 | 0.87284 | +0.0272 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| trim_code7 | tt | at least 1.12 | 1.1635 | +0.0435 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| trim_step6_ss_hot | ss_hot | at least 0.02 | 0.036553 | +0.0166 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| trim_step7_ss_hot | ss_hot | at least 0.02 | 0.034456 | +0.0145 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| ft_typical | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| ft_corners | tt | at least 10 GHz | 18.785 GHz | +8.79 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| ft_corners | ss_cold | at least 10 GHz | 17.452 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| ft_corners | ss_hot | at least 10 GHz | 17.453 GHz | +7.45 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| ft_corners | ff_cold | at least 10 GHz | 20.12 GHz | +10.1 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| ft_corners | ff_hot | at least 10 GHz | 20.264 GHz | +10.3 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_typical | tt | 0.985 to 1.015 | 1.0021 | +0.0129 | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_trim | tt | at most 3 % | 2.036 % | +0.964 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_trim | ss_cold | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_trim | ss_hot | at most 3 % | 2.347 % | +0.653 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_trim | ff_cold | at most 3 % | 1.525 % | +1.48 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_trim | ff_hot | at most 3 % | 1.525 % | +1.48 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_iout | tt | at most 3 % | 4.076 % | -1.08 % (missed) | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_iout | ss_cold | at most 3 % | 4.606 % | -1.61 % (missed) | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_iout | ss_hot | at most 3 % | 4.606 % | -1.61 % (missed) | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_iout | ff_cold | at most 3 % | 2.931 % | +0.069 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| model_iout | ff_hot | at most 3 % | 2.931 % | +0.069 % | model | signoff run signoff/paddock.toml, 688d171, 2026-12-25 |
-| gm_corners | tt | 0.94 to 1.06 | 0.9975 | +0.0575 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
-| gm_corners | ss_cold | 0.94 to 1.06 | 1.0145 | +0.0455 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
-| gm_corners | ss_hot | 0.94 to 1.06 | 0.98288 | +0.0429 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
-| gm_corners | ff_cold | 0.94 to 1.06 | 1.0138 | +0.0462 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
-| gm_corners | ff_hot | 0.94 to 1.06 | 0.98533 | +0.0453 | extracted (replica alone) | signoff run signoff/replica.toml, 688d171, 2026-12-25 |
-| phase_margin | tt | at least 55 deg | 70.643 deg | +15.6 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
-| phase_margin | ss_cold | at least 55 deg | 70.888 deg | +15.9 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
-| phase_margin | ss_hot | at least 55 deg | 77.246 deg | +22.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
-| phase_margin | ff_cold | at least 55 deg | 64.613 deg | +9.61 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
-| phase_margin | ff_hot | at least 55 deg | 72.152 deg | +17.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 688d171, 2026-12-25 |
+| gm_typical | tt | 0.985 to 1.015 | 0.99914 | +0.0141 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | tt | 0.94 to 1.06 | 0.99914 | +0.0591 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ss_cold | 0.94 to 1.06 | 1.0239 | +0.0361 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ss_hot | 0.94 to 1.06 | 0.97995 | +0.04 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ff_cold | 0.94 to 1.06 | 1.0217 | +0.0383 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ff_hot | 0.94 to 1.06 | 0.97098 | +0.031 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners_stretch | tt | 0.96 to 1.04 | 0.99914 | +0.0391 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners_stretch | ss_cold | 0.96 to 1.04 | 1.0239 | +0.0161 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners_stretch | ss_hot | 0.96 to 1.04 | 0.97995 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners_stretch | ff_cold | 0.96 to 1.04 | 1.0217 | +0.0183 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners_stretch | ff_hot | 0.96 to 1.04 | 0.97098 | +0.011 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_mismatch | tt, 3sigma of 30 samples | 0.85 to 1.15 | 0.78985 to 1.2333 | -0.0833 (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| iout_supply | tt | at most 2 % | 1.2662 % | +0.734 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| iout_supply | ss_cold | at most 2 % | 1.1732 % | +0.827 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| iout_supply | ss_hot | at most 2 % | 1.5296 % | +0.47 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| iout_supply | ff_cold | at most 2 % | 1.0695 % | +0.931 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| iout_supply | ff_hot | at most 2 % | 1.6554 % | +0.345 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr | tt | at least 26 dB | 42.182 dB | +16.2 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr | ss_cold | at least 26 dB | 42.967 dB | +17 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr | ss_hot | at least 26 dB | 42.313 dB | +16.3 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr | ff_cold | at least 26 dB | 38.835 dB | +12.8 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr | ff_hot | at least 26 dB | 36.806 dB | +10.8 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| iq | tt | at most 1.2 mA | 0.70997 mA | +0.49 mA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_time | tt | at most 20 us | 13.056 us | +6.94 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_time | ss_cold | at most 20 us | 15.841 us | +4.16 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_time | ss_hot | at most 20 us | 18.149 us | +1.85 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_time | ff_cold | at most 20 us | 10.529 us | +9.47 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_time | ff_hot | at most 20 us | 10.531 us | +9.47 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_alive | tt | at least 50 uA | 88.801 uA | +38.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_alive | ss_cold | at least 50 uA | 76.983 uA | +27 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_alive | ss_hot | at least 50 uA | 90.918 uA | +40.9 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_alive | ff_cold | at least 50 uA | 94.362 uA | +44.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_alive | ff_hot | at least 50 uA | 106.37 uA | +56.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | tt | at least 55 deg | 68.19 deg | +13.2 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ss_cold | at least 55 deg | 67.837 deg | +12.8 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ss_hot | at least 55 deg | 75.133 deg | +20.1 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ff_cold | at least 55 deg | 61.671 deg | +6.67 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ff_hot | at least 55 deg | 69.974 deg | +15 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_gm | tt | at most 3 % | 0.5104 % | +2.49 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_gm | ss_cold | at most 3 % | 0.5998 % | +2.4 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_gm | ss_hot | at most 3 % | 0.5998 % | +2.4 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_gm | ff_cold | at most 3 % | 0.4439 % | +2.56 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_gm | ff_hot | at most 3 % | 0.4439 % | +2.56 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| loop_sign | tt | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| loop_sign | ss_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| loop_sign | ss_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| loop_sign | ff_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| loop_sign | ff_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_pm | tt | at least 55 deg | 65.923 deg | +10.9 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_pm | ss_cold | at least 55 deg | 68.368 deg | +13.4 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_pm | ss_hot | at least 55 deg | 70.236 deg | +15.2 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_pm | ff_cold | at least 55 deg | 61.464 deg | +6.46 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_pm | ff_hot | at least 55 deg | 64.661 deg | +9.66 deg | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_sign | tt | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_sign | ss_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_sign | ss_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_sign | ff_cold | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_loop_sign | ff_hot | at least 0.5 | 1 | +0.5 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| low_supply_peak | tt | at most 1.1 | 1.009 | +0.091 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| low_supply_peak | ss_cold | at most 1.1 | 1.0184 | +0.0816 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| low_supply_peak | ss_hot | at most 1.1 | 1.0021 | +0.0979 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| low_supply_peak | ff_cold | at most 1.1 | 1.0137 | +0.0863 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| low_supply_peak | ff_hot | at most 1.1 | 1.005 | +0.095 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_gnd | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_gnd | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_gnd | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_gnd | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_gnd | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_high | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_high | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_high | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_high | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_high | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_vt | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_vt | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_vt | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_vt | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_vt | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_core | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_core | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_core | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_core | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_core | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| startup_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_iq_tt | tt | at most 1 uA | 0.035287 uA | +0.965 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_iq | tt | at most 10 uA | 0.035287 uA | +9.96 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_iq | ss_cold | at most 10 uA | 0.00022213 uA | +10 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_iq | ss_hot | at most 10 uA | 0.71098 uA | +9.29 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_iq | ff_cold | at most 10 uA | 0.026686 uA | +9.97 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_iq | ff_hot | at most 10 uA | 4.534 uA | +5.47 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_rf | tt | at most 1 uA | 0.0012017 uA | +0.999 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_rf | ss_cold | at most 1 uA | 5.7012e-05 uA | +1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_rf | ss_hot | at most 1 uA | 0.0091733 uA | +0.991 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_rf | ff_cold | at most 1 uA | 0.00025393 uA | +1 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| pd_rf | ff_hot | at most 1 uA | 0.29555 uA | +0.704 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| sleep_time | tt | at most 2 us | 0.86064 us | +1.14 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| sleep_time | ss_cold | at most 2 us | 0.69013 us | +1.31 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| sleep_time | ss_hot | at most 2 us | 1.2314 us | +0.769 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| sleep_time | ff_cold | at most 2 us | 0.65669 us | +1.34 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| sleep_time | ff_hot | at most 2 us | 1.2561 us | +0.744 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_time | tt | at most 20 us | 7.244 us | +12.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_time | ss_cold | at most 20 us | 9.1625 us | +10.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_time | ss_hot | at most 20 us | 9.1983 us | +10.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_time | ff_cold | at most 20 us | 5.7681 us | +14.2 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_time | ff_hot | at most 20 us | 6.1946 us | +13.8 us | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_alive | tt | at least 50 uA | 88.801 uA | +38.8 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_alive | ss_cold | at least 50 uA | 76.983 uA | +27 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_alive | ss_hot | at least 50 uA | 90.918 uA | +40.9 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_alive | ff_cold | at least 50 uA | 94.361 uA | +44.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_alive | ff_hot | at least 50 uA | 106.37 uA | +56.4 uA | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_pulse | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_pulse | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_pulse | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_pulse | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_pulse | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_late | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_late | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_late | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_late | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_late | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_early | tt | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_early | ss_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_early | ss_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_early | ff_cold | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| wake_ramp_early | ff_hot | 0.98 to 1.02 | 1 | +0.02 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_drain | tt | at least 26 dB | 25.896 dB | -0.104 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_drain | ss_cold | at least 26 dB | 28.021 dB | +2.02 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_drain | ss_hot | at least 26 dB | 25.184 dB | -0.816 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_drain | ff_cold | at least 26 dB | 26.7 dB | +0.7 dB | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_drain | ff_hot | at least 26 dB | 24.577 dB | -1.42 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vcas_rejection | tt | at least 26 dB | 3.3233 dB | -22.7 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vcas_rejection | ss_cold | at least 26 dB | 2.8717 dB | -23.1 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vcas_rejection | ss_hot | at least 26 dB | 3.1993 dB | -22.8 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vcas_rejection | ff_cold | at least 26 dB | 4.016 dB | -22 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vcas_rejection | ff_hot | at least 26 dB | 4.4629 dB | -21.5 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_vcas_divider | tt | at least 26 dB | 3.2254 dB | -22.8 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_vcas_divider | ss_cold | at least 26 dB | 2.7895 dB | -23.2 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_vcas_divider | ss_hot | at least 26 dB | 3.1132 dB | -22.9 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_vcas_divider | ff_cold | at least 26 dB | 3.8603 dB | -22.1 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| psrr_vcas_divider | ff_hot | at least 26 dB | 4.3144 dB | -21.7 dB (missed) | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vds_match_mv | tt | at most 25 mV | 2.6749 mV | +22.3 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vds_match_mv | ss_cold | at most 25 mV | 14.941 mV | +10.1 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vds_match_mv | ss_hot | at most 25 mV | 22.972 mV | +2.03 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vds_match_mv | ff_cold | at most 25 mV | 21.171 mV | +3.83 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| vds_match_mv | ff_hot | at most 25 mV | 20.534 mV | +4.47 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_ratio_supply | tt | at most 0.2 % | 0.0049739 % | +0.195 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_ratio_supply | ss_cold | at most 0.2 % | 0.025632 % | +0.174 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_ratio_supply | ss_hot | at most 0.2 % | 0.038157 % | +0.162 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_ratio_supply | ff_cold | at most 0.2 % | 0.0023209 % | +0.198 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| stop_ratio_supply | ff_hot | at most 0.2 % | 0.032354 % | +0.168 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| rf_2g4 | tt | at least 0.8 | 0.97404 | +0.174 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| rf_2g4 | ss_cold | at least 0.8 | 0.97706 | +0.177 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| rf_2g4 | ss_hot | at least 0.8 | 0.97578 | +0.176 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| rf_2g4 | ff_cold | at least 0.8 | 0.97109 | +0.171 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| rf_2g4 | ff_hot | at least 0.8 | 0.97071 | +0.171 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| tap_offset | tt | at most 1 mV | 0.018331 mV | +0.982 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| tap_offset | ss_cold | at most 1 mV | 0.016757 mV | +0.983 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| tap_offset | ss_hot | at most 1 mV | 0.015911 mV | +0.984 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| tap_offset | ff_cold | at most 1 mV | 0.026023 mV | +0.974 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| tap_offset | ff_hot | at most 1 mV | 0.029091 mV | +0.971 mV | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_code0 | tt | at most 0.9 | 0.86989 | +0.0301 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_code7 | tt | at least 1.12 | 1.1723 | +0.0523 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_step6_ss_hot | ss_hot | at least 0.02 | 0.040604 | +0.0206 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_step7_ss_hot | ss_hot | at least 0.02 | 0.038851 | +0.0189 | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_supply | tt | at most 2 % | 1.3733 % | +0.627 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_supply | ss_cold | at most 2 % | 1.3703 % | +0.63 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_supply | ss_hot | at most 2 % | 1.6791 % | +0.321 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_supply | ff_cold | at most 2 % | 1.2017 % | +0.798 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| trim_supply | ff_hot | at most 2 % | 1.8213 % | +0.179 % | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| ft_typical | tt | at least 10 GHz | 15.842 GHz | +5.84 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| ft_corners | tt | at least 10 GHz | 15.842 GHz | +5.84 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| ft_corners | ss_cold | at least 10 GHz | 14.799 GHz | +4.8 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| ft_corners | ss_hot | at least 10 GHz | 14.74 GHz | +4.74 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| ft_corners | ff_cold | at least 10 GHz | 17.024 GHz | +7.02 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| ft_corners | ff_hot | at least 10 GHz | 16.907 GHz | +6.91 GHz | schematic, replica and OTA extracted | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_typical | tt | 0.985 to 1.015 | 1.0027 | +0.0123 | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_trim | tt | at most 3 % | 0.6833 % | +2.32 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_trim | ss_cold | at most 3 % | 1.91 % | +1.09 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_trim | ss_hot | at most 3 % | 1.91 % | +1.09 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_trim | ff_cold | at most 3 % | 0.7324 % | +2.27 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_trim | ff_hot | at most 3 % | 0.7324 % | +2.27 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_heldout | tt | at most 3 % | 0.8487 % | +2.15 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_heldout | ss_cold | at most 3 % | 2.209 % | +0.791 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_heldout | ss_hot | at most 3 % | 2.209 % | +0.791 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_heldout | ff_cold | at most 3 % | 0.5628 % | +2.44 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_heldout | ff_hot | at most 3 % | 0.5628 % | +2.44 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_iout | tt | at most 3 % | 0.7185 % | +2.28 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_iout | ss_cold | at most 3 % | 0.5291 % | +2.47 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_iout | ss_hot | at most 3 % | 0.5291 % | +2.47 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_iout | ff_cold | at most 3 % | 0.9449 % | +2.06 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| model_iout | ff_hot | at most 3 % | 0.9449 % | +2.06 % | model | signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | tt | 0.94 to 1.06 | 0.99915 | +0.0592 | extracted (replica alone) | signoff run signoff/replica.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ss_cold | 0.94 to 1.06 | 1.0239 | +0.0361 | extracted (replica alone) | signoff run signoff/replica.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ss_hot | 0.94 to 1.06 | 0.97997 | +0.04 | extracted (replica alone) | signoff run signoff/replica.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ff_cold | 0.94 to 1.06 | 1.0217 | +0.0383 | extracted (replica alone) | signoff run signoff/replica.toml, 9b8beeb, 2026-12-25 |
+| gm_corners | ff_hot | 0.94 to 1.06 | 0.971 | +0.031 | extracted (replica alone) | signoff run signoff/replica.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | tt | at least 55 deg | 68.216 deg | +13.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ss_cold | at least 55 deg | 67.861 deg | +12.9 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ss_hot | at least 55 deg | 75.156 deg | +20.2 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ff_cold | at least 55 deg | 61.693 deg | +6.69 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 9b8beeb, 2026-12-25 |
+| phase_margin | ff_hot | at least 55 deg | 69.999 deg | +15 deg | extracted (OTA alone) | signoff run signoff/ota.toml, 9b8beeb, 2026-12-25 |
 
 ## fT of the loaded RF cell
 
-The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row (signoff run signoff/paddock.toml, 688d171, 2026-12-25, schematic with the replica and OTA extracted).
+The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, schematic with the replica and OTA extracted).
 
 | Corner | fT |
 |---|---|
-| tt | 18.8 GHz |
-| ss_cold | 17.5 GHz |
-| ss_hot | 17.5 GHz |
-| ff_cold | 20.1 GHz |
-| ff_hot | 20.3 GHz |
+| tt | 15.8 GHz |
+| ss_cold | 14.8 GHz |
+| ss_hot | 14.7 GHz |
+| ff_cold | 17.0 GHz |
+| ff_hot | 16.9 GHz |
 
 ## Model
 
-The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted), and then compares the compiled model with the whole generator on transistors at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, at trim codes 000, 011 and 111 (signoff run signoff/paddock.toml, 688d171, 2026-12-25). The table gives the worst difference over those points at each corner, on the RF cell's gm and on the output current. The other codes were not compared with transistors, so the trim table below is the model's between those three codes.
+The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. M2's drain voltage falls by 60 to 85 mV from code 000 to 111 and rises with the supply, which the pair's law, taken at one drain voltage, does not see, so k IB carries a factor fitted against code, supply and temperature where the transistors balance. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted). These fits use -40, 27 and 125 C, supplies of 1.08, 1.2 and 1.32 V, and trim codes 000, 011 and 111 alone. The bench then compares the compiled model with the whole generator on transistors at those points and at 8 held-out points that no fit sees (0 and 85 C, supplies of 1.14 and 1.26 V, and trim codes 001 and 110, every combination), so the held-out column shows how the model does between the points it was fitted to (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25). Each figure is the worst difference of the RF cell's gm (or of the output current, over the fitted points) at any point and output. An operating point that needed ngspice's transient fallback is solved again from a neighbouring point's solution, and the bench fails unless that second solve converges without the fallback and moves no figure by more than 0.1 %. The bench sweeps temperature and supply itself, so the two corners of one process give the same figures, and where they do the table names the process once.
 
-| Corner | gm, code 011 | gm, codes 000, 011 and 111 | output current, codes 000, 011 and 111 |
-|---|---|---|---|
-| tt | 0.90 % | 2.04 % | 4.08 % |
-| ss_cold | 1.47 % | 2.35 % | 4.61 % |
-| ss_hot | 1.47 % | 2.35 % | 4.61 % |
-| ff_cold | 0.67 % | 1.52 % | 2.93 % |
-| ff_hot | 0.67 % | 1.52 % | 2.93 % |
+| Process | gm, code 011 | gm, codes 000, 011 and 111 | gm, held-out points | output current |
+|---|---|---|---|---|
+| tt | 0.51 % | 0.68 % | 0.85 % | 0.72 % |
+| ss | 0.60 % | 1.91 % | 2.21 % | 0.53 % |
+| ff | 0.44 % | 0.73 % | 0.56 % | 0.94 % |
 
 ## Area
 
-The replica and the OTA are drawn. For the other blocks we estimate the area from their gate and rppd area, scaled by the drawn blocks' ratio of layout area to that device area, plus 1.15 times their cap_cmim area. The ratio is 2.9 for the replica, whose device area is mostly its rppd string, and 12.4 for the OTA, whose small devices sit among guards and wiring, so each estimate is given as the range between the two. Each bias_tap is placed beside its RF cell. Its figure, where the records have one, is the sum of the footprints that the kit's Magic generators give for its netlist (R1 as one array of 20 strips, the MIM as one array of two units), with no wiring between them.
+The replica and the OTA are drawn. For the other blocks we estimate the area from their gate and rppd area, scaled by the drawn blocks' ratio of layout area to that device area, plus 1.15 times their cap_cmim area. The ratio is 2.5 for the replica, whose device area is mostly its rppd string, and 12.3 for the OTA, whose small devices sit among guards and wiring, so each estimate is given as the range between the two. Each bias_tap is placed beside its RF cell. Its figure, where the records have one, is the sum of the footprints that the kit's Magic generators give for its netlist (R1 as one array of 20 strips, the MIM as one array of two units), with no wiring between them.
 
 | Block | Instances | Area each | Figure |
 |---|---|---|---|
-| replica | 1 | 920 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 688d171, 2026-12-25) |
-| ota | 1 | 7261 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 688d171, 2026-12-25) |
-| bmcore | 1 | 30454 to 113711 um2 | estimate, not drawn |
-| mirror | 1 | 2116 to 8930 um2 | estimate, not drawn |
-| bias_tap | 4 | 3273 um2 | the kit's generator footprints from the netlist (flow/tap_area.py), not drawn |
-| total with four bias_tap | | 53845 to 143916 um2 | estimate |
+| replica | 1 | 920 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 9b8beeb, 2026-12-25) |
+| ota | 1 | 7261 um2 | drawn (signoff run signoff/replica.toml and signoff/ota.toml at commit 9b8beeb, 2026-12-25) |
+| bmcore | 1 | 28395 to 121309 um2 | estimate, not drawn |
+| mirror | 1 | 1812 to 8887 um2 | estimate, not drawn |
+| bias_tap | 4 | 3273 um2 | the kit's generator footprints from the netlist (flow/footprint.py), not drawn |
+| total with four bias_tap | | 51482 to 151471 um2 | estimate |
 
 ## Against a plain constant-gm reference
 
-The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd (generated by make compare at commit c9d6d0c with local changes on 2026-12-25, schematic), beside our own gm_corners figures (signoff run signoff/paddock.toml, 688d171, 2026-12-25, schematic with the replica and OTA extracted). Its core pair is drawn once at 1 um, where the devices are nearest the square law that the reference rests on, and once at the RF cell's own 0.13 um, each with Rset set for the same gm at typical. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: 34.8 % for the 1 um core, 25.2 % for the 0.13 um core and 3.2 % for paddock-bias.
+The same loaded RF cell, biased by a plain beta-multiplier constant-gm reference on the same rppd (generated by make compare at commit c9d6d0c with local changes on 2026-12-25, schematic), beside our own gm_corners figures (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, schematic with the replica and OTA extracted). Its core pair is drawn once at 1 um, where the devices are nearest the square law that the reference rests on, and once at the RF cell's own 0.13 um, each with Rset set for the same gm at typical. The spread is the largest less the smallest gm x Rref over the five corners, as a fraction of typical: 34.8 % for the 1 um core, 25.2 % for the 0.13 um core and 5.3 % for paddock-bias.
 
 | Corner | 1 um core, gm | 1 um core, gm x Rref | 0.13 um core, gm | 0.13 um core, gm x Rref | paddock-bias, gm x Rref |
 |---|---|---|---|---|---|
-| tt | 10.95 mS | 1.000 | 10.95 mS | 1.000 | 0.9975 |
-| ss_cold | 8.24 mS | 0.819 | 8.47 mS | 0.842 | 1.0145 |
-| ss_hot | 10.07 mS | 1.030 | 8.71 mS | 0.891 | 0.9829 |
-| ff_cold | 11.87 mS | 0.967 | 13.41 mS | 1.094 | 1.0138 |
-| ff_hot | 13.92 mS | 1.167 | 12.97 mS | 1.088 | 0.9853 |
+| tt | 10.95 mS | 1.000 | 10.95 mS | 1.000 | 0.9991 |
+| ss_cold | 8.24 mS | 0.819 | 8.47 mS | 0.842 | 1.0239 |
+| ss_hot | 10.07 mS | 1.030 | 8.71 mS | 0.891 | 0.9800 |
+| ff_cold | 11.87 mS | 0.967 | 13.41 mS | 1.094 | 1.0217 |
+| ff_hot | 13.92 mS | 1.167 | 12.97 mS | 1.088 | 0.9710 |
 
 ## Trim
 
-The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 %. The table gives the least and greatest figure of the model over the supplies and temperatures it was run at, for the lowest, the default and the highest code (generated by flow/model_trim.py (make model-trim) from the Verilog-A model, output 0; run: model parameters fitted by the model bench (signoff sim, replica and OTA extracted) at commit 90945a9, 2026-12-25).
+The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of 5.2 % at the low end to 3.8 % at the high end (the model at tt, 27 C and 1.2 V). The table gives the least and greatest figure of the model over the supplies and temperatures it was run at, for the lowest, the default and the highest code (generated by flow/model_trim.py (make model-trim) from the Verilog-A model, output 0; run: model parameters fitted by the model bench (signoff sim, replica and OTA extracted) at commit 9d74ca2, 2026-12-25). As above, a process is named once where its corners agree.
 
-| Corner | Conditions | Code 000 | Code 011 | Code 111 |
+| Process | Conditions | Code 000 | Code 011 | Code 111 |
 |---|---|---|---|---|
-| tt | -40 to 125 C, 1.08 to 1.32 V | 0.870 to 0.897 | 0.986 to 1.017 | 1.125 to 1.170 |
-| ss_cold | -40 to 125 C, 1.08 to 1.32 V | 0.866 to 0.892 | 0.988 to 1.018 | 1.116 to 1.171 |
-| ss_hot | -40 to 125 C, 1.08 to 1.32 V | 0.866 to 0.892 | 0.988 to 1.018 | 1.116 to 1.171 |
-| ff_cold | -40 to 125 C, 1.08 to 1.32 V | 0.874 to 0.900 | 0.992 to 1.020 | 1.141 to 1.174 |
-| ff_hot | -40 to 125 C, 1.08 to 1.32 V | 0.874 to 0.900 | 0.992 to 1.020 | 1.141 to 1.174 |
+| tt | -40 to 125 C, 1.08 to 1.32 V | 0.842 to 0.892 | 0.974 to 1.028 | 1.139 to 1.207 |
+| ss | -40 to 125 C, 1.08 to 1.32 V | 0.827 to 0.881 | 0.966 to 1.023 | 1.145 to 1.207 |
+| ff | -40 to 125 C, 1.08 to 1.32 V | 0.846 to 0.899 | 0.974 to 1.033 | 1.140 to 1.210 |
+
+At tt, 27 C and 1.2 V the model's end codes compare with the transistor trim bench (trim_code0 and trim_code7) as follows. At the other corners the difference at codes 000 and 111 is bounded by the model table's second column.
+
+| Code | Model | Trim bench | Difference |
+|---|---|---|---|
+| 000 | 0.8686 | 0.8699 | -0.15 % |
+| 111 | 1.1784 | 1.1723 | +0.51 % |
 
 ![gm x Rref against trim code](img/trim.png)
 
@@ -312,12 +385,12 @@ The trim sets k = 30 (0.88 + 0.04 code) and moves gm x Rref in steps of about 4 
 
 | Item | Best figure | Reason |
 |---|---|---|
-| gm_mismatch (0.85 to 1.15) | 0.82831 to 1.1806 | tool: signoff reads each out_of_reach record of the lock as the name of a file ("there is no file attempt 7 of Design failures, Mismatch of gm x Rref: ..."), while the records cite the document by title and section, so the row ends as an error and not as out of reach. The row itself is unmet: 3 sigma of 30 fixed-seed samples at typical spans 0.771 to 1.239 with the replica and OTA extracted (limit 0.85 to 1.15, signoff run signoff/paddock.toml of 2026-12-25 on the repaired design). Over 300 samples the repaired design gives sigma 6.13 +/- 0.25 % (pair 4.51, tap diode 3.14, rest 1.87, MC 1.84, RF cell 1.18 %), against at most 4.9 % that the row allows with its mean of 0.9996 (make mismatch-study, built, 2026-12-25, schematic). The stop output's loop raised the rest from 1.13 to 1.87 %. The steps of 1.25 and 1.33 times lose vds_match_mv at ss_hot (44 and 53 mV against 25), so no larger step is kept. Attempts and the analysis are in Design failures, Mismatch of gm x Rref |
-| nominal gm of 18 mS | see the reason | the specification's nominal 18 mS is out of reach of the cascoded RF cell, which gives about 11 mS at 1.25 mA at typical (gm bench, signoff sim signoff/paddock.toml gm --corner tt of 2026-12-25, replica and OTA extracted); its highest gm with the cascode gate at 1.0 V is 16.1 mS at tt, 14.5 at ss_cold, 12.0 at ss_hot, 19.4 at ff_cold and 15.7 at ff_hot (make blocks, rfcell_peak, schematic). The cell stays at 1.25 mA because at 1.5 mA the +12 % code at ss_hot would ask more than its 12.0 mS peak |
+| gm_mismatch (0.85 to 1.15) | 0.78985 to 1.2333 | tool: signoff reads each out_of_reach record of the lock as the name of a file ("there is no file attempt 7 of Design failures, Mismatch of gm x Rref: ..."), while the records cite the document by title and section, so the row ends as an error and not as out of reach. The row itself is unmet. Over 300 fixed-seed samples at typical the design as built gives sigma 6.30 +/- 0.26 % (pair 4.21, tap diode 3.77, MC 2.21, rest 2.11, RF cell 1.51 %) with a mean of 1.008, against at most 4.9 % that the row allows (make mismatch-study, built, 2026-12-25, schematic). The 1.2 times longer gate string that bounds the trimmed range lowers the pair's term (4.51 to 4.21 %) but runs the tap diode and MC at a lower current, where their terms grow (3.14 to 3.77 % and 1.84 to 2.21 %). The 30-sample figure of the sign-off run is in the datasheet. Attempts and the analysis are in Design failures, Mismatch of gm x Rref |
+| nominal gm of 18 mS | see the reason | the specification's nominal 18 mS is out of reach of the cascoded RF cell. Its highest gm with the cascode gate at 1.0 V is 16.1 mS at tt, 14.5 at ss_cold, 12.0 at ss_hot, 19.4 at ff_cold and 15.7 at ff_hot (make blocks, rfcell_peak, schematic). The cell runs at 9.06 mS and 0.92 mA at tt (gm bench at tt, 2026-12-25, schematic), because a die with wcs passives is trimmed up and code 111 at ss_hot must stay clear of the 12.0 mS peak (78 % of it, Design failures, Trimmed range) |
 
 ## Curves
 
-The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake (make plots at commit 1b3c222, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature.
+The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake (make plots at commit a598f4e, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 % (tt) to 150 % (ss_cold) for about 1 us, because the PC ceiling of the wide mirror sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. The taps' filters take it out, and no RF cell's drain current rises above its final value in the start-up run at any corner (the start-up deck with the peaks of iout0 and of its RF cell's drain current, schematic).
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 
@@ -325,7 +398,35 @@ The curves are from the block decks plot_startup, plot_temp, plot_supply and plo
 
 ![Output current against supply](img/supply.png)
 
+## Design files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block |
+| `benches/` | ngspice decks of the sign-off, named after their figure prefixes; `fixture.spice` loads every output with a bias_tap, an RF cell and its cascode, and `transient.spice` holds what the start-up, release, wake and sleep decks share |
+| `benches/blocks/` | block benches and plot decks, run with `flow/blocksim.tcl` |
+| `benches/model.py`, `benches/model/` | the model bench: block runs through the sign-off's netlists, the fit, the compiled model and the whole generator at the same points |
+| `model/` | the Verilog-A model for OpenVAF |
+| `measure/` | fT from a Touchstone file, the model's equations and fits, our own rule measurement, the netlist port check |
+| `layout/` | one Magic Tcl script a drawn block |
+| `xschem/` | the top level's symbol and a small testbench schematic |
+| `flow/` | scripts of the make targets |
+| `tests/` | pytest cases and their inputs (`tests/cases/`), planted faults (`tests/faults/`) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | this datasheet (generated), its records, the design review and the design failures |
+
+While designing, `make sim BENCH=gm CORNER=tt` runs one bench at one corner, `make blocks` the block benches at the five corners, `make crossings` at the six crossings, and `make headroom` prints every transistor's margin to triode at codes 000, 011 and 111 into `doc/records/headroom.csv`. `make mismatch-study` runs 300 samples of gm x Rref for each design variant with the breakdown by device group. `make model-trim` fits the model at the five corners and sweeps it over every trim code, temperature and supply. `make compare` runs the plain constant-gm reference, `make plots` the curves, `make xschem` netlists the xschem testbench in batch, and `make layout`, `make rules` and `make layout-plots` draw, measure and picture the drawn blocks. `make records RUN=clone` copies a finished sign-off run's figures into `doc/records/`, and `make datasheet` writes this file from them. None of these but the layout, the rules and xschem's netlist run in CI.
+
 ## Layout
+
+The replica and the OTA are drawn in Magic from the kit's device generators, by one short Tcl script each (layout/replica.tcl and layout/ota.tcl), and the generator's rows run on their extracted netlists. bmcore, the mirror and the bias taps are still schematics. Each drawn block has its own sign-off configuration, which checks DRC and LVS and runs its own row on the extracted block (the last rows of the table above).
+
+| Block | Matching |
+|---|---|
+| replica | pair as 8 single fingers in ABBAABBA order with a dummy at each end, the cascodes above its centre as 4 single fingers in ABBA order with a dummy at each end, MC in a third row with dummies, all inside a substrate ring; RL as two adjacent rppd; the gate string as straight parallel rppd strips with the taps in the middle |
+| ota | input pair interleaved in one row with dummies, PMOS loads side by side, the output PMOS as its own row, the Miller cap as six 14 x 22 um cap_cmim units with the nulling rppd beside it |
+
+`make rules` measures, on both drawn blocks, the largest distance from N+ diffusion outside an nwell to a substrate tie (LU.b, 20 um at most) and the least space beside wide metal on every metal layer. The worst LU.b distance is 6.8 um on the replica and 7.9 um on the OTA, and every wide-metal space that is drawn keeps its rule (make rules at commit ee621f4, extracted layouts).
 
 ![Replica layout](img/replica_layout.png)
 
