@@ -82,9 +82,9 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 | gm x Rref of each loaded RF cell at every corner, +/-6 % of typical, with the drawn replica extracted | 0.94 to 1.06 | 0.971 | ff_hot | 0.971 | 1.0239 | met | extracted (replica alone) |
 | servo loop phase margin by loop break, with the drawn OTA extracted | at least 55 deg | 61.693 deg | ff_cold | 61.693 | 75.156 | met | extracted (OTA alone) |
 
-The table is taken from the datasheet (`doc/datasheet.md`, `python3 flow/datasheet.py --readme-table`), whose records come from the clean-clone `.ci/run` of 2026-12-25 at commit 9b8beeb, run with an empty HOME. That run calls `signoff run` on `signoff/ota.toml`, `signoff/replica.toml` and `signoff/paddock.toml`. The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror), which signoff's own table calls "met on the schematic" because not every block is extracted. The model rows compare the fitted Verilog-A model with those same netlists. The last two rows run on one drawn block alone. Rows marked stretch gate nothing. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator. Its one failing row, mismatch, ends as an error because signoff reads the lock's out_of_reach records as file names, and it stands in `signoff/pending` with every other open item (the nominal 18 mS, the OTA's block bench, the headroom findings, bmcore's area estimate, the unmet stretch rows, the undrawn blocks, the placement check, the power-down fault that only the wake rows would catch and the later constant-fT output). The six planted faults are caught. That run took 45 minutes on 8 cores, most of it in the low-supply bench and its fault on the extracted netlists.
+The table is taken from the datasheet (`doc/datasheet.md`, `python3 flow/datasheet.py --readme-table`), whose records come from the clean-clone `.ci/run` of 2026-12-25 at commit 9b8beeb, run with an empty HOME. That run calls `signoff run` on `signoff/ota.toml`, `signoff/replica.toml` and `signoff/paddock.toml`. The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror), which signoff's own table calls "met on the schematic" because not every block is extracted. The model rows compare the fitted Verilog-A model with those same netlists. The last two rows run on one drawn block alone. Rows marked stretch gate nothing. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator. Its one failing row, mismatch, ends as an error because signoff reads the lock's out_of_reach records as file names, and it stands in `signoff/pending` with every other open item (the nominal 18 mS, the OTA's block bench, the headroom findings, bmcore's area estimate, the unmet stretch rows, the CI time against its 30-minute aim, the undrawn blocks, the placement check, the power-down fault that only the wake rows would catch and the later constant-fT output). The six planted faults are caught. That run took 45 minutes on 8 cores, most of it in the low-supply bench and its fault on the extracted netlists.
 
-The datasheet gives every row at every corner with its margin, both power modes at each corner, fT at the five corners, the area, the model's agreement and trim range, and the comparison with a plain constant-gm reference.
+The datasheet describes the operation, the trimmed range and the behaviour below the supply range, and gives every row at every corner with its margin, both power modes at each corner, fT at the five corners, the area, the model's agreement and trim range, and the comparison with a plain constant-gm reference.
 
 ## Using it
 
