@@ -125,6 +125,7 @@ Since the D1 guard's diode and the clamp came in, the fT bench's operating point
 - In a DC sweep of vdd down to 0.5 V the RF current first rose at every corner near 1 V, before the stop output lost its headroom. The D1 guard's NMOS has vcas on its gate and the replica's D1 on one side, and once the supply falls under about vcas + 0.1 V the first stage's output sits below vcas - Vt, so the guard conducts backwards and feeds D1's current into the first stage. That offset reached 23 mV at 0.92 V at tt and raised the current 10 %. It also moved the output current over the supply range (1.0 mV of offset at ff_hot and 1.08 V against 0.2 mV at 1.32 V). A diode in series blocks the reverse path, and the rise now starts only where the stop output runs out of Vsd (0.81 V at ss_cold, 0.84 V at ss_hot, 0.90 V at the ss/bcs crossing). The diode also took the guard's unintended help out of the supply ramp, so startup_time grew from 16.5 to 18.1 us at ss_hot.
 - The stop-headroom clamp compares the stop output's twin with its gate and sinks current out of inj. Its first cut, with a threshold of 1/40 IB and a mirror of 320, held the DC sweeps within 1.06, but on the rising ramp at ss_cold the servo rang near 0.73 V (period about 2.5 us), as the OTA's tail ran out of headroom each time the clamp let the current rise, and peaked at 1.16. A mirror of 80 gave 1.55 there and a 2 pF cap on the clamp's node 1.40. A threshold of 1/160 IB moves the clamp in earlier and gave 1.009. A smaller sink of 20u/2u over a diode of 0.5u/16u, chosen to cut its leakage, lost its ratio when hot (1.41 at ss_hot and 1.51 at ff_hot), since the two lengths differ.
 - The clamp's sink leaks from inj with its gate at vss, about 1 % of k IB at ff_hot, which lowers gm x Rref there from 0.982 to 0.971, and with en low it raised pd_iq at ff_hot from 4.3 to 9.4 uA. A footer switch on en cuts the path in power-down (4.5 uA). At 20 um the footer's drop, in weak inversion, halved the sink at ss_cold and the ramp there peaked at 1.06. At 80 um it is 1.009 again.
+- At codes 000 and 111 a DC sweep down from 1.32 V peaks at 1.001 (ss_hot) and 1.009 (ss_cold) times the 1.08 V current (the low-supply sweep with the trim pins set, schematic), so the clamp holds at the ends of the trim as well.
 - The ramp at ss_cold still rings for about 5 us between 0.71 and 0.76 V on the way up, with the RF current between 0.70 and 0.96 times its 1.08 V value.
 - On the sign-off's netlists, with the replica and OTA extracted, the low-supply bench's DC sweeps fell back to a transient op at most points below the range at ss_cold and ran past the 30-minute limit, and at ff_cold one point of the sweep down failed even its fallback. 200 iterations a point and a 1 GOhm shunt on every node remove the fallbacks, and the sweep down now takes 20 mV steps. The sweep up keeps 10 mV steps, because at 20 mV, and with the KLU solver (six times faster), it reached 1.08 V at ss_cold or ff_cold in another state than the operating point, and the bench then judges nothing. The bench still takes about 16 minutes at ff_cold.
 
@@ -138,7 +139,7 @@ The pair law was fitted to the balanced chords at the same 27 points where the m
 
 ## Crossings
 
-At ss with bcs passives, 125 C and 1.08 V (ss_res_bcs) Rref is low and the RF cell runs at 95 % of its 12.0 mS peak, so the output current changed 4.9 % over the supply (`make crossings`). The stop output's repair brought it to 2.27 %, still above 2 %, and M2 is in triode there. Listed under crossings in `signoff/pending`.
+At ss with bcs passives, 125 C and 1.08 V (ss_res_bcs) Rref is low and the RF cell runs at 95 % of its 12.0 mS peak, so the output current changed 4.9 % over the supply (`make crossings`). The stop output's repair brought it to 2.27 %, still above 2 %, and M2 is in triode there. The 1.2 times longer string of the trimmed range brought it to 1.73 %, and every crossing figure of the gm, supply and startup decks is now met (`make crossings` at a598f4e and the startup deck again with the runner below fixed, schematic). The start-up deck had stopped running at the crossings when it moved its sources into the shared transient file, since the block runner inlined only one level of includes; it now inlines them in turn. M2 stays 32 mV into triode at ss_res_bcs at code 111 (listed under headroom).
 
 ## Constant-gm reference
 
