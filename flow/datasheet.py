@@ -248,6 +248,10 @@ def row_table(figures):
     return "\n".join(lines)
 
 
+def cell_text(text):
+    return text.replace("|", "\\|")
+
+
 def readme_table(records):
     """The README's results table: one line a row, worst corner first."""
     figures = load_values(records)
@@ -272,13 +276,13 @@ def readme_table(records):
             status = "missed (stretch)"
         else:
             status = "missed, pending" if f"{config}:spec:{name}" in pending else "missed"
-        lines.append(f"| {spec['about']} | {limit_text(spec)} | {fmt(worst_value)}{unit} | {worst['where']} "
+        lines.append(f"| {cell_text(spec['about'])} | {limit_text(spec)} | {fmt(worst_value)}{unit} | {worst['where']} "
                      f"| {fmt(min(values))} | {fmt(max(values))} | {status} | {worst['source']} |")
     specs, _ = load_limits("paddock")
     for name, spec in specs.items():
         if all(figure["name"] != name for figure in figures):
             status = "not built, pending" if f"paddock:spec:{name}" in pending else "not run"
-            lines.append(f"| {spec['about']} | {limit_text(spec)} |  |  |  |  | {status} |  |")
+            lines.append(f"| {cell_text(spec['about'])} | {limit_text(spec)} |  |  |  |  | {status} |  |")
     return "\n".join(lines)
 
 
@@ -552,7 +556,7 @@ def corner_table(corners):
 
 
 def ft_table(figures):
-    lines = ["| Corner | fT |", "|---|---|"]
+    lines = ["| Corner | fT, RF cell with its cascode |", "|---|---|"]
     for corner in CORNERS:
         lines.append(f"| {corner} | {required(figures, 'ft_corners', corner)['values'][0]:.1f} GHz |")
     return "\n".join(lines)
@@ -696,7 +700,7 @@ The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125
 
 ## Operation
 
-The servo compares the drains of the two replica stacks. k IB enters between M2 and its cascode, so both cascodes carry I1 at balance, the replicas share one Vds, and the OTA settles where I2 - I1 = k IB. Each replica cascode is two fingers of 1.5 um, which keeps it near the RF cascode's current density and the pair within 25 mV of the RF cell's Vds at every corner (row vds_match_mv). The OTA drives the mirror's gate line, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter.
+The servo compares the drains of the two replica stacks. k IB enters between M2 and its cascode, so both cascodes carry I1 at balance, the replicas share one Vds, and the OTA settles where I2 - I1 = k IB. Every figure is taken with each RF cell's cascode equal to the cell itself (sg13_lv_nmos, 24 fingers of 2 um at 0.13 um) with its gate on vcas. The replica's cascodes are sized to that cascode's current density, so a cascode of another size moves gm x Rref. Each replica cascode is two fingers of 1.5 um, which keeps the pair within 25 mV of the RF cell's Vds at every corner (row vds_match_mv). The OTA drives the mirror's gate line, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter.
 
 Rref is the whole gate string over 6k, measured on a second copy of the string, so gm x Rref = (1 + eps)/f. The inner units make up f = {fraction:.3f} of the string, and eps, the chord error of the replica and its difference from the cascoded RF cell, is {chord_error:+.1f} % at typical (from gm_typical = {typical["values"][0]:.5f}, {typical["run"]}, {typical["source"]}). f was set at typical by moving length between the outer and inner units at the same total, so Rref did not move.
 
@@ -716,7 +720,7 @@ When the supply falls below 1.08 V the stop output runs out of Vsd first, the ga
 
 {low_supply_text}
 
-On the rising ramp at ss_cold the servo rings for about 5 us between 0.71 and 0.76 V, where the OTA's tail runs out of headroom, with the RF current between 0.70 and 0.96 times its 1.08 V value (the ramp of the low-supply deck with its inner nodes saved, schematic). The clamp's sink leaks about 1 % of k IB at ff_hot, which lowers gm x Rref there by about 1 %. A footer switch on en cuts that path in power-down.
+The servo oscillates for as long as the supply stays in a narrow band where the OTA's tail runs out of headroom, at every process and not at ss_cold alone. On the rising ramp at ss_cold it rings for about 5 us between 0.71 and 0.76 V, with the RF current between 0.70 and 0.96 times its 1.08 V value (the ramp of the low-supply deck with its inner nodes saved, schematic). The clamp's sink leaks about 1 % of k IB at ff_hot, which lowers gm x Rref there by about 1 %. A footer switch on en cuts that path in power-down.
 
 ## Power-down
 
@@ -738,7 +742,7 @@ The margin is the distance to the nearer limit in the row's unit, positive when 
 
 ## fT of the loaded RF cell
 
-The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row ({ft_run}, schematic with the replica and OTA extracted).
+The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded. The figure is taken from |H21| of the RF cell with its cascode, into the cascode's drain, and extrapolated to unity along its -20 dB/decade line, with vcas fed through 1 kOhm. Part of the signal current flows into the cascode's source node, so the figure is lower than the device's fT by the specification's formula, gm/(2 pi sqrt(Cgg^2 - Cgd^2)), which the table does not give. The table is the ft_corners row ({ft_run}, schematic with the replica and OTA extracted).
 
 {ft_text}
 
@@ -747,6 +751,8 @@ The RF cell at output 0 is biased by the generator through its bias_tap, with th
 The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref of each loaded RF cell and the four output currents against supply, temperature and trim code. It follows the circuit's own chain. IB, k IB and the gate step come from bmcore into the replica's string, and the servo node settles where the replica pair, on its fitted law, carries k IB more on its upper gate. M2's drain voltage falls by 60 to 85 mV from code 000 to 111 and rises with the supply, which the pair's law, taken at one drain voltage, does not see, so k IB carries a factor fitted against code, supply and temperature where the transistors balance. MC's law turns that vc into PC's current, the mirror's fitted ratios give each output, each bias_tap diode's law gives the RF gate voltage, and the RF cell's law gives its gm there. Rref follows the reference string's own temperature fit. The model bench fits every parameter at each corner from block runs of bmcore, the replica, the mirror and the loaded bias_tap, made through the same netlists as the sign-off (the replica and OTA extracted). These fits use {fitted_points} alone. The bench then compares the compiled model with the whole generator on transistors at those points and at {heldout_count} held-out points that no fit sees ({heldout_points}, every combination), so the held-out column shows how the model does between the points it was fitted to ({model_run}). Each figure is the worst difference of the RF cell's gm (or of the output current, over the fitted points) at any point and output. An operating point that needed ngspice's transient fallback is solved again from a neighbouring point's solution, and the bench fails unless that second solve converges without the fallback and moves no figure by more than {resolve_tolerance:g} %. The bench sweeps temperature and supply itself, so the two corners of one process give the same figures, and where they do the table names the process once.
 
 {model_table(figures)}
+
+The parameter defaults in the model file are placeholders and give wrong figures. Use the model with the .model card that the model bench fits at each corner: `signoff sim signoff/paddock.toml model --corner CORNER` writes it as model_params.spice into that corner's run folder (build/signoff/paddock.sim.model/spec/model/CORNER).
 
 ## Area
 
@@ -778,7 +784,7 @@ At tt, 27 C and 1.2 V the model's end codes compare with the transistor trim ben
 
 ## Curves
 
-The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake ({plots_run}, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 % (tt) to 150 % (ss_cold) for about 1 us, because the PC ceiling of the wide mirror sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. The taps' filters take it out, and no RF cell's drain current rises above its final value in the start-up run at any corner (the start-up deck with the peaks of iout0 and of its RF cell's drain current, schematic).
+The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake ({plots_run}, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 % (tt) to 150 % (ss_cold) for about 1 us, because the PC ceiling of the wide mirror sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. In the 10 us ramp with vcas up before the supply, no RF cell's drain current rises above its final value at the five corners (the start-up deck with the peaks of iout0 and of its RF cell's drain current, schematic). When the overshoot comes late in the ramp it does reach the RF cells briefly. This is seen with a 20 us ramp at ff_hot, and with vcas rising with the supply at ff, 1.08 V and 125 C.
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 

@@ -73,8 +73,8 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 | gm x Rref step from code 101 to 110, at least half the typical step of about 3.5 % | at least 0.02 | 0.040604 | ss_hot | 0.040604 | 0.040604 | met | schematic, replica and OTA extracted |
 | gm x Rref step from code 110 to 111, at least half the typical step of about 3.5 % | at least 0.02 | 0.038851 | ss_hot | 0.038851 | 0.038851 | met | schematic, replica and OTA extracted |
 | output current change over 1.08 to 1.32 V at trim codes 110 and 111, worst output and worst code | at most 2 % | 1.8213 % | ff_hot | 1.2017 | 1.8213 | met | schematic, replica and OTA extracted |
-| fT of the RF cell at output 0 biased by the generator (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 15.842 GHz | tt | 15.842 | 15.842 | met | schematic, replica and OTA extracted |
-| fT of the RF cell at output 0 biased by the generator, at every corner (extracted from |H21| at -20 dB/decade) | at least 10 GHz | 14.74 GHz | ss_hot | 14.74 | 17.024 | met | schematic, replica and OTA extracted |
+| fT of the RF cell at output 0 biased by the generator, taken from \|H21\| of the RF cell with its cascode, into the cascode's drain (-20 dB/decade line extrapolated to unity) | at least 10 GHz | 15.842 GHz | tt | 15.842 | 15.842 | met | schematic, replica and OTA extracted |
+| fT of the RF cell at output 0 biased by the generator, at every corner, taken from \|H21\| of the RF cell with its cascode, into the cascode's drain (-20 dB/decade line extrapolated to unity) | at least 10 GHz | 14.74 GHz | ss_hot | 14.74 | 17.024 | met | schematic, replica and OTA extracted |
 | gm x Rref of every output from the Verilog-A model at typical, 1.2 V, 27 C, untrimmed | 0.985 to 1.015 | 1.0027 | tt | 1.0027 | 1.0027 | met | model |
 | Verilog-A model against transistors on the RF cell gm at trim codes 000, 011 and 111, worst point over supply and temperature at each corner | at most 3 % | 1.91 % | ss_cold | 0.6833 | 1.91 | met | model |
 | Verilog-A model against transistors on the RF cell gm at points no fit used (0 and 85 C, 1.14 and 1.26 V, trim codes 001 and 110), worst point at each corner | at most 3 % | 2.209 % | ss_cold | 0.5628 | 2.209 | met | model |
@@ -84,7 +84,7 @@ paddock-bias is a gm-servo bias generator for the 2.4 GHz receive front end of a
 
 The table is taken from the datasheet (`doc/datasheet.md`, `python3 flow/datasheet.py --readme-table`), whose records come from the clean-clone `.ci/run` of 2026-12-25 at commit 9b8beeb, run with an empty HOME. That run calls `signoff run` on `signoff/ota.toml`, `signoff/replica.toml` and `signoff/paddock.toml`. The generator's rows run with the replica and the OTA drawn and extracted by Magic, and with bmcore, the mirror and the bias taps as schematics (junction areas, and estimated wire loads in bmcore and the mirror), which signoff's own table calls "met on the schematic" because not every block is extracted. The model rows compare the fitted Verilog-A model with those same netlists. The last two rows run on one drawn block alone. Rows marked stretch gate nothing. The verdicts are SIGNOFF PASS for the replica and the OTA and SIGNOFF OPEN for the generator. Its one failing row, mismatch, ends as an error because signoff reads the lock's out_of_reach records as file names, and it stands in `signoff/pending` with every other open item (the nominal 18 mS, the OTA's block bench, the headroom findings, bmcore's area estimate, the unmet stretch rows, the CI time against its 30-minute aim, the undrawn blocks, the placement check, the power-down fault that only the wake rows would catch and the later constant-fT output). The six planted faults are caught. That run took 45 minutes on 8 cores, most of it in the low-supply bench and its fault on the extracted netlists.
 
-The datasheet describes the operation, the trimmed range and the behaviour below the supply range, and gives every row at every corner with its margin, both power modes at each corner, fT at the five corners, the area, the model's agreement and trim range, and the comparison with a plain constant-gm reference.
+The datasheet describes the operation, the trimmed range and the behaviour below the supply range, and gives every row at every corner with its margin, both power modes at each corner, fT of the RF cell with its cascode at the five corners, the area, the model's agreement and trim range, and the comparison with a plain constant-gm reference.
 
 ## Using it
 

@@ -52,7 +52,7 @@ The supply runs from 1.08 to 1.32 V and the junction temperature from -40 to 125
 
 ## Operation
 
-The servo compares the drains of the two replica stacks. k IB enters between M2 and its cascode, so both cascodes carry I1 at balance, the replicas share one Vds, and the OTA settles where I2 - I1 = k IB. Each replica cascode is two fingers of 1.5 um, which keeps it near the RF cascode's current density and the pair within 25 mV of the RF cell's Vds at every corner (row vds_match_mv). The OTA drives the mirror's gate line, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter.
+The servo compares the drains of the two replica stacks. k IB enters between M2 and its cascode, so both cascodes carry I1 at balance, the replicas share one Vds, and the OTA settles where I2 - I1 = k IB. Every figure is taken with each RF cell's cascode equal to the cell itself (sg13_lv_nmos, 24 fingers of 2 um at 0.13 um) with its gate on vcas. The replica's cascodes are sized to that cascode's current density, so a cascode of another size moves gm x Rref. Each replica cascode is two fingers of 1.5 um, which keeps the pair within 25 mV of the RF cell's Vds at every corner (row vds_match_mv). The OTA drives the mirror's gate line, PC feeds MC, and MC's gate is the centre vc of the gate string. Every bias_tap diode runs at MC's current density, so each RF gate sits at vc through the tap's filter.
 
 Rref is the whole gate string over 6k, measured on a second copy of the string, so gm x Rref = (1 + eps)/f. The inner units make up f = 0.923 of the string, and eps, the chord error of the replica and its difference from the cascoded RF cell, is -7.8 % at typical (from gm_typical = 0.99914, signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, schematic, replica and OTA extracted). f was set at typical by moving length between the outer and inner units at the same total, so Rref did not move.
 
@@ -78,7 +78,7 @@ When the supply falls below 1.08 V the stop output runs out of Vsd first, the ga
 | ff_cold | 1.014 |
 | ff_hot | 1.005 |
 
-On the rising ramp at ss_cold the servo rings for about 5 us between 0.71 and 0.76 V, where the OTA's tail runs out of headroom, with the RF current between 0.70 and 0.96 times its 1.08 V value (the ramp of the low-supply deck with its inner nodes saved, schematic). The clamp's sink leaks about 1 % of k IB at ff_hot, which lowers gm x Rref there by about 1 %. A footer switch on en cuts that path in power-down.
+The servo oscillates for as long as the supply stays in a narrow band where the OTA's tail runs out of headroom, at every process and not at ss_cold alone. On the rising ramp at ss_cold it rings for about 5 us between 0.71 and 0.76 V, with the RF current between 0.70 and 0.96 times its 1.08 V value (the ramp of the low-supply deck with its inner nodes saved, schematic). The clamp's sink leaks about 1 % of k IB at ff_hot, which lowers gm x Rref there by about 1 %. A footer switch on en cuts that path in power-down.
 
 ## Power-down
 
@@ -317,9 +317,9 @@ The margin is the distance to the nearer limit in the row's unit, positive when 
 
 ## fT of the loaded RF cell
 
-The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded, and its fT is taken from the -20 dB/decade line of |H21|. The table is the ft_corners row (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, schematic with the replica and OTA extracted).
+The RF cell at output 0 is biased by the generator through its bias_tap, with the other three outputs loaded. The figure is taken from |H21| of the RF cell with its cascode, into the cascode's drain, and extrapolated to unity along its -20 dB/decade line, with vcas fed through 1 kOhm. Part of the signal current flows into the cascode's source node, so the figure is lower than the device's fT by the specification's formula, gm/(2 pi sqrt(Cgg^2 - Cgd^2)), which the table does not give. The table is the ft_corners row (signoff run signoff/paddock.toml, 9b8beeb, 2026-12-25, schematic with the replica and OTA extracted).
 
-| Corner | fT |
+| Corner | fT, RF cell with its cascode |
 |---|---|
 | tt | 15.8 GHz |
 | ss_cold | 14.8 GHz |
@@ -336,6 +336,8 @@ The Verilog-A model (model/paddock_bias.va, compiled by OpenVAF) gives gm x Rref
 | tt | 0.51 % | 0.68 % | 0.85 % | 0.72 % |
 | ss | 0.60 % | 1.91 % | 2.21 % | 0.53 % |
 | ff | 0.44 % | 0.73 % | 0.56 % | 0.94 % |
+
+The parameter defaults in the model file are placeholders and give wrong figures. Use the model with the .model card that the model bench fits at each corner: `signoff sim signoff/paddock.toml model --corner CORNER` writes it as model_params.spice into that corner's run folder (build/signoff/paddock.sim.model/spec/model/CORNER).
 
 ## Area
 
@@ -390,7 +392,7 @@ At tt, 27 C and 1.2 V the model's end codes compare with the transistor trim ben
 
 ## Curves
 
-The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake (make plots at commit a598f4e, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 % (tt) to 150 % (ss_cold) for about 1 us, because the PC ceiling of the wide mirror sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. The taps' filters take it out, and no RF cell's drain current rises above its final value in the start-up run at any corner (the start-up deck with the peaks of iout0 and of its RF cell's drain current, schematic).
+The curves are from the block decks plot_startup, plot_temp, plot_supply and plot_wake (make plots at commit a598f4e, 2026-12-25, schematic). The temperature sweeps run at tt (1.20 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), and the stars mark the five sign-off corners on them. The supply sweep holds each corner's process and temperature. During the supply ramp the output current overshoots its final value by 25 % (tt) to 150 % (ss_cold) for about 1 us, because the PC ceiling of the wide mirror sits 69 to 82 IB high and catches the current only after the servo's start-up guard lets go. In the 10 us ramp with vcas up before the supply, no RF cell's drain current rises above its final value at the five corners (the start-up deck with the peaks of iout0 and of its RF cell's drain current, schematic). When the overshoot comes late in the ramp it does reach the RF cells briefly. This is seen with a 20 us ramp at ff_hot, and with vcas rising with the supply at ff, 1.08 V and 125 C.
 
 ![Start-up from a 10 us supply ramp](img/startup.png)
 
