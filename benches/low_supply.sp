@@ -12,14 +12,17 @@ xdut vdd 0 vcas vdd vdd vdd 0 vdd dut
 .control
 set num_threads=1
 
-* With the replica and OTA extracted, the sweep up from 0 V at ss_cold
-* failed gmin and source stepping at every point below the range, and each
-* point's transient fallback took the run past 30 minutes. More iterations
-* a point and a 1 GOhm shunt on every node (0.5 nA at 0.5 V) converge it.
+* On the sign-off's netlists many points of the DC sweeps below the range
+* fail Newton from their neighbour (57 points of the sweep up at ff_cold
+* from 0.26 V on, also at 2 mV steps), and gmin and source stepping fail
+* before the transient fallback converges. 200 iterations a point and a
+* 1 GOhm shunt on every node (0.5 nA at 0.5 V) cut the fallbacks, and gmin
+* stepping is skipped, which halves the time of each fallback.
 * The sweep down takes 20 mV steps, since at ff_cold one point of the 10 mV
 * sweep failed even its transient fallback. The sweep up keeps 10 mV,
 * because at 20 mV it reached 1.08 V at ss_cold in another state.
 option itl2=200 rshunt=1e9
+optran 1 0 1 100n 10u 0
 save v(vdd) v.xdut.xl0.vd#branch v.xdut.xl1.vd#branch v.xdut.xl2.vd#branch v.xdut.xl3.vd#branch
 
 * normal state at 1.08 V, the sum of the four drain currents
