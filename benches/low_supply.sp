@@ -14,10 +14,11 @@ set num_threads=1
 
 * On the sign-off's netlists many points of the DC sweeps below the range
 * fail Newton from their neighbour (57 points of the sweep up at ff_cold
-* from 0.26 V on, also at 2 mV steps), and gmin and source stepping fail
-* before the transient fallback converges. 200 iterations a point and a
-* 1 GOhm shunt on every node (0.5 nA at 0.5 V) cut the fallbacks, and gmin
-* stepping is skipped, which halves the time of each fallback.
+* from 0.26 V on, and at 2 mV steps still every point from 0.43 V on),
+* and gmin and source stepping fail before the transient fallback
+* converges. 200 iterations a point and a 1 GOhm shunt on every node
+* (0.5 nA at 0.5 V) cut the fallbacks, and gmin stepping is skipped, which
+* halves the time of each fallback.
 * The sweep down takes 20 mV steps, since at ff_cold one point of the 10 mV
 * sweep failed even its transient fallback. The sweep up keeps 10 mV,
 * because at 20 mV it reached 1.08 V at ss_cold in another state.

@@ -128,7 +128,7 @@ Since the D1 guard's diode and the clamp came in, the fT bench's operating point
 - At codes 000 and 111 a DC sweep down from 1.32 V peaks at 1.001 (ss_hot) and 1.009 (ss_cold) times the 1.08 V current (the low-supply sweep with the trim pins set, schematic), so the clamp holds at the ends of the trim as well.
 - The ramp at ss_cold still rings for about 5 us between 0.71 and 0.76 V on the way up, with the RF current between 0.70 and 0.96 times its 1.08 V value.
 - On the sign-off's netlists, with the replica and OTA extracted, the low-supply bench's DC sweeps fell back to a transient op at most points below the range at ss_cold and ran past the 30-minute limit, and at ff_cold one point of the sweep down failed even its fallback. 200 iterations a point and a 1 GOhm shunt on every node remove the fallbacks, and the sweep down now takes 20 mV steps. The sweep up keeps 10 mV steps, because at 20 mV, and with the KLU solver (six times faster), it reached 1.08 V at ss_cold or ff_cold in another state than the operating point, and the bench then judges nothing. The bench still takes about 16 minutes at ff_cold.
-- On a later machine of the same kind the same decks fell back at many more points (57 in the sweep up at ff_cold, every point from 0.26 V on, also at 2 mV steps), each fallback took about 45 s after failed gmin and source stepping, and the clean-clone sign-off timed out at ff_cold after 30 minutes. Skipping gmin stepping (optran 1 0 1) halves each fallback, so the bench took 24 minutes at ff_cold alone. It gave the same three peaks at tt, ss_hot and ff_hot, the same sweep-up peak at ff_cold, and at ss_cold a sweep-up peak of 1.0140 against 1.0149 (runs of the sign-off's decks by hand, extracted replica and OTA). Skipping source stepping, alone or with gmin stepping, left the transient fallback to fail. A larger abstol or gmin removed the fallbacks between 0.26 and 0.45 V but not above. The bench's time-out is 60 minutes.
+- On a later machine of the same kind the same decks fell back at many more points (57 in the sweep up at ff_cold, every point from 0.26 V on, and at 2 mV steps still every point from 0.43 V on), each fallback took about 45 s after failed gmin and source stepping, and the clean-clone sign-off timed out at ff_cold after 30 minutes. Skipping gmin stepping (optran 1 0 1) halves each fallback, so the bench took 24 minutes at ff_cold alone. It gave the same three peaks at tt, ss_hot and ff_hot, the same sweep-up peak at ff_cold, and at ss_cold a sweep-up peak of 1.0140 against 1.0149 (runs of the sign-off's decks by hand, extracted replica and OTA). Skipping source stepping, alone or with gmin stepping, left the transient fallback to fail. A larger abstol or gmin removed the fallbacks between 0.26 and 0.45 V but not above. In the clean-clone sign-off at 3334754 the bench took 31 minutes at ff_cold and 35 at ss_cold, so its time-out is 60 minutes.
 
 ## Stop loop
 
